@@ -1,0 +1,32 @@
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture
+def root():
+    return ROOT
+
+
+@pytest.fixture
+def cases():
+    return CASES
+
+
+def require_tool(name):
+    """A missing tool fails the test; it never skips it."""
+    if shutil.which(name) is None:
+        pytest.fail(f"{name} is not on PATH")
+
+
+@pytest.fixture
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root).is_dir():
+        pytest.fail("PDK_ROOT is not set to the kit folder")
+    return Path(root)

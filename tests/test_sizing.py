@@ -1,0 +1,87 @@
+import pytest
+
+from figpump import sizing
+
+GOOD = """
+[capacitor]
+unit_w_um = 4.0
+unit_l_um = 4.0
+cs1_units = 2
+cs2_units = 2
+ci_units = 4
+dummy_ring = 1
+
+[switch]
+nmos_w_um = 1.0
+nmos_l_um = 0.5
+pmos_w_um = 1.0
+pmos_l_um = 0.5
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "record.toml"
+    path.write_text(text)
+    return path
+
+
+def test_project_record_loads(root):
+    record = sizing.load(root / "sizing/cp_integrator.toml")
+    assert record.capacitor.cs1_units == 2 and record.capacitor.ci_units == 4
+    assert record.switch.nmos_l_um == 0.5
+
+
+def test_good_record(tmp_path):
+    record = sizing.load(write(tmp_path, GOOD))
+    assert record.capacitor.unit_w_um == 4.0
+
+
+def test_missing_file_names_it(tmp_path):
+    with pytest.raises(sizing.SizingError, match="absent.toml: no such sizing record"):
+        sizing.load(tmp_path / "absent.toml")
+
+
+def test_garbled_file_names_it(tmp_path):
+    path = write(tmp_path, GOOD.replace("cs1_units = 2", "cs1_units = = 2"))
+    with pytest.raises(sizing.SizingError, match="record.toml: not TOML"):
+        sizing.load(path)
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ("unit_w_um = 4.0", "unit_w_um = -4.0", "capacitor.unit_w_um"),
+    ("nmos_w_um = 1.0", "nmos_w_um = -1.0", "switch.nmos_w_um"),
+    ("pmos_l_um = 0.5", "pmos_l_um = 0.49", "switch.pmos_l_um"),
+    ("unit_l_um = 4.0", "unit_l_um = 1.99", "capacitor.unit_l_um"),
+    ("unit_l_um = 4.0", "unit_l_um = 30.01", "capacitor.unit_l_um"),
+    ("ci_units = 4", "ci_units = 0", "capacitor.ci_units"),
+    ("cs2_units = 2", "cs2_units = -1", "capacitor.cs2_units"),
+    ("dummy_ring = 1", "dummy_ring = -1", "capacitor.dummy_ring"),
+])
+def test_out_of_range_names_key(tmp_path, old, new, key):
+    with pytest.raises(sizing.SizingError, match=rf"record.toml: {key} = "):
+        sizing.load(write(tmp_path, GOOD.replace(old, new)))
+
+
+@pytest.mark.parametrize("old, new, key, why", [
+    ("cs1_units = 2\n", "", "capacitor.cs1_units", "is missing"),
+    ("cs1_units = 2", "cs1_units = 2.5", "capacitor.cs1_units", "is not a whole number"),
+    ("cs1_units = 2", "cs1_units = true", "capacitor.cs1_units", "is not a whole number"),
+    ("nmos_w_um = 1.0", 'nmos_w_um = "1u"', "switch.nmos_w_um", "is not a number"),
+])
+def test_bad_value_names_key(tmp_path, old, new, key, why):
+    with pytest.raises(sizing.SizingError, match=rf"record.toml: {key}.*{why}"):
+        sizing.load(write(tmp_path, GOOD.replace(old, new)))
+
+
+def test_missing_table_names_it(tmp_path):
+    text = GOOD.split("[switch]")[0]
+    with pytest.raises(sizing.SizingError, match=r"record.toml: table \[switch\] is missing"):
+        sizing.load(write(tmp_path, text))
+
+
+def test_smallest_legal_sizes_pass(tmp_path):
+    text = GOOD.replace("unit_w_um = 4.0", "unit_w_um = 2.0").replace("nmos_w_um = 1.0", "nmos_w_um = 0.42")
+    text = text.replace("dummy_ring = 1", "dummy_ring = 0").replace("ci_units = 4", "ci_units = 1")
+    record = sizing.load(write(tmp_path, text))
+    assert record.capacitor.unit_w_um == 2.0 and record.switch.nmos_w_um == 0.42
+

@@ -35,7 +35,7 @@ build/gds/%.gds: layout/%.tcl build/sizing.tcl
 		|| { tail -n 30 build/magic/$*.log; exit 1; }
 	@test -s $@ || { tail -n 30 build/magic/$*.log; echo "magic wrote no $@"; exit 1; }
 
-test: $(PYTHON)
+test: $(PYTHON) netlist layout
 	$(PYTHON) -m pytest -q
 
 signoff: netlist layout

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The first review of the plan raised eleven findings. Each row gives the case that fails without the fix, its
+severity, the fix taken into the plan, and what covers it in this repository today. Where nothing covers it
+yet, the row of ``signoff/pending`` that keeps it open is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The OTA output, the plate of Ci and the load are one net in the extracted integrator, so no deck can
+       break the loop and the phase margin has no value.
+     - blocker
+     - The loop bench composes the extracted cp_ota, cp_caparray and cp_tgate in the phase-2 configuration,
+       with a Tian probe at the OTA's own output port. Its DC loop gain is checked once against the OTA gain
+       times the extracted feedback factor, within 1 dB.
+     - Not yet. The OTA and the loop bench do not exist (pending: figpump:netlist:transistor_level and the
+       phase_margin row).
+   * - R2
+     - The per-cycle output increment carries the virtual-ground noise of two cycles, so a white-noise
+       reading of it is about 11 dB high.
+     - major
+     - The in-band noise is the variance of the per-cycle increment of the charge on the virtual ground,
+       sampled at the end of phase 1, checked once against the in-band output spectrum of a long run. The
+       noise equivalent carries the input pair's gate and output capacitances.
+     - Not yet (pending: figpump:bench:behavioural).
+   * - R3
+     - With Cs2 shorted the input-path coefficient stays at 0.5, so a coefficient taken on the input path
+       passes that fault.
+     - major
+     - coef.k is measured on the full-scale step against the opposite reference, which reads 0.625 with the
+       fault. The lock gives the coefficient rows vfs.
+     - Not yet. The coef bench and the fault do not exist (pending: figpump:faults:split_cap_shorted).
+   * - R4
+     - Swapped feedback factors move the time constant by 20 % at k = 0.5, which a factor-of-2 tolerance
+       misses.
+     - major
+     - beta and the time constant are compared within 5 % where a single pole holds, and the fault test
+       asserts a move of more than three tolerances.
+     - Not yet (pending: figpump:faults:beta_swap).
+   * - R5
+     - The settling budget left out the input pair, the kick at p2d and the real slewing charge, and timed the
+       window from p2.
+     - major
+     - CL/beta of 350 to 500 fF, at least 10 uS and 1.3 uA of slew current per side at ss_hot, a 476 ns
+       window from p2d, and a design target of 0.02 %.
+     - In part. The switch on-resistance limit (row tgate_ron) is derived from the 476 ns window and the
+       0.02 % target in doc/cell_limits.rst. The settle bench does not exist (pending: the settling row).
+   * - R6
+     - The optimiser's corners were not the sign-off corners (ss_hot with nominal MiM, fs at 3.6 V).
+     - major
+     - The optimiser reads its points, with supply and passives, from the locked limits.
+     - Not yet (pending: figpump:optimiser:area). The cell rows already run at the seven locked corners with
+       their MiM corners.
+   * - R7
+     - A PMOS input pair keeps only 0.14 to 0.30 V across its tail at 3.0 V and -40 C.
+     - major
+     - An NMOS input pair, and fs_cold among the locked corners.
+     - Not yet. The OTA does not exist (pending: figpump:netlist:transistor_level).
+   * - R8
+     - The virtual grounds and the CMFB node are held only by capacitors, so a transient bench starts from an
+       undefined operating point.
+     - major
+     - A reset input, an operating point taken with it asserted, a fixed count of reset periods, and a run
+       that fails when the output common mode is more than 5 mV off at the first measured edge.
+     - Not yet. The integrator and its transient benches do not exist (pending:
+       figpump:netlist:transistor_level).
+   * - R9
+     - The static phase-2 .noise check cannot see switch noise, so a factor-2 error there moves it by only
+       0.2 dB.
+     - minor
+     - The static check covers the OTA only. The whole in-band figure is compared once with equation (10).
+     - Not yet (pending: figpump:bench:behavioural).
+   * - R10
+     - With the 100 fF load the 3x current saving cannot be reached, and sizing to the noise limit gives a
+       ratio of about 1.
+     - minor
+     - The conventional integrator is sized to the CP design's measured noise, the OTA-only ratio is printed
+       beside the supply ratio, and load and noise target are swept.
+     - Not yet (pending: figpump:study:current_saving, figpump:conv_integrator).
+   * - R11
+     - Fault patches written against generated files go stale at the next sizing.
+     - minor
+     - Patches change the netlist emitter and the Magic generators, and every fault rebuilds with
+       ``make netlist layout``.
+     - In part. The generators read every size from the sizing record through build/sizing.tcl, so a patch
+       to them survives a new record. No fault exists yet (pending: figpump:faults:ci_doubled,
+       figpump:faults:split_cap_shorted, figpump:faults:input_l_cut).

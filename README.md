@@ -1,0 +1,34 @@
+# figpump
+
+figpump sizes, lays out and signs off the first integrator of a sensor delta-sigma modulator on SKY130 3.3 V
+devices: a fully differential charge-pump (CP) switched-capacitor integrator, and then a conventional one
+sized to the same specification, so that the saving of the CP technique is measured.
+
+The sizing record `sizing/cp_integrator.toml` drives everything downstream. Python writes the schematics
+(`cells/`) and the parameters of the Magic generators (`layout/`), Magic draws the layouts into `build/gds/`,
+and `signoff` judges the result against the locked specification in `signoff/`. The benches are plain
+ngspice decks in `benches/`. Design notes are in `doc/`.
+
+## Use
+
+On a fresh machine with the chip tools and `$PDK_ROOT` set, these two commands do all the set-up:
+
+```
+make signoff    # build the schematics and layouts from the sizing record and sign them off
+make test       # the project's own tests
+```
+
+`.ci/run` runs both, checks that the committed schematics match the record, and prints `signoff/pending`.
+
+## Tools
+
+The project needs `signoff` (the sign-off tool of this machine), Magic, netgen, KLayout and ngspice, with the
+sky130A kit under `$PDK_ROOT`. Python 3.11 and its packages are installed into `.venv` by the Makefile.
+
+Only a run of `signoff run signoff/cp_integrator.toml` whose last line is SIGNOFF PASS is signed off. A last
+line of SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, with its reason.
+
+## Status
+
+Only the transmission gate (`cp_tgate`) and the capacitor array (`cp_caparray`) exist so far. Everything of
+the specification that is not built or not met is listed in `signoff/pending`.

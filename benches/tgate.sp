@@ -32,6 +32,8 @@ dc va1 $&low $&high 10m
 let ron = 1e-3/abs(i(vab1))/1e3
 meas dc ron_max_kohm max ron
 meas dc ron_min_kohm min ron
+let ron_low = ron[0]
+echo "ron_low_kohm = $&ron_low"
 
 * CAPACITANCES AT VCM, IN FF AT 1 MHZ
 * a and b of the closed switch move together, so con is the whole on-state load on the middle node

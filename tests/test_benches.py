@@ -53,6 +53,7 @@ def tgate(root, cases, tmp_path):
 def test_tgate_resistance(tgate):
     assert tgate["ron_max_kohm"] == pytest.approx([12], rel=1e-4)
     assert tgate["ron_min_kohm"] == pytest.approx([12], rel=1e-4)
+    assert tgate["ron_low_kohm"] == pytest.approx([12], rel=1e-4)
 
 
 def test_tgate_capacitances(tgate):

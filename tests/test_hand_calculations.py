@@ -1,0 +1,85 @@
+"""Bench figures on the extracted cells at tt, against hand calculations from the kit's models."""
+
+import re
+import subprocess
+
+import pytest
+
+from figpump import sizing, spice
+from conftest import require_tool
+
+
+def extracted(root, cell):
+    require_tool("signoff")
+    result = subprocess.run(["signoff", "extract", "signoff/cp_integrator.toml", cell],
+                            cwd=root, capture_output=True, text=True)
+    path = root / "build/extracted" / f"{cell}.spice"
+    if result.returncode != 0 or not path.is_file():
+        pytest.fail(f"signoff extract {cell} failed: {result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return path
+
+
+def bench_deck(root, bench, cell_netlist, corner="tt", vdd=3.3):
+    body = (root / "benches" / bench).read_text().split("\n", 1)[1]
+    return f"* {bench} at {corner}\n{spice.kit_models(corner)}\n.param vdd={vdd}\n.include {cell_netlist}\n{body}"
+
+
+def kit_parameter(name, text):
+    match = re.search(rf"^\.param\s+{name}\s*=\s*\{{\s*([0-9.eE+-]+)", text, re.M)
+    if not match:
+        pytest.fail(f"no {name} in the kit's MiM parameters")
+    return float(match[1])
+
+
+def test_cs1_against_mim_model(root, pdk_root, tmp_path):
+    require_tool("ngspice")
+    record = sizing.load(root / "sizing/cp_integrator.toml").capacitor
+    text = (pdk_root / "sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice").read_text()
+    area = kit_parameter("sw_cap_mim_ca", text) * 1e15  # fF/um2
+    bias = kit_parameter("sw_cap_mim_dw", text) * 1e6   # um
+    unit = area * (record.unit_w_um + bias) * (record.unit_l_um + bias)
+    hand = record.cs1_units * unit
+    assert hand == pytest.approx(2 * 2.0 * 4.15 ** 2)
+
+    deck = bench_deck(root, "caparray_ac.sp", extracted(root, "cp_caparray"))
+    figures = spice.run(deck, tmp_path, "caparray", expect=["cs1_ff", "ci_ff"])
+    # wiring between a capacitor's own plates adds a little, and a factor of 2 lands far outside
+    assert figures["cs1_ff"] == pytest.approx([hand, hand], rel=0.03)
+    assert figures["ci_ff"] == pytest.approx([2 * hand, 2 * hand], rel=0.03)
+
+
+OPERATING_POINT = """* nfet of the switch in saturation at the gate drive of the lowest signal
+{models}
+.param vdd={vdd} vsig={vsig}
+xn d g s 0 sky130_fd_pr__nfet_g5v0d10v5 w={w} l={l}
+vd d 0 {{vdd}}
+vg g 0 {{vdd}}
+vs s 0 {{vsig}}
+.control
+op
+let id = -i(vd)
+let vth = @m.xn.msky130_fd_pr__nfet_g5v0d10v5[vth]
+echo "id = $&id"
+echo "vth = $&vth"
+.endc
+.end
+"""
+
+
+def test_ron_against_operating_point(root, pdk_root, tmp_path):
+    require_tool("ngspice")
+    switch = sizing.load(root / "sizing/cp_integrator.toml").switch
+    vdd, vsig = 3.3, 3.3 / 2 - 0.8
+    deck = OPERATING_POINT.format(models=spice.kit_models("tt"), vdd=vdd, vsig=vsig,
+                                  w=f"{switch.nmos_w_um:g}", l=f"{switch.nmos_l_um:g}")
+    point = spice.run(deck, tmp_path / "op", "op", expect=["id", "vth"])
+
+    # square law in triode near vds = 0; the pfet is at the edge of conduction at the lowest signal
+    overdrive = vdd - vsig - point["vth"][0]
+    hand_kohm = overdrive / (2 * point["id"][0]) / 1e3
+
+    bench = spice.run(bench_deck(root, "tgate.sp", extracted(root, "cp_tgate")), tmp_path / "bench", "tgate",
+                      expect=["ron_low_kohm"])
+    ratio = bench["ron_low_kohm"][0] / hand_kohm
+    # velocity saturation lowers the saturation current, so the square law reads Ron about a quarter high
+    assert 0.6 < ratio < 1.1, (bench["ron_low_kohm"][0], hand_kohm)

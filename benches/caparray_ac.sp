@@ -1,19 +1,21 @@
 * capacitances of the split-capacitor array, cp_caparray
 
 * DUT, EVERY PORT ON A SENSING SOURCE
+* the plates sit at the common mode, as in the integrator, and the substrate at ground
+.param vcm={vdd/2}
 xdut s1top_p s1bot_p s2top_p s2bot_p itop_p ibot_p s1top_n s1bot_n s2top_n s2bot_n itop_n ibot_n vss cp_caparray
-vs1top_p s1top_p 0 dc 0 ac 0
-vs1bot_p s1bot_p 0 dc 0 ac 0
-vs2top_p s2top_p 0 dc 0 ac 0
-vs2bot_p s2bot_p 0 dc 0 ac 0
-vitop_p itop_p 0 dc 0 ac 0
-vibot_p ibot_p 0 dc 0 ac 0
-vs1top_n s1top_n 0 dc 0 ac 0
-vs1bot_n s1bot_n 0 dc 0 ac 0
-vs2top_n s2top_n 0 dc 0 ac 0
-vs2bot_n s2bot_n 0 dc 0 ac 0
-vitop_n itop_n 0 dc 0 ac 0
-vibot_n ibot_n 0 dc 0 ac 0
+vs1top_p s1top_p 0 dc {vcm} ac 0
+vs1bot_p s1bot_p 0 dc {vcm} ac 0
+vs2top_p s2top_p 0 dc {vcm} ac 0
+vs2bot_p s2bot_p 0 dc {vcm} ac 0
+vitop_p itop_p 0 dc {vcm} ac 0
+vibot_p ibot_p 0 dc {vcm} ac 0
+vs1top_n s1top_n 0 dc {vcm} ac 0
+vs1bot_n s1bot_n 0 dc {vcm} ac 0
+vs2top_n s2top_n 0 dc {vcm} ac 0
+vs2bot_n s2bot_n 0 dc {vcm} ac 0
+vitop_n itop_n 0 dc {vcm} ac 0
+vibot_n ibot_n 0 dc {vcm} ac 0
 vvss vss 0 dc 0 ac 0
 
 .control

@@ -25,7 +25,7 @@ def bench_deck(root, bench, cell_netlist, corner="tt", vdd=3.3):
 
 
 def kit_parameter(name, text):
-    match = re.search(rf"^\.param\s+{name}\s*=\s*\{{\s*([0-9.eE+-]+)", text, re.M)
+    match = re.search(rf"^\.param\s+{name}\s*=\s*\{{\s*([0-9.]+(?:[eE][+-]?[0-9]+)?)", text, re.M)
     if not match:
         pytest.fail(f"no {name} in the kit's MiM parameters")
     return float(match[1])
@@ -41,11 +41,32 @@ def test_cs1_against_mim_model(root, pdk_root, tmp_path):
     hand = record.cs1_units * unit
     assert hand == pytest.approx(2 * 2.0 * 4.15 ** 2)
 
-    deck = bench_deck(root, "caparray_ac.sp", extracted(root, "cp_caparray"))
+    netlist = extracted(root, "cp_caparray")
+    deck = bench_deck(root, "caparray_ac.sp", netlist)
     figures = spice.run(deck, tmp_path, "caparray", expect=["cs1_ff", "ci_ff"])
-    # wiring between a capacitor's own plates adds a little, and a factor of 2 lands far outside
-    assert figures["cs1_ff"] == pytest.approx([hand, hand], rel=0.03)
-    assert figures["ci_ff"] == pytest.approx([2 * hand, 2 * hand], rel=0.03)
+    # the extracted figure is the kit's units plus the wiring between a capacitor's own plates,
+    # which the extractor lists as one capacitor; a factor of 2 or a missing unit lands far outside
+    wiring = own_plate_wiring_ff(netlist.read_text())
+    assert figures["cs1_ff"][0] == pytest.approx(hand + wiring["s1_p"], rel=0.01)
+    assert figures["cs1_ff"][1] == pytest.approx(hand + wiring["s1_n"], rel=0.01)
+    assert figures["ci_ff"][0] == pytest.approx(2 * hand + wiring["i_p"], rel=0.01)
+    assert figures["ci_ff"][1] == pytest.approx(2 * hand + wiring["i_n"], rel=0.01)
+
+
+def own_plate_wiring_ff(text):
+    """Extracted wiring capacitance between the top and bottom plate nets of each capacitor, in fF."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$", line)
+        if not match:
+            continue
+        nets = sorted(match.group(1, 2))
+        top = re.match(r"^(s1|s2|i)top_(p|n)$", nets[1])
+        if top and nets[0] == f"{top[1]}bot_{top[2]}":
+            found[f"{top[1]}_{top[2]}"] = float(match[3]) * 1e15
+    for name in ("s1_p", "s1_n", "i_p", "i_n"):
+        found.setdefault(name, 0.0)
+    return found
 
 
 OPERATING_POINT = """* nfet of the switch in saturation at the gate drive of the lowest signal

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import netlist, sizing
+from . import equations, model, netlist, sizing, spec
 
 
 def main(argv=None):
@@ -15,11 +15,16 @@ def main(argv=None):
     emit.add_argument("--cells", default="cells")
     emit.add_argument("--parameters", default="build/sizing.tcl")
 
+    equation_model = commands.add_parser("model", help="the equation model: the paper's tables and a design point")
+    model.add_arguments(equation_model)
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "netlist":
             netlist.write(arguments.record, arguments.cells, arguments.parameters)
-    except sizing.SizingError as error:
+        elif arguments.command == "model":
+            model.run(arguments)
+    except (sizing.SizingError, spec.SpecError, equations.ModelError) as error:
         print(f"figpump: {error}", file=sys.stderr)
         return 2
     return 0

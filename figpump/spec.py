@@ -1,0 +1,105 @@
+"""The figures of the locked specification that the equation model needs."""
+
+import math
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+CELSIUS = 273.15
+VOLTS = {"uV": 1e-6, "mV": 1e-3, "V": 1.0}
+HERTZ = {"Hz": 1.0, "kHz": 1e3, "MHz": 1e6}
+BAND = re.compile(r"\b0 to ([0-9.]+) ?(Hz|kHz|MHz) at fs ([0-9.]+) ?(Hz|kHz|MHz)\b")
+
+
+class SpecError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Specification:
+    path: Path
+    noise_max: float   # differential in-band rms, V
+    band: float        # Hz
+    fs: float          # Hz
+    temp: float        # noise row, K
+    cload: float       # F
+    vfs: float         # differential peak, V
+    settle_max: float  # fraction of the step
+
+    @property
+    def osr(self):
+        return self.fs / (2 * self.band)
+
+
+def _row(rows, path, figure):
+    found = [row for row in rows if isinstance(row, dict) and row.get("figure") == figure]
+    if len(found) != 1:
+        raise SpecError(f"{path}: {'no' if not found else 'more than one'} [[spec]] row of {figure}")
+    return found[0]
+
+
+def _number(row, path, key, where=None):
+    table = row if where is None else row.get(where, {})
+    name = f"{row.get('name', row.get('figure'))}.{key if where is None else where + '.' + key}"
+    if not isinstance(table, dict) or key not in table:
+        raise SpecError(f"{path}: {name} is missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpecError(f"{path}: {name} = {value!r} is not a number")
+    return float(value)
+
+
+def _positive(row, path, key, where=None):
+    value = _number(row, path, key, where)
+    if value <= 0:
+        raise SpecError(f"{path}: {row.get('name')}.{key} = {value:g} must be above 0")
+    return value
+
+
+def _unit(row, path, units):
+    unit = row.get("unit")
+    if unit is None:
+        raise SpecError(f"{path}: {row.get('name')} has no unit")
+    if unit not in units:
+        raise SpecError(f"{path}: {row.get('name')} has unit {unit!r}, not one of {', '.join(units)}")
+    return units[unit]
+
+
+def load(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SpecError(f"{path}: no such specification") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: not TOML ({error})") from None
+    rows = data.get("spec")
+    if not isinstance(rows, list):
+        raise SpecError(f"{path}: no [[spec]] rows")
+
+    noise = _row(rows, path, "noise.vn_uvrms")
+    noise_max = _positive(noise, path, "max") * _unit(noise, path, VOLTS)
+    match = BAND.search(str(noise.get("about", "")))
+    if not match:
+        raise SpecError(f"{path}: {noise.get('name')}.about gives no band '0 to F unit at fs F unit'")
+    band = float(match[1]) * HERTZ[match[2]]
+    fs = float(match[3]) * HERTZ[match[4]]
+    if band <= 0 or fs <= 2 * band:
+        raise SpecError(f"{path}: {noise.get('name')}.about has a band of {band:g} Hz at fs {fs:g} Hz")
+    temp = _number(noise, path, "temp", "at") + CELSIUS
+    if temp <= 0:
+        raise SpecError(f"{path}: {noise.get('name')}.at.temp is below absolute zero")
+
+    settling = _row(rows, path, "settle.error_pct")
+    settle_max = _positive(settling, path, "max") * _unit(settling, path, {"%": 1e-2})
+    return Specification(
+        path=path,
+        noise_max=noise_max,
+        band=band,
+        fs=fs,
+        temp=temp,
+        cload=_positive(settling, path, "cload", "at"),
+        vfs=_positive(settling, path, "vfs", "at"),
+        settle_max=settle_max,
+    )

@@ -1,0 +1,91 @@
+import json
+import subprocess
+import sys
+
+import pytest
+
+from figpump import spec
+
+
+@pytest.fixture
+def limits(root):
+    return (root / "signoff/cp_integrator.limits.toml").read_text()
+
+
+def write(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    return path
+
+
+def test_project_specification(root):
+    specification = spec.load(root / "signoff/cp_integrator.limits.toml")
+    assert specification.noise_max == pytest.approx(150e-6)
+    assert (specification.band, specification.fs) == (4e3, 1.024e6)
+    assert specification.osr == pytest.approx(128)
+    assert specification.temp == pytest.approx(300.15)
+    assert specification.cload == pytest.approx(100e-15)
+    assert specification.vfs == pytest.approx(0.8)
+    assert specification.settle_max == pytest.approx(1e-3)
+
+
+def test_missing_file_names_it(tmp_path):
+    with pytest.raises(spec.SpecError, match="absent.toml: no such specification"):
+        spec.load(tmp_path / "absent.toml")
+
+
+def test_garbled_file_names_it(tmp_path, limits):
+    with pytest.raises(spec.SpecError, match="limits.toml: not TOML"):
+        spec.load(write(tmp_path, limits.replace('max = 150', 'max = = 150')))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('max = 150\nunit = "uV"', "max = 150", "noise has no unit"),
+    ('max = 150\nunit = "uV"', 'max = 150\nunit = "dB"', "noise has unit 'dB'"),
+    ('max = 0.1\nunit = "%"', "max = 0.1", "settling has no unit"),
+    ("0 to 4 kHz at fs 1.024 MHz", "0 to 4 at fs 1.024", "gives no band"),
+    ("0 to 4 kHz at fs 1.024 MHz", "0 to 4 MHz at fs 1.024 MHz", "has a band"),
+    ('max = 150\nunit = "uV"', 'max = "150"\nunit = "uV"', "noise.max = '150' is not a number"),
+    ('max = 0.1\nunit = "%"', 'max = 0.0\nunit = "%"', "settling.max = 0 must be above 0"),
+    ("at = {cload = 1e-13, vfs = 0.8}\n\n[[spec]]\nname = \"ota_gain\"",
+     "at = {cload = 1e-13}\n\n[[spec]]\nname = \"ota_gain\"", "settling.at.vfs is missing"),
+    ('figure = "settle.error_pct"', 'figure = "settle.error"', "no \\[\\[spec\\]\\] row of settle.error_pct"),
+])
+def test_bad_specification_names_the_row(tmp_path, limits, old, new, message):
+    assert old in limits
+    with pytest.raises(spec.SpecError, match=message):
+        spec.load(write(tmp_path, limits.replace(old, new, 1)))
+
+
+def figpump(*arguments, cwd):
+    return subprocess.run([sys.executable, "-m", "figpump", *arguments], cwd=cwd, capture_output=True, text=True)
+
+
+def test_model_command_fails_on_a_missing_specification(root, tmp_path):
+    result = figpump("model", "design", "--spec", str(tmp_path / "absent.toml"), cwd=root)
+    assert result.returncode == 2
+    assert "absent.toml: no such specification" in result.stderr
+
+
+def test_model_command_fails_on_a_negative_capacitance(root):
+    result = figpump("model", "design", "--cgate", "-30", cwd=root)
+    assert result.returncode == 2
+    assert "cin = -3e-14 must be at least 0" in result.stderr
+
+
+def test_model_command_prints_json(root):
+    result = figpump("model", "design", "--json", cwd=root)
+    assert result.returncode == 0, result.stderr
+    report = json.loads(result.stdout)
+    cp, conventional = report["designs"]
+    assert cp["noise_uv"] == pytest.approx(conventional["noise_uv"], rel=1e-4)
+    assert [row["case"] for row in report["saving"]] == ["specified load", "no external load", "capacitors only"]
+
+
+@pytest.mark.parametrize("view", ["table1", "table2"])
+def test_table_views(root, view):
+    text = figpump("model", view, cwd=root)
+    data = figpump("model", view, "--json", cwd=root)
+    assert text.returncode == 0 and data.returncode == 0
+    assert len(json.loads(data.stdout)) in (2, 5)
+    assert "paper" in text.stdout

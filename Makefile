@@ -7,7 +7,7 @@ CELLS = cp_tgate cp_caparray
 SCHEMATICS = $(CELLS:%=cells/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup netlist layout test signoff clean
+.PHONY: all setup netlist layout test model signoff clean
 
 all: netlist layout test signoff
 
@@ -37,6 +37,11 @@ build/gds/%.gds: layout/%.tcl build/sizing.tcl
 
 test: $(PYTHON) netlist layout
 	$(PYTHON) -m pytest -q
+
+model: $(PYTHON)
+	$(PYTHON) -m figpump model table1
+	$(PYTHON) -m figpump model table2
+	$(PYTHON) -m figpump model design
 
 signoff: netlist layout
 	signoff run signoff/cp_integrator.toml

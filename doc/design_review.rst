@@ -30,7 +30,9 @@ yet, the row of ``signoff/pending`` that keeps it open is named.
      - The in-band noise is the variance of the per-cycle increment of the charge on the virtual ground,
        sampled at the end of phase 1, checked once against the in-band output spectrum of a long run. The
        noise equivalent carries the input pair's gate and output capacitances.
-     - Not yet (pending: figpump:bench:behavioural).
+     - In part. The equation model's network noise is the variance of that per-cycle increment
+       (doc/equation_model.rst). The check against a long run's output spectrum belongs to the behavioural
+       bench, which does not exist (pending: figpump:bench:behavioural).
    * - R3
      - With Cs2 shorted the input-path coefficient stays at 0.5, so a coefficient taken on the input path
        passes that fault.
@@ -44,15 +46,20 @@ yet, the row of ``signoff/pending`` that keeps it open is named.
      - major
      - beta and the time constant are compared within 5 % where a single pole holds, and the fault test
        asserts a move of more than three tolerances.
-     - Not yet (pending: figpump:faults:beta_swap).
+     - tests/test_equations.py holds beta within 1 % (0.8 and 0.667 at k = 0.5) and the time constant within
+       1 %, and the beta_swap fault (tests/faults/beta_swap.patch) fails that test in signoff's faults check.
+       tests/test_faults.py asserts that the patch moves both by more than three tolerances. The
+       behavioural bench's 5 % time-constant check does not exist yet (pending: figpump:bench:behavioural).
    * - R5
      - The settling budget left out the input pair, the kick at p2d and the real slewing charge, and timed the
        window from p2.
      - major
      - CL/beta of 350 to 500 fF, at least 10 uS and 1.3 uA of slew current per side at ss_hot, a 476 ns
        window from p2d, and a design target of 0.02 %.
-     - In part. The switch on-resistance limit (row tgate_ron) is derived from the 476 ns window and the
-       0.02 % target in doc/cell_limits.rst. The settle bench does not exist (pending: the settling row).
+     - In part. The equation model's settling budget (doc/equation_model.rst) counts the gate, the kick at
+       p2d, the wrong-way step and the slew, and tests/test_equations.py reproduces R5's figures with it. The
+       switch on-resistance limit (row tgate_ron) is derived from the 476 ns window and the 0.02 % target in
+       doc/cell_limits.rst. The settle bench does not exist (pending: the settling row).
    * - R6
      - The optimiser's corners were not the sign-off corners (ss_hot with nominal MiM, fs at 3.6 V).
      - major
@@ -84,7 +91,10 @@ yet, the row of ``signoff/pending`` that keeps it open is named.
      - minor
      - The conventional integrator is sized to the CP design's measured noise, the OTA-only ratio is printed
        beside the supply ratio, and load and noise target are swept.
-     - Not yet (pending: figpump:study:current_saving, figpump:conv_integrator).
+     - In part. ``figpump model design`` sizes the conventional integrator to the CP design's noise and
+       prints the OTA current ratio, 1.50 with the 100 fF load (doc/equation_model.rst). The transistor-level
+       comparison and the sweep do not exist (pending: figpump:study:current_saving,
+       figpump:conv_integrator).
    * - R11
      - Fault patches written against generated files go stale at the next sizing.
      - minor

@@ -1,0 +1,173 @@
+Equation model
+==============
+
+``figpump/equations.py`` models one side of the CP integrator and of the conventional integrator: the
+coefficient, the loading and feedback factor in phase 2, the settling budget, and the input-referred noise.
+The optimiser and the equation-against-ngspice tests build on it. ``figpump model`` prints the paper's two
+noise tables and the figures of a design point against the locked specification. Equation numbers, tables
+and sections below are those of "Analysis of Thermal Noise and the Effect of Parasitics in the Charge-Pump
+Integrator".
+
+Loading in phase 2
+------------------
+
+The sampling capacitance seen from the virtual ground is Cs/4 for the CP stack (Cs1 = Cs2 = Cs/2 in series)
+and Cs for the conventional integrator. With Cvg the total on the virtual ground besides Ci and Cext the total
+on the output besides Ci,
+
+   beta = Ci/(Ci + Cvg),   CL = Cext + Ci Cvg/(Ci + Cvg)
+
+which with no other load are equations (3) and (4). Cvg holds the stack, the input pair's gate, the
+virtual-ground wiring and, for the CP integrator only, the substrate capacitance of the Cs2 bottom plate,
+which the plan turns to the virtual ground. Cext holds the load, the CMFB capacitors, the OTA's output node
+and the Ci bottom plate. The required gm is w(-3dB) CL/beta (equation (2)).
+
+Noise
+-----
+
+Two methods give the noise, and they agree at the paper's point.
+
+The closed form is equations (6) to (8) for the charge added to Ci per cycle (sampled, phase-2 switches,
+OTA), turned into input-referred noise by equations (9) to (11). It assumes a large OTA output resistance
+and no capacitance beside the integrating ones.
+
+The switched-network model takes each phase as a linear RC network with the OTA as a transconductance with
+16kT/(3 gm) at its input. Nodes joined only by closed switches form islands, whose charge the phase conserves.
+Each phase is long against its time constants, so it ends settled, plus a stationary fluctuation that
+follows from a Lyapunov equation on the subspace where the island charges are zero. The figure is the
+variance of the charge that the last phase-2 switch (S7, or S4 of the conventional integrator) delivers
+into the virtual-ground node per cycle. That node is isolated through phase 1, so this is the per-cycle
+increment of the charge it holds, the quantity that the plan uses to avoid the virtual-ground noise of two
+cycles (design review, R2). Each phase erases the fluctuation of the one before, so the increments are white
+and the in-band part is the total divided by the oversampling ratio. The model refers it to the input with
+the input-path gain it computes itself, so parasitics that lower the passive gain raise the noise. A
+differential figure is twice the single-sided one.
+
+With real loads the switch part is far above the closed form. Equation (7) lets the switch noise vanish as
+gm falls, because with no load the virtual ground then floats. A load on the output holds the virtual ground
+through Ci, and the switches charge the stack against it. The design figures below therefore come from the
+network model.
+
+Table I
+~~~~~~~
+
+``figpump model table1`` at commit a1a513b (Cs = 8 pF, Ron = 200 ohm, 300 K, OSR 128):
+
+============ ========= =============== ============== ============== ============ =================
+Integrator   gm (mA/V) equation (dBV)  network (dBV)  paper calc.    paper sim.   equation - calc.
+============ ========= =============== ============== ============== ============ =================
+CP           2         -110.60         -110.60        -110.5         -110.6       -0.10 dB
+conventional 8         -110.75         -110.75        -110.6         -110.7       -0.15 dB
+============ ========= =============== ============== ============== ============ =================
+
+Both lie within 0.3 dB of the paper's calculated column, and the network model agrees with the equations
+within 0.01 dB, part by part, at gm of 0.5, 2 and 8 mA/V (tests/test_equations.py).
+
+Table II
+~~~~~~~~
+
+Section V-A does not give Ron, the load or the place of each parasitic. We take Ron = 200 ohm as in Table I,
+no load, the bottom-plate parasitic on the bottom of Cs1 and of Cs2, a quarter of it on each top plate at the
+middle node, and 20 fF at each switch terminal. Two switches meet at each plate node and one at the virtual
+ground. The row without parasitics has no switch parasitics either, because the paper's figure for it comes
+from a run with none. ``figpump model table2`` at commit a1a513b (gm = 0.5 mA/V, Rout = 2 Mohm):
+
+================ ============== ============ ================ ========
+Bottom plate (%) network (dBV)  paper (dBV)  network - paper  k
+================ ============== ============ ================ ========
+0                -110.40        -110.3       -0.10 dB         0.4999
+1                -110.12        -110.1       -0.02 dB         0.4952
+5                -109.71        -109.7       -0.01 dB         0.4916
+10               -109.24        -109.1       -0.14 dB         0.4872
+20               -108.41        -108.2       -0.21 dB         0.4786
+================ ============== ============ ================ ========
+
+The figures rise with the parasitic and lie within 0.21 dB of the paper's simulations.
+
+Passive gain
+~~~~~~~~~~~~
+
+With Ca on the top plate of Cs1 and Cb on that of Cs2, charge conservation on the middle node gives
+alpha1 = (2C + Ca)/(2C + Ca + Cb) for the input path and alpha2 = 2C/(2C + Ca + Cb) for the DAC path. At 5 %
+they are 0.976 and 0.952, as in Section V-B. The full-scale coefficient is their mean times C/Ci, the loss
+formula of doc/cell_limits.rst. The network model gives the same from its own charges.
+
+Settling budget
+---------------
+
+The window runs from the rising edge of p2d to the falling edge of p2, a half period less 5 ns of
+non-overlap at each end and 2 ns from p2 to p2d: 476.3 ns at 1.024 MHz.
+
+On the full-scale step (input at +vfs against the opposite reference) the driven plate steps by 2 vfs at p2d
+in the CP integrator and by vfs in the conventional one. In the CP integrator p2 has already joined the
+middle node while the bottom of Cs1 floats, which lifts that bottom plate to twice the sampled input before
+the reference arrives. The OTA cannot respond at once, so the virtual ground kicks by the capacitive divider
+of the stack against Cvg and Ci in series with Cext, and the output follows it through Ci, the wrong way.
+The output then slews with I = r gm until its error is r/beta, and settles exponentially from there, where r
+is the ratio of slew current to gm that the OTA's bias sets (0.13 V in the plan's 1.3 uA and 10 uS). The gm
+that fits the window is
+
+   gm = (CL/T) ((Vslew - r/beta)/r + ln((r/beta)/e)/beta)
+
+with e the allowed error, 0.02 % of the output step as the plan sets for the design. At the review's point
+(R5: a 99 fF pair, 185 fF beside Ci on the output, 5 fF on the virtual ground) the model gives beta 0.565,
+CL/beta 481 fF, a 0.320 V kick, 0.166 V the wrong way and 0.566 V of slew on 272 fF, 9.5 uS, 74 ns of
+slewing and a 50.5 ns time constant, all within the review's rounding of its own figures.
+
+Design point
+------------
+
+``figpump model design`` reads the noise limit, the band and sampling rate, the temperature of the noise row,
+the load, vfs and the settling limit from ``signoff/cp_integrator.limits.toml``. Its other inputs are
+options, with these defaults per side:
+
+====================== ============ ================================================================
+Input                  Default      Source
+====================== ============ ================================================================
+Cs1 = Cs2, Ci          100, 200 fF  the plan's design point
+input pair gate        30 fF        about 25 um2 per device (plan, Circuit)
+CMFB on each output    75 fF        a held capacitor of 50 fF and a sense capacitor of 25 fF
+OTA output node        10 fF        estimate until the OTA is drawn
+virtual-ground wiring  5 fF         as in the review's R5
+MiM bottom plate       3 %          metal3 to substrate by the kit's extraction rules, 6.5 um unit
+Ron                    14 kohm      the extracted 1/0.5 um gate at tt (doc/cell_results.rst)
+slew current over gm   0.13 V       the plan's 1.3 uA and 10 uS
+settling target        0.02 %       the plan's design target
+====================== ============ ================================================================
+
+At these defaults (commit a1a513b) the CP integrator has beta 0.694 and CL/beta 363 fF, inside the plan's
+350 to 500 fF. Note that the lower end depends on the CMFB and plate figures. With the review's 85 fF beside
+Ci and no plate capacitance the same point gives 349 fF. The 0.431 V kick leaves 0.620 V of slew and
+156 fC of slewing charge, and the window needs 7.7 uS and 1.0 uA. The differential in-band noise is 25.6 uV,
+far below the 150 uV row, and the smallest Cs that the row allows at the worst factor of equation (10) is
+6.7 fF per side. Middle-node parasitics are zero unless given (--ca, --cb), and the MiM corners are not
+applied.
+
+Current saving at equal noise
+-----------------------------
+
+The conventional integrator is sized to the CP design's noise: its Cs is found by bisection with
+Ci = 2 Cs, each candidate with the gm that its own window needs and the noise at that gm. The OTA current
+follows gm at a fixed ratio of slew current to gm. ``figpump model design`` at commit a1a513b:
+
+=================== ================== ============ ============ ==================
+Case                conventional Cs    gm, CP       gm, conv.    ratio conv. / CP
+=================== ================== ============ ============ ==================
+specified load      191.6 fF           7.68 uS      11.51 uS     1.50
+no external load    195.1 fF           4.99 uS      8.67 uS      1.74
+capacitors only     198.4 fF           1.99 uS      5.40 uS      2.72
+=================== ================== ============ ============ ==================
+
+With the 100 fF load the ratio is at the top of the plan's 1.2 to 1.5. Even with the capacitors alone it
+stays below the paper's 4, because the CP integrator slews a larger step on its plate (2 vfs against vfs)
+and the settling budget is partly slewing, which does not scale with CL/beta alone. The stretch row asks for
+3. The saving study will sweep the load and the noise target.
+
+Not modelled
+------------
+
+- Flicker noise and the excess thermal noise of the folded cascode's current sources. The OTA has 16kT/(3 gm)
+  only.
+- Charge injection and clock feedthrough.
+- Ron that changes with the signal. Each switch has one fixed resistance.
+- Finite OTA gain, except through Rout where it is given.

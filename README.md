@@ -18,7 +18,16 @@ make signoff    # build the schematics and layouts from the sizing record and si
 make test       # the project's own tests
 ```
 
-`.ci/run` runs both, checks that the committed schematics match the record, and prints `signoff/pending`.
+`.ci/run` runs both, checks that the committed schematics match the record, prints the equation model's
+tables (`make model`), and prints `signoff/pending`.
+
+The equation model (`doc/equation_model.rst`) has a command of its own:
+
+```
+.venv/bin/python -m figpump model table1    # Table I of the CP paper: noise of both integrators
+.venv/bin/python -m figpump model table2    # Table II: CP noise against the bottom-plate parasitic
+.venv/bin/python -m figpump model design    # loading, settling, noise and current ratio at a design point
+```
 
 ## Tools
 
@@ -30,5 +39,6 @@ line of SIGNOFF OPEN means that every failing item is listed in `signoff/pending
 
 ## Status
 
-Only the transmission gate (`cp_tgate`) and the capacitor array (`cp_caparray`) exist so far. Everything of
+The equation model exists, and of the circuit only the transmission gate (`cp_tgate`) and the capacitor
+array (`cp_caparray`). Everything of
 the specification that is not built or not met is listed in `signoff/pending`.

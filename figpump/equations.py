@@ -291,15 +291,17 @@ def fluctuation(phase, temp, part):
     return basis @ solve_continuous_lyapunov(reduced, -drive) @ basis.T
 
 
-def node_charge(phase, node, voltages):
-    """Charge on the plates at one node, for node voltages as a vector in the phase's order."""
+def charge_weights(phase, node):
+    """Vector w such that w . V is the charge on the plates at one node."""
     index = {name: i for i, name in enumerate(phase.nodes)}
-    total = 0.0
+    weights = np.zeros(len(index))
     for a, b, farads in phase.capacitors:
         for near, far in ((a, b), (b, a)):
             if near == node:
-                total += farads * (voltages[index[near]] - (voltages[index[far]] if far in index else 0.0))
-    return total
+                weights[index[near]] += farads
+                if far in index:
+                    weights[index[far]] -= farads
+    return weights
 
 
 @dataclass(frozen=True)
@@ -309,6 +311,7 @@ class Circuit:
     sampling: Phase
     integrating: Phase
     delivers: str
+    ci: float
 
 
 @dataclass(frozen=True)
@@ -366,7 +369,7 @@ def circuit(kind, cs1, ci, ron, gm, temp, cs2=None, rout=None, psd=None, parasit
                      sampling_switches)
     integrating = Phase(nodes, plates + (("vg", "out", ci),) + grounded, integrating_switches,
                         ("vg", "out", gm, rout, psd))
-    return Circuit(kind, sampling, integrating, delivers)
+    return Circuit(kind, sampling, integrating, delivers, ci)
 
 
 def switched_noise(circuit_, temp):
@@ -379,12 +382,12 @@ def switched_noise(circuit_, temp):
     """
     temp = _value("T", temp)
     sampling, integrating = circuit_.sampling, circuit_.integrating
+    weights = charge_weights(integrating, circuit_.delivers)
 
     def delivered(start, sources):
         after = settle(integrating, island_charges(integrating, start), sources)
         before = np.array([start.get(node, 0.0) for node in integrating.nodes])
-        return node_charge(integrating, circuit_.delivers, after) - node_charge(
-            integrating, circuit_.delivers, before)
+        return weights @ (after - before)
 
     # SIGNAL
     def step(vin, ref):
@@ -398,20 +401,11 @@ def switched_noise(circuit_, temp):
     sampled = sensitivity @ fluctuation(sampling, temp, "switches") @ sensitivity
 
     # PHASE 2
-    index = {node: i for i, node in enumerate(integrating.nodes)}
-    weights = np.zeros(len(index))
-    for a, b, farads in integrating.capacitors:
-        for near, far in ((a, b), (b, a)):
-            if near == circuit_.delivers:
-                weights[index[near]] += farads
-                if far in index:
-                    weights[index[far]] -= farads
     parts = [weights @ fluctuation(integrating, temp, part) @ weights for part in ("switches", "ota")]
 
     scale = 1 / gain_in ** 2
-    ci = next(farads for a, b, farads in integrating.capacitors if {a, b} == {"vg", "out"})
-    return SwitchedResult(Noise(sampled * scale, parts[0] * scale, parts[1] * scale), gain_in, gain_ref, ci,
-                          circuit_.kind)
+    return SwitchedResult(Noise(sampled * scale, parts[0] * scale, parts[1] * scale), gain_in, gain_ref,
+                          circuit_.ci, circuit_.kind)
 
 
 # PAPER'S CASES

@@ -17,7 +17,8 @@ on the output besides Ci,
 
    beta = Ci/(Ci + Cvg),   CL = Cext + Ci Cvg/(Ci + Cvg)
 
-which with no other load are equations (3) and (4). Cvg holds the stack, the input pair's gate, the
+which with no other load are equations (3) and (4). A capacitance Cm on the CP middle node makes the stack
+Cs2 (Cs1 + Cm)/(Cs1 + Cs2 + Cm). Cvg holds the stack, the input pair's gate, the
 virtual-ground wiring and, for the CP integrator only, the substrate capacitance of the Cs2 bottom plate,
 which the plan turns to the virtual ground. Cext holds the load, the CMFB capacitors, the OTA's output node
 and the Ci bottom plate. The required gm is w(-3dB) CL/beta (equation (2)).
@@ -32,7 +33,8 @@ OTA), turned into input-referred noise by equations (9) to (11). It assumes a la
 and no capacitance beside the integrating ones.
 
 The switched-network model takes each phase as a linear RC network with the OTA as a transconductance with
-16kT/(3 gm) at its input. Nodes joined only by closed switches form islands, whose charge the phase conserves.
+16kT/(3 gm) at its input. That is the paper's figure for one side, so the differential OTA noise is twice the
+input pair's own, as if the current sources added as much as the pair. Nodes joined only by closed switches form islands, whose charge the phase conserves.
 Each phase is long against its time constants, so it ends settled, plus a stationary fluctuation that
 follows from a Lyapunov equation on the subspace where the island charges are zero. The figure is the
 variance of the charge that the last phase-2 switch (S7, or S4 of the conventional integrator) delivers
@@ -109,10 +111,15 @@ that fits the window is
 
    gm = (CL/T) ((Vslew - r/beta)/r + ln((r/beta)/e)/beta)
 
-with e the allowed error, 0.02 % of the output step as the plan sets for the design. At the review's point
+with e the allowed error, 0.02 % of the output step as the plan sets for the design. The slewing charge is
+the slew distance times CL, of which (Vslew - r/beta) CL is carried at the full slew current. The OTA is
+taken as a hard current limit. An input pair with a tanh law leaves slewing more gently, and ends with more
+error at the same gm. At the review's point
 (R5: a 99 fF pair, 185 fF beside Ci on the output, 5 fF on the virtual ground) the model gives beta 0.565,
 CL/beta 481 fF, a 0.320 V kick, 0.166 V the wrong way and 0.566 V of slew on 272 fF, 9.5 uS, 74 ns of
-slewing and a 50.5 ns time constant, all within the review's rounding of its own figures.
+slewing and a 50.5 ns time constant, all within the review's rounding of its own figures. The plan's kick
+of about 0.3 V and 77 ns of slew belong to that 99 fF pair. With the 30 fF pair of the design point below,
+the kick is 0.43 V, the slew takes 109 ns, and the time constant must be 47 ns.
 
 Design point
 ------------
@@ -141,7 +148,8 @@ Ci and no plate capacitance the same point gives 349 fF. The 0.431 V kick leaves
 156 fC of slewing charge, and the window needs 7.7 uS and 1.0 uA. The differential in-band noise is 25.6 uV,
 far below the 150 uV row, and the smallest Cs that the row allows at the worst factor of equation (10) is
 6.7 fF per side. Middle-node parasitics are zero unless given (--ca, --cb), and the MiM corners are not
-applied.
+applied. The settling step takes the middle node's capacitance only as a load on the stack and leaves out
+the charge that it carries from phase 1.
 
 Current saving at equal noise
 -----------------------------

@@ -79,6 +79,7 @@ class Phase2:
     stack: float  # sampling capacitance seen from the virtual ground
     cvg: float    # everything on the virtual ground but Ci
     cext: float   # everything on the output but Ci
+    divider: float = 1.0  # share of a driven-plate step that reaches the stack, below 1 with a middle-node load
 
     @property
     def beta(self):
@@ -93,21 +94,21 @@ class Phase2:
         return self.cl / self.beta
 
 
-def phase2(kind, cs, ci, loads=Loads()):
+def phase2(kind, cs, ci, loads=Loads(), cmid=0.0):
     """Feedback factor and load of the integration phase, equations (3) and (4) with the loads added.
 
-    The CP stack is Cs1 = Cs2 = Cs/2 in series. Its Cs2 bottom plate goes to the virtual ground, while the
-    conventional Cs turns its top plate there. Ci turns its bottom plate to the output.
+    The CP stack is Cs1 = Cs2 = Cs/2 in series, with cmid on the middle node. Its Cs2 bottom plate goes to the
+    virtual ground, while the conventional Cs turns its top plate there. Ci turns its bottom plate to the
+    output.
     """
-    cs, ci = _value("Cs", cs), _value("Ci", ci)
-    if _kind(kind) == "cp":
-        stack = cs / 4
-        cvg = stack + loads.cin + loads.cwire + loads.plate * cs / 2
-    else:
-        stack = cs
-        cvg = stack + loads.cin + loads.cwire
+    cs, ci, cmid = _value("Cs", cs), _value("Ci", ci), _value("middle-node capacitance", cmid, zero=True)
     cext = loads.cload + loads.ccmfb + loads.cout + loads.plate * ci
-    return Phase2(kind, cs, ci, stack, cvg, cext)
+    if _kind(kind) == "conv":
+        return Phase2(kind, cs, ci, cs, cs + loads.cin + loads.cwire, cext)
+    half = cs / 2
+    stack = half * (half + cmid) / (cs + cmid)
+    cvg = stack + loads.cin + loads.cwire + loads.plate * half
+    return Phase2(kind, cs, ci, stack, cvg, cext, half / (half + cmid))
 
 
 def required_gm(w3db, state):
@@ -491,7 +492,7 @@ class Settling:
     wrong_way: float    # output step at p2d, same sense as the kick
     final: float        # settled output step, opposite sense
     slew: float         # distance the output travels
-    charge: float       # slewing charge, slew times CL
+    charge: float       # slew times CL; the part carried at the full slew current is (slew - linear) CL
     linear: float       # error at which slewing ends
     error: float        # allowed error at the end of the window
     gm: float
@@ -507,15 +508,16 @@ def settling_budget(state, vfs, target, window, slew_ratio):
     At p2d the driven plate steps by 2 vfs in the CP integrator (p2 has already joined the middle node, which
     doubles the sampled input at the floating bottom of Cs1) and by vfs in the conventional one. The output
     first follows the virtual ground through Ci, then slews with I = slew_ratio gm until its error is
-    slew_ratio/beta, and settles exponentially from there.
+    slew_ratio/beta, and settles exponentially from there. The OTA is taken as a hard current limit. A pair
+    with a tanh law leaves slewing more gently and ends with more error at the same gm.
     """
     vfs, target = _value("vfs", vfs), _value("settling target", target)
     window, slew_ratio = _value("window", window), _value("slew ratio", slew_ratio)
     bottom = 2 * vfs if state.kind == "cp" else vfs
     series_out = state.ci * state.cext / (state.ci + state.cext)
-    kick = bottom * state.stack / (state.cvg + series_out)
+    kick = bottom * state.divider * state.stack / (state.cvg + series_out)
     wrong_way = kick * state.ci / (state.ci + state.cext)
-    final = bottom * state.stack / state.ci
+    final = bottom * state.divider * state.stack / state.ci
     slew = final + wrong_way
     error = target * final
     linear = slew_ratio / state.beta
@@ -543,7 +545,7 @@ class Design:
     cmid: dict = field(default_factory=dict)  # extra capacitance on s1top and s2top, CP only
 
     def state(self):
-        return phase2(self.kind, self.cs, self.ci, self.loads)
+        return phase2(self.kind, self.cs, self.ci, self.loads, sum(self.cmid.values()))
 
     def circuit(self, gm, temp):
         loads = self.loads

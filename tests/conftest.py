@@ -30,3 +30,8 @@ def pdk_root():
     if not root or not Path(root).is_dir():
         pytest.fail("PDK_ROOT is not set to the kit folder")
     return Path(root)
+
+
+def near(expected, rel=1e-6):
+    """pytest.approx without its absolute floor of 1e-12, which would pass any femtofarad."""
+    return pytest.approx(expected, rel=rel, abs=0)

@@ -5,6 +5,7 @@ import sys
 import pytest
 
 from figpump import spec
+from conftest import near
 
 
 @pytest.fixture
@@ -20,13 +21,13 @@ def write(tmp_path, text):
 
 def test_project_specification(root):
     specification = spec.load(root / "signoff/cp_integrator.limits.toml")
-    assert specification.noise_max == pytest.approx(150e-6)
+    assert specification.noise_max == near(150e-6)
     assert (specification.band, specification.fs) == (4e3, 1.024e6)
-    assert specification.osr == pytest.approx(128)
-    assert specification.temp == pytest.approx(300.15)
-    assert specification.cload == pytest.approx(100e-15)
-    assert specification.vfs == pytest.approx(0.8)
-    assert specification.settle_max == pytest.approx(1e-3)
+    assert specification.osr == near(128)
+    assert specification.temp == near(300.15)
+    assert specification.cload == near(100e-15)
+    assert specification.vfs == near(0.8)
+    assert specification.settle_max == near(1e-3)
 
 
 def test_missing_file_names_it(tmp_path):
@@ -78,7 +79,7 @@ def test_model_command_prints_json(root):
     assert result.returncode == 0, result.stderr
     report = json.loads(result.stdout)
     cp, conventional = report["designs"]
-    assert cp["noise_uv"] == pytest.approx(conventional["noise_uv"], rel=1e-4)
+    assert cp["noise_uv"] == near(conventional["noise_uv"], rel=1e-4)
     assert [row["case"] for row in report["saving"]] == ["specified load", "no external load", "capacitors only"]
 
 

@@ -53,7 +53,7 @@ network model.
 Table I
 ~~~~~~~
 
-``figpump model table1`` at commit a1a513b (Cs = 8 pF, Ron = 200 ohm, 300 K, OSR 128):
+``figpump model table1`` at commit 435cc6a (Cs = 8 pF, Ron = 200 ohm, 300 K, OSR 128):
 
 ============ ========= =============== ============== ============== ============ =================
 Integrator   gm (mA/V) equation (dBV)  network (dBV)  paper calc.    paper sim.   equation - calc.
@@ -72,7 +72,7 @@ Section V-A does not give Ron, the load or the place of each parasitic. We take 
 no load, the bottom-plate parasitic on the bottom of Cs1 and of Cs2, a quarter of it on each top plate at the
 middle node, and 20 fF at each switch terminal. Two switches meet at each plate node and one at the virtual
 ground. The row without parasitics has no switch parasitics either, because the paper's figure for it comes
-from a run with none. ``figpump model table2`` at commit a1a513b (gm = 0.5 mA/V, Rout = 2 Mohm):
+from a run with none. ``figpump model table2`` at commit 435cc6a (gm = 0.5 mA/V, Rout = 2 Mohm):
 
 ================ ============== ============ ================ ========
 Bottom plate (%) network (dBV)  paper (dBV)  network - paper  k
@@ -142,7 +142,7 @@ slew current over gm   0.13 V       the plan's 1.3 uA and 10 uS
 settling target        0.02 %       the plan's design target
 ====================== ============ ================================================================
 
-At these defaults (commit a1a513b) the CP integrator has beta 0.694 and CL/beta 363 fF, inside the plan's
+At these defaults (commit 435cc6a) the CP integrator has beta 0.694 and CL/beta 363 fF, inside the plan's
 350 to 500 fF. Note that the lower end depends on the CMFB and plate figures. With the review's 85 fF beside
 Ci and no plate capacitance the same point gives 349 fF. The 0.431 V kick leaves 0.620 V of slew and
 156 fC of slewing charge, and the window needs 7.7 uS and 1.0 uA. The differential in-band noise is 25.6 uV,
@@ -156,7 +156,7 @@ Current saving at equal noise
 
 The conventional integrator is sized to the CP design's noise: its Cs is found by bisection with
 Ci = 2 Cs, each candidate with the gm that its own window needs and the noise at that gm. The OTA current
-follows gm at a fixed ratio of slew current to gm. ``figpump model design`` at commit a1a513b:
+follows gm at a fixed ratio of slew current to gm. ``figpump model design`` at commit 435cc6a:
 
 =================== ================== ============ ============ ==================
 Case                conventional Cs    gm, CP       gm, conv.    ratio conv. / CP

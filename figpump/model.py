@@ -72,7 +72,7 @@ def table2_text(rows):
     return "\n".join(lines)
 
 
-def designs(arguments, specification):
+def cp_design(arguments, specification):
     cload = specification.cload if arguments.cload is None else arguments.cload * FEMTO
     loads = eq.Loads(cin=arguments.cgate * FEMTO, cwire=arguments.cwire * FEMTO, cload=cload,
                      ccmfb=arguments.ccmfb * FEMTO, cout=arguments.cout * FEMTO, plate=arguments.plate / 100)
@@ -112,7 +112,7 @@ def design_report(arguments):
     specification = spec.load(arguments.spec)
     clocking = eq.Clocking(specification.fs)
     target = arguments.target / 100
-    cp = designs(arguments, specification)
+    cp = cp_design(arguments, specification)
     conventional = eq.equal_noise_conventional(cp, specification, target, clocking)
     report = {
         "spec": str(specification.path),

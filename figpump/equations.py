@@ -273,12 +273,15 @@ def fluctuation(phase, temp, part):
                     column[index[node]] = sign / ohms
             columns.append(column)
             intensities.append(2 * BOLTZMANN * temp * ohms)  # two-sided 4kTR
-    elif part == "ota" and phase.ota:
-        node_in, node_out, gm, _, psd = phase.ota
-        column = np.zeros(size)
-        column[index[node_out]] = -gm
-        columns.append(column)
-        intensities.append(psd / 2)
+    elif part == "ota":
+        if phase.ota:
+            node_in, node_out, gm, _, psd = phase.ota
+            column = np.zeros(size)
+            column[index[node_out]] = -gm
+            columns.append(column)
+            intensities.append(psd / 2)
+    else:
+        raise ModelError(f"noise part {part!r} is not 'switches' or 'ota'")
     if not columns:
         return np.zeros((size, size))
 

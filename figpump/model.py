@@ -40,10 +40,6 @@ def add_arguments(parser):
                             help=f"{text}, {unit}" + (f" (default {default:g})" if default is not None else ""))
 
 
-def _db(value, osr):
-    return 10 * math.log10(value / osr)
-
-
 def table1_text(rows):
     lines = [f"Table I: Cs = 8 pF, Ron = 200 ohm, {eq.PAPER_TEMP:g} K, OSR {eq.PAPER_OSR}, input-referred in band",
              "integrator  gm (mA/V)  equation (dBV)  network (dBV)  paper calc (dBV)  paper sim (dBV)  "
@@ -113,8 +109,21 @@ def design_report(arguments):
     clocking = eq.Clocking(specification.fs)
     target = arguments.target / 100
     cp = cp_design(arguments, specification)
-    conventional = eq.equal_noise_conventional(cp, specification, target, clocking)
-    report = {
+
+    # EQUAL-NOISE CURRENT RATIO
+    saving, conventional = [], None
+    cases = (("specified load", cp.loads), ("no external load", dataclasses.replace(cp.loads, cload=0.0)),
+             ("capacitors only", eq.Loads()))
+    for name, loads in cases:
+        ours = dataclasses.replace(cp, loads=loads)
+        theirs = eq.equal_noise_conventional(ours, specification, target, clocking)
+        conventional = conventional or theirs
+        gm_cp = eq.evaluate(ours, specification, target, clocking)[1].gm
+        gm_conv = eq.evaluate(theirs, specification, target, clocking)[1].gm
+        saving.append({"case": name, "conv_cs_ff": theirs.cs / FEMTO, "gm_cp_us": gm_cp * 1e6,
+                       "gm_conv_us": gm_conv * 1e6, "ota_current_ratio": gm_conv / gm_cp})
+
+    return {
         "spec": str(specification.path),
         "noise_max_uv": specification.noise_max * 1e6,
         "osr": specification.osr,
@@ -124,20 +133,8 @@ def design_report(arguments):
         "smallest_cs_ff": eq.smallest_cs(specification.noise_max, specification.osr, specification.temp) / FEMTO,
         "designs": [_figures(cp, specification, target, clocking),
                     _figures(conventional, specification, target, clocking)],
-        "saving": [],
+        "saving": saving,
     }
-
-    # EQUAL-NOISE CURRENT RATIO
-    cases = (("specified load", cp.loads), ("no external load", dataclasses.replace(cp.loads, cload=0.0)),
-             ("capacitors only", eq.Loads()))
-    for name, loads in cases:
-        ours = dataclasses.replace(cp, loads=loads, cmid={})
-        theirs = eq.equal_noise_conventional(ours, specification, target, clocking)
-        gm_cp = eq.evaluate(ours, specification, target, clocking)[1].gm
-        gm_conv = eq.evaluate(theirs, specification, target, clocking)[1].gm
-        report["saving"].append({"case": name, "conv_cs_ff": theirs.cs / FEMTO, "gm_cp_us": gm_cp * 1e6,
-                                 "gm_conv_us": gm_conv * 1e6, "ota_current_ratio": gm_conv / gm_cp})
-    return report
 
 
 def design_text(report):

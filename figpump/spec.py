@@ -39,9 +39,13 @@ def _row(rows, path, figure):
     return found[0]
 
 
+def _name(row, key, where):
+    return f"{row.get('name', row.get('figure'))}.{key if where is None else where + '.' + key}"
+
+
 def _number(row, path, key, where=None):
     table = row if where is None else row.get(where, {})
-    name = f"{row.get('name', row.get('figure'))}.{key if where is None else where + '.' + key}"
+    name = _name(row, key, where)
     if not isinstance(table, dict) or key not in table:
         raise SpecError(f"{path}: {name} is missing")
     value = table[key]
@@ -53,7 +57,7 @@ def _number(row, path, key, where=None):
 def _positive(row, path, key, where=None):
     value = _number(row, path, key, where)
     if value <= 0:
-        raise SpecError(f"{path}: {row.get('name')}.{key} = {value:g} must be above 0")
+        raise SpecError(f"{path}: {_name(row, key, where)} = {value:g} must be above 0")
     return value
 
 

@@ -253,6 +253,7 @@ def test_design_places_its_loads():
     (lambda: eq.passive_gain(1.0, float("nan"), 0.0), "Ca"),
     (lambda: eq.coefficient("unknown", 1e-13, 1e-13), "unknown"),
     (lambda: eq.Clocking(1e9).window, "window"),
+    (lambda: eq.fluctuation(eq.circuit("cp", 1e-13, 1e-13, 1e3, 1e-5, 300).sampling, 300, "switch"), "switch"),
 ])
 def test_bad_input_names_it(call, name):
     with pytest.raises(eq.ModelError, match=name):

@@ -50,6 +50,8 @@ def test_garbled_file_names_it(tmp_path, limits):
     ('max = 0.1\nunit = "%"', 'max = 0.0\nunit = "%"', "settling.max = 0 must be above 0"),
     ("at = {cload = 1e-13, vfs = 0.8}\n\n[[spec]]\nname = \"ota_gain\"",
      "at = {cload = 1e-13}\n\n[[spec]]\nname = \"ota_gain\"", "settling.at.vfs is missing"),
+    ("at = {cload = 1e-13, vfs = 0.8}\n\n[[spec]]\nname = \"ota_gain\"",
+     "at = {cload = -1e-13, vfs = 0.8}\n\n[[spec]]\nname = \"ota_gain\"", "settling.at.cload = -1e-13 must be above 0"),
     ('figure = "settle.error_pct"', 'figure = "settle.error"', "no \\[\\[spec\\]\\] row of settle.error_pct"),
 ])
 def test_bad_specification_names_the_row(tmp_path, limits, old, new, message):

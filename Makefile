@@ -31,6 +31,7 @@ layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.tcl build/sizing.tcl
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	mkdir -p build/gds build/magic
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/magic/$*.log 2>&1 </dev/null \
 		|| { tail -n 30 build/magic/$*.log; exit 1; }
 	@test -s $@ || { tail -n 30 build/magic/$*.log; echo "magic wrote no $@"; exit 1; }

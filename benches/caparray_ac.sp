@@ -22,6 +22,8 @@ vvss vss 0 dc 0 ac 0
 set num_threads=1
 * one port driven at a time, the current into every other port gives its capacitance to the driven one, in fF
 * a vector lives only in the plot that made it, so the capacitors are carried across analyses in variables
+set others = ( n p )
+let k = 0
 foreach side p n
 
   * CAPACITORS
@@ -48,23 +50,46 @@ foreach side p n
   echo "split_mismatch_pct = $&mismatch"
 
   * MIDDLE-NODE TERMINALS
-  * the other middle terminal is joined to this one in phase 2 and is left out of the parasitic
-  foreach middle s1 s2
-    alter @vs1top_{$side}[acmag] = 0
-    alter @v{$middle}top_{$side}[acmag] = 1
-    ac lin 1 1meg 1meg
-    let total = -imag(i(v{$middle}top_{$side}))/(2*pi*1e-9)
-    * the driven port reads minus its total, so this sum is minus what goes to every other net
-    let joined = imag(i(vs1top_{$side})) + imag(i(vs2top_{$side})) + imag(i(v{$middle}bot_{$side}))
-    let parasitic = -100*joined/(2*pi*1e-9)/$cs1
-    echo "{$middle}top_{$side}_total_ff = $&total"
-    echo "mid{$middle}_parasitic_pct = $&parasitic"
-    foreach port s1top_p s1bot_p s2top_p s2bot_p itop_p ibot_p s1top_n s1bot_n s2top_n s2bot_n itop_n ibot_n vss
-      let coupling = 100*imag(i(v{$port}))/(2*pi*1e-9)/$cs1
-      echo "{$middle}top_{$side}_to_{$port}_pct = $&coupling"
-    end
-    alter @v{$middle}top_{$side}[acmag] = 0
+  * each coupling is weighted by the step across it on the full-scale step over the terminal's own step, with
+  * the charge it passes into a virtual ground in phase 2 counted too; doc/cell_limits.rst derives the table.
+  * A coupling that returns charge counts 0, the terminal's own capacitor and the other middle terminal,
+  * which is the same node in phase 2, are left out.
+  let k = k + 1
+  set kk = $&k
+  set other = $others[$kk]
+  alter @vs1top_{$side}[acmag] = 1
+  ac lin 1 1meg 1meg
+  foreach port s1top_p s1bot_p s2top_p s2bot_p itop_p ibot_p s1top_n s1bot_n s2top_n s2bot_n itop_n ibot_n vss
+    let c_{$port} = imag(i(v{$port}))/(2*pi*1e-9)
+    let coupling = 100*c_{$port}/$cs1
+    echo "s1top_{$side}_to_{$port}_pct = $&coupling"
   end
+  let total = -c_s1top_{$side}
+  let plain = 100*(total - c_s1bot_{$side} - c_s2top_{$side})/$cs1
+  let weighted = c_vss + 2*c_ibot_{$side} + 4*c_s1bot_{$other} + 2*c_s1top_{$other} + 3*c_s2top_{$other}
+  let weighted = weighted + 3*c_s2bot_{$other} + 3*c_itop_{$other}
+  let weighted = 100*weighted/$cs1
+  echo "s1top_{$side}_total_ff = $&total"
+  echo "mids1_unweighted_pct = $&plain"
+  echo "mids1_parasitic_pct = $&weighted"
+  alter @vs1top_{$side}[acmag] = 0
+
+  alter @vs2top_{$side}[acmag] = 1
+  ac lin 1 1meg 1meg
+  foreach port s1top_p s1bot_p s2top_p s2bot_p itop_p ibot_p s1top_n s1bot_n s2top_n s2bot_n itop_n ibot_n vss
+    let c_{$port} = imag(i(v{$port}))/(2*pi*1e-9)
+    let coupling = 100*c_{$port}/$cs1
+    echo "s2top_{$side}_to_{$port}_pct = $&coupling"
+  end
+  let total = -c_s2top_{$side}
+  let plain = 100*(total - c_s2bot_{$side} - c_s1top_{$side})/$cs1
+  let weighted = c_vss + 1.5*c_ibot_{$side} + 2.5*c_s1bot_{$other} + 1.5*c_s1top_{$other} + 2*c_s2top_{$other}
+  let weighted = weighted + 3*c_s2bot_{$other} + 3*c_itop_{$other} + 0.5*c_ibot_{$other}
+  let weighted = 100*weighted/$cs1
+  echo "s2top_{$side}_total_ff = $&total"
+  echo "mids2_unweighted_pct = $&plain"
+  echo "mids2_parasitic_pct = $&weighted"
+  alter @vs2top_{$side}[acmag] = 0
 end
 .endc
 .end

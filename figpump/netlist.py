@@ -9,74 +9,93 @@ PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 SIDES = ("p", "n")
-CAPACITORS = ("i", "s1", "s2")  # largest first, so it lands nearest the centre
+CAPACITORS = ("i", "s1", "s2")
 CAPARRAY_PORTS = [f"{name}_{side}" for side in SIDES
                   for name in ("s1top", "s1bot", "s2top", "s2bot", "itop", "ibot")] + ["vss"]
 TGATE_PORTS = ["a", "b", "ck", "ckb", "vdd", "vss"]
+DUMMY = "dummy"
 
 
 def _units(capacitor, name):
     return {"s1": capacitor.cs1_units, "s2": capacitor.cs2_units, "i": capacitor.ci_units}[name]
 
 
-def core_shape(capacitor):
-    """Rows and columns of the signal units, as square as the count allows.
+def _check_array(capacitor):
+    units = (capacitor.cs1_units, capacitor.cs2_units, capacitor.ci_units)
+    where = f"capacitor units {', '.join(map(str, units))} (cs1, cs2, ci)"
+    if capacitor.cs1_units != capacitor.cs2_units:
+        raise sizing_record.SizingError(f"{where}: the array draws Cs1 and Cs2 as one row each, so they need equal counts")
+    if capacitor.cs1_units < 2:
+        raise sizing_record.SizingError(f"{where}: a bottom plate leaves between two units of its own row, "
+                                        "so Cs1 needs at least 2 units")
+    if capacitor.ci_units % (2 * capacitor.cs1_units):
+        raise sizing_record.SizingError(f"{where}: Ci fills whole rows of {capacitor.cs1_units} above and below "
+                                        "the split capacitors, so it needs a multiple of 2 cs1")
+    if capacitor.dummy_ring != 1:
+        raise sizing_record.SizingError(f"capacitor.dummy_ring = {capacitor.dummy_ring}: the array draws one ring "
+                                        "of dummies")
 
-    Two odd unit counts need an even number of rows and of columns, because only then do two symmetric pairs
-    sit next to the centre.
-    """
-    odd = sum(_units(capacitor, name) % 2 for name in CAPACITORS)
-    total = 2 * sum(_units(capacitor, name) for name in CAPACITORS)
-    shapes = [(rows, total // rows) for rows in range(1, int(total ** 0.5) + 1) if total % rows == 0]
-    if odd == 2:
-        shapes = [(rows, columns) for rows, columns in shapes if rows % 2 == 0 and columns % 2 == 0]
-    return shapes[-1]
+
+def array_rows(capacitor):
+    """Group of each core row of one side, top to bottom: Ci above, Cs1, Cs2, Ci below."""
+    _check_array(capacitor)
+    half = capacitor.ci_units // (2 * capacitor.cs1_units)
+    return ["i"] * half + ["s1", "s2"] + ["i"] * half
 
 
 def capacitor_pattern(capacitor):
-    """Grid of group names (s1_p, i_n, ...) in which every group is paired by point symmetry about the centre.
+    """Grid of the whole array, dummies included: the p half on the left, the n half its mirror image on the
+    right, a column of dummies between them and a ring of dummies round both.
 
-    A group with an odd unit count shares one symmetric pair with its other side, so the centroids of its p and
-    n halves sit half a pair apart, next to the centre.
+    Each row of a half holds one capacitor, so Cs1 and Cs2 are each one row and Ci is split into equal rows
+    above and below them. Ci and Cs1 + Cs2 then share their centroid exactly, and Cs1 and Cs2 sit half a pitch
+    either side of it.
     """
-    rows, columns = core_shape(capacitor)
-
-    # SYMMETRIC PAIRS, NEAREST THE CENTRE FIRST
-    centre = ((rows - 1) / 2, (columns - 1) / 2)
-    pairs = []
-    for row in range(rows):
-        for column in range(columns):
-            mirror = (rows - 1 - row, columns - 1 - column)
-            if (row, column) < mirror:
-                pairs.append(((row, column), mirror))
-    pairs.sort(key=lambda pair: ((pair[0][0] - centre[0]) ** 2 + (pair[0][1] - centre[1]) ** 2, pair[0]))
-
-    # PAIR TOKENS, SPLIT ONES FIRST, THEN ROUND ROBIN OVER THE GROUPS
-    split = [(f"{name}_p", f"{name}_n") for name in CAPACITORS if _units(capacitor, name) % 2]
-    queues = [[(f"{name}_{side}",) * 2] * (_units(capacitor, name) // 2) for name in CAPACITORS for side in SIDES]
-    tokens = list(split)
-    while any(queues):
-        for queue in queues:
-            if queue:
-                tokens.append(queue.pop())
-
-    grid = [[None] * columns for _ in range(rows)]
-    places = {}
-    for (first, second), (name_first, name_second) in zip(pairs, tokens):
-        grid[first[0]][first[1]] = name_first
-        grid[second[0]][second[1]] = name_second
-        places.setdefault(name_first, []).append(first)
-        places.setdefault(name_second, []).append(second)
-
-    # EVERY CENTROID WITHIN ONE UNIT OF THE CENTRE
-    for name, spots in places.items():
-        row = sum(spot[0] for spot in spots) / len(spots)
-        column = sum(spot[1] for spot in spots) / len(spots)
-        if (row - centre[0]) ** 2 + (column - centre[1]) ** 2 > 1.0 + 1e-9:
-            raise sizing_record.SizingError(
-                f"capacitor units {capacitor.cs1_units}, {capacitor.cs2_units}, {capacitor.ci_units} (cs1, cs2, ci): "
-                f"the centroid of {name} lands more than one unit from the centre; make one more count even")
+    columns = capacitor.cs1_units
+    rows = array_rows(capacitor)
+    width = 2 * columns + 3
+    grid = [[DUMMY] * width]
+    for name in rows:
+        grid.append([DUMMY] + [f"{name}_p"] * columns + [DUMMY] + [f"{name}_n"] * columns + [DUMMY])
+    grid.append([DUMMY] * width)
     return grid
+
+
+def array_exits(capacitor):
+    """Where each capacitor leaves the array, as (group, row, column, gap) in the full grid.
+
+    Both plates of a capacitor leave together on the outer edge of its half, the p half to the left and the n
+    half to the right, where the switches of that side sit. They leave from the outer unit of the row along the
+    row gap named by gap ('above' or 'below'): the top plate on a metal4 track and the bottom plate on a wider
+    metal2 track right under it, so that the track of a middle terminal sees its own capacitor's bottom plate
+    and not the substrate. The two middle terminals take the gaps away from each other, and Ci the gap under
+    its lower half, towards the OTA.
+    """
+    rows = array_rows(capacitor)
+    columns = capacitor.cs1_units
+    upper, lower, last = rows.index("s1") + 1, rows.index("s2") + 1, len(rows)
+    exits = []
+    for side, column in (("p", 1), ("n", 2 * columns + 1)):
+        exits += [(f"s1_{side}", upper, column, "above"), (f"s2_{side}", lower, column, "below"),
+                  (f"i_{side}", last, column, "below")]
+    return exits
+
+
+def array_joins(capacitor):
+    """How the halves of Ci above and below the split capacitors meet, as (net, layer, column, rows).
+
+    The top plates meet on a metal4 strap over the middle column of dummies, each side on its own half of it,
+    and the bottom plates on metal2 under the inner column of their side, where the bottom plates of Cs1 and
+    Cs2 lie between it and every top plate. Neither passes a middle terminal of the other side.
+    """
+    rows = array_rows(capacitor)
+    columns = capacitor.cs1_units
+    ci_rows = [index + 1 for index, name in enumerate(rows) if name == "i"]
+    middle = columns + 1
+    joins = []
+    for side, inner in (("p", columns), ("n", columns + 2)):
+        joins += [(f"itop_{side}", "m4", middle, *ci_rows), (f"ibot_{side}", "m2", inner, *ci_rows)]
+    return joins
 
 
 def _source(record):
@@ -115,14 +134,14 @@ def caparray_spice(record):
 
 
 def dummy_count(capacitor):
-    rows, columns = core_shape(capacitor)
-    ring = capacitor.dummy_ring
-    return (rows + 2 * ring) * (columns + 2 * ring) - rows * columns
+    return sum(row.count(DUMMY) for row in capacitor_pattern(capacitor))
 
 
 def layout_parameters(record):
     capacitor, switch = record.capacitor, record.switch
     pattern = " ".join("{" + " ".join(row) + "}" for row in capacitor_pattern(capacitor))
+    exits = " ".join("{" + " ".join(str(item) for item in place) + "}" for place in array_exits(capacitor))
+    joins = " ".join("{" + " ".join(str(item) for item in place) + "}" for place in array_joins(capacitor))
     values = {
         "unit_w": capacitor.unit_w_um, "unit_l": capacitor.unit_l_um, "dummy_ring": capacitor.dummy_ring,
         "nmos_w": switch.nmos_w_um, "nmos_l": switch.nmos_l_um,
@@ -131,6 +150,8 @@ def layout_parameters(record):
     lines = [f"# Generated by figpump.netlist from {_source(record)}; do not edit, run make netlist."]
     lines += [f"set sizing({key}) {value:g}" for key, value in values.items()]
     lines.append(f"set sizing(pattern) {{{pattern}}}")
+    lines.append(f"set sizing(exits) {{{exits}}}")
+    lines.append(f"set sizing(joins) {{{joins}}}")
     return "\n".join(lines) + "\n"
 
 

@@ -2,21 +2,30 @@ source build/sizing.tcl
 
 set unit_w $sizing(unit_w)
 set unit_l $sizing(unit_l)
-set ring $sizing(dummy_ring)
 set pattern $sizing(pattern)
+set exits $sizing(exits)
+set joins $sizing(joins)
 
 # RULES AND SPACINGS (um)
-set plate_surround 0.2   ;# metal3 beyond capm
+set plate_surround 0.26  ;# metal3 beyond capm of a signal unit (capm.3 asks 0.14)
+set dummy_surround 0.14  ;# metal3 beyond capm of a dummy
 set contact_inset 0.2    ;# capm beyond the top-plate via3 field
-set unit_gap 1.6         ;# capm to capm, so bottom plates stay 1.2 apart
-set mim_clear 1.4        ;# capm to metal3 of another net (1.34 in both decks)
+set pad_inset 0.195      ;# capm beyond the metal4 pad
+set unit_gap 1.6         ;# capm to capm, so another net's metal3 stays 1.34 from a capm (capm.11)
+set exit_gap 2.4         ;# a row gap that carries exits
 set wire 0.4
-set m2_space 0.3
-set m4_space 0.6         ;# wider than the rule to cut coupling between top-plate tracks
-set bus_space 0.6
+set exit_wire 0.3        ;# metal4 exit of a top plate, at the width rule
+set shield 2.0           ;# metal2 exit of a bottom plate, under its top plate's exit
+set bottom_reach 0.8     ;# the bottom plate's pin lies this far beyond the top plate's
+set bridge 1.0           ;# metal4 joining two top plates of one capacitor
+set strap 1.0            ;# metal4 strap joining the halves of Ci
+set strap_in 0.5         ;# strap edge inside the capm of the middle column
+set join_high 0.7        ;# height of a bottom-plate join in its row, as a share of the unit
+set dummy_contact 1.2    ;# contact field of a dummy's top plate, at its tie
 set tie_reach 0.6        ;# dummy plate extension that carries its own via3
-set ring_offset 1.5      ;# capm edge to guard-ring centre
-set ring_margin 1.0      ;# outer bus to guard-ring centre
+set via_in 0.31          ;# via3 centre beyond the capm edge of a dummy
+set ring_offset 1.0      ;# capm edge to guard-ring centre
+set pin_reach 1.8        ;# capm edge to the end of a top plate's exit, beyond the guard ring
 
 # GEOMETRY HELPERS
 proc um {value} {
@@ -46,25 +55,6 @@ proc bottom_net {group} {
     return ${kind}bot_$side
 }
 
-# middle-node plates take the tracks and buses nearest the array
-proc net_rank {net first_side} {
-    regexp {^(s1|s2|i)(top|bot)_(p|n)$} $net -> kind plate side
-    set rank [lsearch {s1 s2 i} $kind]
-    return [expr {2 * $rank + ($side eq $first_side ? 0 : 1)}]
-}
-
-proc sort_nets {nets first_side} {
-    set keyed {}
-    foreach net [lsort -unique $nets] {
-        lappend keyed [list [net_rank $net $first_side] $net]
-    }
-    set sorted {}
-    foreach item [lsort -integer -index 0 $keyed] {
-        lappend sorted [lindex $item 1]
-    }
-    return $sorted
-}
-
 # GRID
 set rows [llength $pattern]
 set columns [llength [lindex $pattern 0]]
@@ -73,240 +63,103 @@ foreach row $pattern {
         error "sizing(pattern) has rows of unequal length"
     }
 }
-set full_rows [expr {$rows + 2 * $ring}]
-set full_columns [expr {$columns + 2 * $ring}]
+foreach q [list 0 [expr {$rows - 1}]] {
+    foreach group [lindex $pattern $q] {
+        if {$group ne "dummy"} {error "sizing(pattern) has no ring of dummies"}
+    }
+}
 
 proc group_at {q a} {
-    global pattern ring rows columns
-    set r [expr {$q - $ring}]
-    set c [expr {$a - $ring}]
-    if {$r < 0 || $r >= $rows || $c < 0 || $c >= $columns} {
-        return dummy
+    global pattern rows columns
+    if {$q < 0 || $q >= $rows || $a < 0 || $a >= $columns} {
+        return none
     }
-    return [lindex $pattern $r $c]
+    return [lindex $pattern $q $a]
 }
 
-# even core columns route into the channel on their right, odd ones into the channel on their left
-proc channel_after {c} {
-    global columns
-    return [expr {$c >= 0 && $c < $columns && $c % 2 == 0}]
+for {set a 0} {$a < $columns} {incr a} {
+    set column_x($a) [expr {$a * ($unit_w + $unit_gap)}]
 }
-
-# CHANNEL CONTENTS
-# each half holds the tracks of one core column, measured from that column's capm edge
-proc half_layout {c} {
-    global pattern rows columns wire m2_space m4_space mim_clear
-    set first_side [expr {2 * $c < $columns ? "p" : "n"}]
-    set tops {}
-    set bottoms {}
-    for {set r 0} {$r < $rows} {incr r} {
-        set group [lindex $pattern $r $c]
-        lappend tops [top_net $group]
-        lappend bottoms [bottom_net $group]
-    }
-    set tops [sort_nets $tops $first_side]
-    set bottoms [sort_nets $bottoms $first_side]
-
-    set m2_offsets {}
-    set offset [expr {0.35 + $wire / 2.0}]
-    foreach net $bottoms {
-        lappend m2_offsets $offset
-        set offset [expr {$offset + $wire + $m2_space}]
-    }
-    set m2_end [expr {$offset - $m2_space - $wire / 2.0}]
-
-    set via_offset [expr {$mim_clear + $wire / 2.0}]
-    set offset [expr {max($via_offset + $wire / 2.0, $m2_end) + $m4_space + $wire / 2.0}]
-    set m4_offsets {}
-    foreach net $tops {
-        lappend m4_offsets $offset
-        set offset [expr {$offset + $wire + $m4_space}]
-    }
-    set extent [expr {$offset - $m4_space - $wire / 2.0}]
-    return [dict create tops $tops bottoms $bottoms m2 $m2_offsets m4 $m4_offsets \
-        via $via_offset extent $extent]
+# a row gap that an exit runs along is wider, so the exit keeps away from the dummies on either side of it
+set used_gaps {}
+foreach place $exits {
+    lassign $place group q a where
+    lappend used_gaps [expr {$where eq "above" ? $q - 1 : $q}]
 }
-
-# COLUMN AND ROW PLACES
-set halves [dict create]
-for {set c 0} {$c < $columns} {incr c} {
-    dict set halves $c [half_layout $c]
+set y 0.0
+for {set q [expr {$rows - 1}]} {$q >= 0} {incr q -1} {
+    set row_y($q) $y
+    set row_gap($q) [expr {[lsearch $used_gaps [expr {$q - 1}]] >= 0 ? $exit_gap : $unit_gap}]
+    set y [expr {$y + $unit_l + $row_gap($q)}]
 }
-
-set x 0.0
-for {set a 0} {$a < $full_columns} {incr a} {
-    set column_x($a) $x
-    set c [expr {$a - $ring}]
-    set gap $unit_gap
-    if {[channel_after $c]} {
-        set left [dict get $halves $c extent]
-        set right $mim_clear
-        if {$c + 1 < $columns} {
-            set right [dict get $halves [expr {$c + 1}] extent]
-        }
-        set gap [expr {$left + $m4_space + $right}]
-    }
-    set channel_gap($a) $gap
-    set x [expr {$x + $unit_w + $gap}]
-}
-
-for {set q 0} {$q < $full_rows} {incr q} {
-    set row_y($q) [expr {($full_rows - 1 - $q) * ($unit_l + $unit_gap)}]
-}
+set array_left 0.0
+set array_right [expr {$column_x([expr {$columns - 1}]) + $unit_w}]
+set array_bottom 0.0
+set array_top [expr {$row_y(0) + $unit_l}]
 
 load cp_caparray -silent
 drc off
 
 # UNITS
-for {set q 0} {$q < $full_rows} {incr q} {
-    for {set a 0} {$a < $full_columns} {incr a} {
+for {set q 0} {$q < $rows} {incr q} {
+    for {set a 0} {$a < $columns} {incr a} {
         set x0 $column_x($a)
         set y0 $row_y($q)
         set x1 [expr {$x0 + $unit_w}]
         set y1 [expr {$y0 + $unit_l}]
-        rect m3 [expr {$x0 - $plate_surround}] [expr {$y0 - $plate_surround}] \
-            [expr {$x1 + $plate_surround}] [expr {$y1 + $plate_surround}]
+        set around [expr {[group_at $q $a] eq "dummy" ? $dummy_surround : $plate_surround}]
+        rect m3 [expr {$x0 - $around}] [expr {$y0 - $around}] [expr {$x1 + $around}] [expr {$y1 + $around}]
         rect mimcap $x0 $y0 $x1 $y1
+        if {[group_at $q $a] eq "dummy"} continue
         rect mimcc [expr {$x0 + $contact_inset}] [expr {$y0 + $contact_inset}] \
             [expr {$x1 - $contact_inset}] [expr {$y1 - $contact_inset}]
-        set inset [expr {$contact_inset - 0.005}]
-        rect m4 [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+        rect m4 [expr {$x0 + $pad_inset}] [expr {$y0 + $pad_inset}] [expr {$x1 - $pad_inset}] [expr {$y1 - $pad_inset}]
     }
 }
 
-# CORE STUBS AND TRACKS
-# the top plate leaves on metal4, drops to metal3 clear of the capm to cross the tracks before
-# its own, and rises again; the bottom plate runs out on metal3 and drops onto its metal2 track
-set top_tracks {}
-set bottom_tracks {}
-for {set c 0} {$c < $columns} {incr c} {
-    set half [dict get $halves $c]
-    set a [expr {$c + $ring}]
-    if {$c % 2 == 0} {
-        set edge [expr {$column_x($a) + $unit_w}]
-        set direction 1.0
-    } else {
-        set edge $column_x($a)
-        set direction -1.0
-    }
-    set via_x [expr {$edge + $direction * [dict get $half via]}]
-    set top_low {}
-    set bottom_high {}
+# a dummy's top plate takes its contact and metal4 only where it is tied, so no metal4 of vss lies beside the
+# signal units and the exits
+proc dummy_pad {x y} {
+    global dummy_contact pad_inset contact_inset
+    set half [expr {$dummy_contact / 2}]
+    rect mimcc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set half [expr {$half + $contact_inset - $pad_inset}]
+    rect m4 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
 
-    for {set r 0} {$r < $rows} {incr r} {
-        set group [lindex $pattern $r $c]
-        set y0 $row_y([expr {$r + $ring}])
-        set top_y [expr {$y0 + 0.25 * $unit_l}]
-        set bottom_y [expr {$y0 + 0.75 * $unit_l}]
-
-        set t [lsearch [dict get $half tops] [top_net $group]]
-        set track_x [expr {$edge + $direction * [lindex [dict get $half m4] $t]}]
-        set plate_x [expr {$edge - $direction * 1.0}]
-        if {$t == 0} {
-            rect m4 $plate_x [expr {$top_y - $wire / 2}] \
-                [expr {$track_x + $direction * $wire / 2}] [expr {$top_y + $wire / 2}]
-        } else {
-            rect m4 $plate_x [expr {$top_y - $wire / 2}] \
-                [expr {$via_x + $direction * $wire / 2}] [expr {$top_y + $wire / 2}]
-            rect m3 [expr {$via_x - $direction * $wire / 2}] [expr {$top_y - $wire / 2}] \
-                [expr {$track_x + $direction * $wire / 2}] [expr {$top_y + $wire / 2}]
-            square via3 $via_x $top_y 0.32
-            square via3 $track_x $top_y 0.32
+# JOINS INSIDE A CAPACITOR
+# two neighbouring units of one capacitor share their metal3 across the gap, and their top plates meet on a
+# metal4 bridge; both stay over the capacitor's own plates, so they add to it and to no other net
+for {set q 0} {$q < $rows} {incr q} {
+    for {set a 0} {$a < $columns} {incr a} {
+        set group [group_at $q $a]
+        if {$group eq "dummy"} continue
+        set x0 $column_x($a)
+        set y0 $row_y($q)
+        set x1 [expr {$x0 + $unit_w}]
+        set y1 [expr {$y0 + $unit_l}]
+        set xm [expr {($x0 + $x1) / 2}]
+        set ym [expr {($y0 + $y1) / 2}]
+        if {[group_at $q [expr {$a + 1}]] eq $group} {
+            set next_x $column_x([expr {$a + 1}])
+            rect m3 $x1 [expr {$y0 - $plate_surround}] $next_x [expr {$y1 + $plate_surround}]
+            rect m4 [expr {$x1 - 1.0}] [expr {$ym - $bridge / 2}] [expr {$next_x + 1.0}] [expr {$ym + $bridge / 2}]
         }
-        if {![dict exists $top_low $t] || $top_y < [dict get $top_low $t]} {
-            dict set top_low $t $top_y
-        }
-
-        set b [lsearch [dict get $half bottoms] [bottom_net $group]]
-        set track_x [expr {$edge + $direction * [lindex [dict get $half m2] $b]}]
-        rect m3 $edge [expr {$bottom_y - $wire / 2}] \
-            [expr {$track_x + $direction * $wire / 2}] [expr {$bottom_y + $wire / 2}]
-        square via2 $track_x $bottom_y 0.28
-        if {![dict exists $bottom_high $b] || $bottom_y > [dict get $bottom_high $b]} {
-            dict set bottom_high $b $bottom_y
+        if {[group_at [expr {$q + 1}] $a] eq $group} {
+            set next_y [expr {$row_y([expr {$q + 1}]) + $unit_l}]
+            rect m3 [expr {$x0 - $plate_surround}] $next_y [expr {$x1 + $plate_surround}] $y0
+            rect m4 [expr {$xm - $bridge / 2}] [expr {$next_y - 1.0}] [expr {$xm + $bridge / 2}] [expr {$y0 + 1.0}]
         }
     }
-
-    dict for {t low} $top_low {
-        set net [lindex [dict get $half tops] $t]
-        lappend top_tracks [list $net [expr {$edge + $direction * [lindex [dict get $half m4] $t]}] $low]
-    }
-    dict for {b high} $bottom_high {
-        set net [lindex [dict get $half bottoms] $b]
-        lappend bottom_tracks [list $net [expr {$edge + $direction * [lindex [dict get $half m2] $b]}] $high]
-    }
-}
-
-# BUSES
-proc net_span {tracks net} {
-    set low {}
-    set high {}
-    foreach track $tracks {
-        lassign $track name x
-        if {$name ne $net} continue
-        if {$low eq {} || $x < $low} {set low $x}
-        if {$high eq {} || $x > $high} {set high $x}
-    }
-    return [list $low $high]
-}
-
-proc track_nets {tracks} {
-    set nets {}
-    foreach track $tracks {lappend nets [lindex $track 0]}
-    return $nets
-}
-
-set array_top [expr {$row_y(0) + $unit_l}]
-set array_bottom $row_y([expr {$full_rows - 1}])
-set array_left $column_x(0)
-set array_right [expr {$column_x([expr {$full_columns - 1}]) + $unit_w}]
-
-set bus_pitch [expr {$wire + $bus_space}]
-set bus_y [dict create]
-set k 0
-foreach net [sort_nets [track_nets $top_tracks] p] {
-    dict set bus_y $net [expr {$array_top + $mim_clear + $wire / 2 + $k * $bus_pitch}]
-    incr k
-}
-set top_edge [expr {$array_top + $mim_clear + $k * $bus_pitch - $bus_space}]
-set k 0
-foreach net [sort_nets [track_nets $bottom_tracks] p] {
-    dict set bus_y $net [expr {$array_bottom - $mim_clear - $wire / 2 - $k * $bus_pitch}]
-    incr k
-}
-set bottom_edge [expr {$array_bottom - $mim_clear - $k * $bus_pitch + $bus_space}]
-
-foreach track $top_tracks {
-    lassign $track net x low
-    set y [dict get $bus_y $net]
-    rect m4 [expr {$x - $wire / 2}] [expr {$low - $wire / 2}] [expr {$x + $wire / 2}] [expr {$y + $wire / 2}]
-    square via3 $x $y 0.32
-}
-foreach track $bottom_tracks {
-    lassign $track net x high
-    set y [dict get $bus_y $net]
-    rect m2 [expr {$x - $wire / 2}] [expr {$y - $wire / 2}] [expr {$x + $wire / 2}] [expr {$high + $wire / 2}]
-    square via2 $x $y 0.28
-}
-
-dict for {net y} $bus_y {
-    if {[lsearch [track_nets $top_tracks] $net] >= 0} {
-        lassign [net_span $top_tracks $net] low high
-    } else {
-        lassign [net_span $bottom_tracks $net] low high
-    }
-    set middle [expr {($low + $high) / 2}]
-    set half_length [expr {max(($high - $low + $wire) / 2, 0.5)}]
-    rect m3 [expr {$middle - $half_length}] [expr {$y - $wire / 2}] \
-        [expr {$middle + $half_length}] [expr {$y + $wire / 2}]
-    set bus_label($net) [list $middle $y]
 }
 
 # DUMMIES
-# each dummy shorts its top plate to its own bottom plate on the side facing out of the array,
-# and neighbouring dummy plates are merged on metal3 into one vss net
-for {set q 0} {$q < $full_rows} {incr q} {
-    for {set a 0} {$a < $full_columns} {incr a} {
+# each dummy shorts its top plate to its own bottom plate; the top and bottom rows and the middle column are
+# merged on metal3, and each dummy of the outer columns is strapped to the guard ring on its own, which keeps
+# the row gaps of those columns clear for the exits
+set middle_column [expr {$columns / 2}]
+for {set q 0} {$q < $rows} {incr q} {
+    for {set a 0} {$a < $columns} {incr a} {
         if {[group_at $q $a] ne "dummy"} continue
         set x0 $column_x($a)
         set y0 $row_y($q)
@@ -314,37 +167,44 @@ for {set q 0} {$q < $full_rows} {incr q} {
         set y1 [expr {$y0 + $unit_l}]
         set xm [expr {($x0 + $x1) / 2}]
         set ym [expr {($y0 + $y1) / 2}]
-        set via_in 0.31   ;# via3 centre beyond the capm edge, 0.15 clear of it
 
-        if {$q < $ring} {
-            rect m3 [expr {$x0 - $plate_surround}] $y1 [expr {$x1 + $plate_surround}] [expr {$y1 + $tie_reach}]
+        if {$q == 0} {
+            rect m3 [expr {$x0 - $dummy_surround}] $y1 [expr {$x1 + $dummy_surround}] [expr {$y1 + $tie_reach}]
             rect m4 [expr {$xm - $wire / 2}] [expr {$y1 - 1.0}] [expr {$xm + $wire / 2}] [expr {$y1 + $via_in + $wire / 2}]
             square via3 $xm [expr {$y1 + $via_in}] 0.32
-        } elseif {$q >= $rows + $ring} {
-            rect m3 [expr {$x0 - $plate_surround}] [expr {$y0 - $tie_reach}] [expr {$x1 + $plate_surround}] $y0
+            dummy_pad $xm [expr {$y1 - $contact_inset - $dummy_contact / 2}]
+        } elseif {$q == $rows - 1} {
+            rect m3 [expr {$x0 - $dummy_surround}] [expr {$y0 - $tie_reach}] [expr {$x1 + $dummy_surround}] $y0
             rect m4 [expr {$xm - $wire / 2}] [expr {$y0 - $via_in - $wire / 2}] [expr {$xm + $wire / 2}] [expr {$y0 + 1.0}]
             square via3 $xm [expr {$y0 - $via_in}] 0.32
-        } elseif {$a < $ring} {
-            rect m3 [expr {$x0 - $tie_reach}] [expr {$y0 - $plate_surround}] $x0 [expr {$y1 + $plate_surround}]
+            dummy_pad $xm [expr {$y0 + $contact_inset + $dummy_contact / 2}]
+        } elseif {$a == 0} {
+            rect m3 [expr {$x0 - $tie_reach}] [expr {$y0 - $dummy_surround}] $x0 [expr {$y1 + $dummy_surround}]
             rect m4 [expr {$x0 - $via_in - $wire / 2}] [expr {$ym - $wire / 2}] [expr {$x0 + 1.0}] [expr {$ym + $wire / 2}]
             square via3 [expr {$x0 - $via_in}] $ym 0.32
-        } else {
-            rect m3 $x1 [expr {$y0 - $plate_surround}] [expr {$x1 + $tie_reach}] [expr {$y1 + $plate_surround}]
+            dummy_pad [expr {$x0 + $contact_inset + $dummy_contact / 2}] $ym
+        } elseif {$a == $columns - 1} {
+            rect m3 $x1 [expr {$y0 - $dummy_surround}] [expr {$x1 + $tie_reach}] [expr {$y1 + $dummy_surround}]
             rect m4 [expr {$x1 - 1.0}] [expr {$ym - $wire / 2}] [expr {$x1 + $via_in + $wire / 2}] [expr {$ym + $wire / 2}]
             square via3 [expr {$x1 + $via_in}] $ym 0.32
+            dummy_pad [expr {$x1 - $contact_inset - $dummy_contact / 2}] $ym
+        } else {
+            # a dummy inside the array ties in the merged gap below it
+            set gap_y [expr {$y0 - $row_gap([expr {$q + 1}]) / 2}]
+            rect m4 [expr {$xm - $wire / 2}] [expr {$gap_y - $wire / 2}] [expr {$xm + $wire / 2}] [expr {$y0 + 1.0}]
+            square via3 $xm $gap_y 0.32
+            dummy_pad $xm [expr {$y0 + $contact_inset + $dummy_contact / 2}]
         }
 
-        if {$a + 1 < $full_columns && [group_at $q [expr {$a + 1}]] eq "dummy"} {
-            set next_x [expr {$column_x([expr {$a + 1}]) - $plate_surround}]
-            if {$channel_gap($a) > $unit_gap} {
-                rect m3 $x1 [expr {$ym - $wire / 2}] $next_x [expr {$ym + $wire / 2}]
-            } else {
-                rect m3 $x1 [expr {$y0 - $plate_surround}] $next_x [expr {$y1 + $plate_surround}]
-            }
+        if {($q == 0 || $q == $rows - 1) && [group_at $q [expr {$a + 1}]] eq "dummy"} {
+            rect m3 $x1 [expr {$y0 - $dummy_surround}] $column_x([expr {$a + 1}]) [expr {$y1 + $dummy_surround}]
         }
-        if {$q + 1 < $full_rows && [group_at [expr {$q + 1}] $a] eq "dummy"} {
-            rect m3 [expr {$x0 - $plate_surround}] [expr {$row_y([expr {$q + 1}]) + $unit_l}] \
-                [expr {$x1 + $plate_surround}] $y0
+        if {$a > 0 && $a < $columns - 1 && [group_at [expr {$q + 1}] $a] eq "dummy"} {
+            rect m3 [expr {$x0 - $dummy_surround}] [expr {$row_y([expr {$q + 1}]) + $unit_l}] \
+                [expr {$x1 + $dummy_surround}] $y0
+        }
+        if {$a > 0 && $a < $columns - 1 && $q > 0 && $q < $rows - 1 && [group_at [expr {$q + 1}] $a] ne "dummy"} {
+            error "dummy at row $q column $a has no dummy below it to tie in"
         }
     }
 }
@@ -352,8 +212,8 @@ for {set q 0} {$q < $full_rows} {incr q} {
 # GUARD RING
 set ring_left [expr {$array_left - $ring_offset}]
 set ring_right [expr {$array_right + $ring_offset}]
-set ring_top [expr {$top_edge + $ring_margin}]
-set ring_bottom [expr {$bottom_edge - $ring_margin}]
+set ring_top [expr {$array_top + $ring_offset}]
+set ring_bottom [expr {$array_bottom - $ring_offset}]
 
 proc ring_side {x0 y0 x1 y1} {
     rect psd [expr {$x0 - 0.25}] [expr {$y0 - 0.25}] [expr {$x1 + 0.25}] [expr {$y1 + 0.25}]
@@ -367,10 +227,10 @@ ring_side $ring_left $ring_top $ring_right $ring_top
 ring_side $ring_left $ring_bottom $ring_left $ring_top
 ring_side $ring_right $ring_bottom $ring_right $ring_top
 
-# side dummies reach the ring through a via stack
-for {set q 0} {$q < $full_rows} {incr q} {
+# each dummy of the outer columns reaches the ring through a via stack at its middle
+for {set q 0} {$q < $rows} {incr q} {
     set ym [expr {$row_y($q) + $unit_l / 2}]
-    foreach a [list 0 [expr {$full_columns - 1}]] ring_x [list $ring_left $ring_right] {
+    foreach a [list 0 [expr {$columns - 1}]] ring_x [list $ring_left $ring_right] {
         set x [expr {$a == 0 ? $column_x(0) : $column_x($a) + $unit_w}]
         rect m3 $x [expr {$ym - $wire / 2}] [expr {$ring_x + ($a == 0 ? -1 : 1) * $wire / 2}] [expr {$ym + $wire / 2}]
         square m2 $ring_x $ym $wire
@@ -379,23 +239,139 @@ for {set q 0} {$q < $full_rows} {incr q} {
     }
 }
 
-# PORTS
-set index 1
-set ports {}
-foreach side {p n} {
-    foreach kind {s1 s2 i} {
-        lappend ports ${kind}top_$side ${kind}bot_$side
+# EXITS
+# a net leaves on the outer edge of its half: the p half to the left, the n half to the right
+proc outward {net} {
+    return [expr {[string index $net end] eq "p" ? -1.0 : 1.0}]
+}
+
+proc edge_x {direction distance} {
+    global array_left array_right
+    return [expr {$direction < 0 ? $array_left - $distance : $array_right + $distance}]
+}
+
+set seen {}
+foreach place $exits {
+    set group [lindex $place 0]
+    if {[lsearch $seen $group] >= 0} {error "sizing(exits) has $group twice"}
+    lappend seen $group
+}
+
+foreach place $exits {
+    lassign $place group q a where
+    set top [top_net $group]
+    set bottom [bottom_net $group]
+    set direction [outward $group]
+    if {[group_at $q $a] ne $group} {
+        error "exit of $group: the unit at row $q column $a is [group_at $q $a]"
+    }
+    if {[group_at $q [expr {$a - int($direction)}]] ne $group} {
+        error "exit of $group: the unit at row $q column $a has no unit of its own capacitor inside it"
+    }
+    set x0 $column_x($a)
+    set y0 $row_y($q)
+    set x1 [expr {$x0 + $unit_w}]
+    set y1 [expr {$y0 + $unit_l}]
+    set outer_x [expr {$direction < 0 ? $x0 : $x1}]
+    set end [edge_x $direction $pin_reach]
+    if {$where eq "above"} {
+        set y [expr {$y1 + $row_gap($q) / 2}]
+        set sense 1.0
+        set edge_y $y1
+    } elseif {$where eq "below"} {
+        set y [expr {$y0 - $row_gap([expr {$q + 1}]) / 2}]
+        set sense -1.0
+        set edge_y $y0
+    } else {
+        error "exit of $group: a capacitor leaves above or below its row, not $where"
+    }
+
+    # top plate: a stub from the pad into the row gap, then the track along the gap and out
+    set stub_x [expr {$outer_x - $direction * ($pad_inset + $exit_wire / 2 + 0.05)}]
+    rect m4 [expr {$stub_x - $exit_wire / 2}] [expr {$edge_y - $sense * 1.0}] \
+        [expr {$stub_x + $exit_wire / 2}] [expr {$y + $sense * $exit_wire / 2}]
+    rect m4 [expr {$stub_x - $direction * $exit_wire / 2}] [expr {$y - $exit_wire / 2}] \
+        [expr {$end + $direction * $exit_wire / 2}] [expr {$y + $exit_wire / 2}]
+    set pin($top) [list m4 $end $y]
+
+    # bottom plate: down from the joined metal3 in the gap to the next unit, then under the top plate's track
+    set via_x [expr {$direction < 0 ? $x1 + $unit_gap / 2 : $x0 - $unit_gap / 2}]
+    set via_y [expr {$edge_y - $sense * 0.5}]
+    set bottom_end [edge_x $direction [expr {$pin_reach + $bottom_reach}]]
+    square via2 $via_x $via_y 0.28
+    rect m2 [expr {$via_x - $wire / 2}] [expr {$via_y - $sense * $wire / 2}] [expr {$via_x + $wire / 2}] $y
+    rect m2 [expr {$via_x - $direction * $wire / 2}] [expr {$y - $shield / 2}] \
+        [expr {$bottom_end + $direction * $wire / 2}] [expr {$y + $shield / 2}]
+    set pin($bottom) [list m2 $bottom_end $y]
+}
+
+# JOINS OF THE HALVES OF CI
+# top plates on a metal4 strap over the middle column of dummies, each side on its own half of it; bottom
+# plates on metal2 under the inner column of the side, below the bottom plates of Cs1 and Cs2
+foreach join $joins {
+    set net [lindex $join 0]
+    set layer [lindex $join 1]
+    set a [lindex $join 2]
+    set join_rows [lrange $join 3 end]
+    set direction [outward $net]
+    set x0 $column_x($a)
+    set x1 [expr {$x0 + $unit_w}]
+    set ys {}
+    if {$layer eq "m4"} {
+        if {[group_at [lindex $join_rows 0] $a] ne "dummy"} {
+            error "join of $net: column $a is not the middle column of dummies"
+        }
+        set x [expr {$direction < 0 ? $x0 + $strap_in + $strap / 2 : $x1 - $strap_in - $strap / 2}]
+        set unit_a [expr {$a + int($direction)}]
+        set pad_x [expr {$direction < 0 ? $column_x($unit_a) + $unit_w - 1.0 : $column_x($unit_a) + 1.0}]
+        foreach q $join_rows {
+            if {[top_net [group_at $q $unit_a]] ne $net} {
+                error "join of $net: the unit at row $q column $unit_a is not on $net"
+            }
+            set y [expr {$row_y($q) + $unit_l / 2}]
+            rect m4 $pad_x [expr {$y - $strap / 2}] [expr {$x - $direction * $strap / 2}] [expr {$y + $strap / 2}]
+            lappend ys $y
+        }
+        set ys [lsort -real $ys]
+        rect m4 [expr {$x - $strap / 2}] [expr {[lindex $ys 0] - $strap / 2}] \
+            [expr {$x + $strap / 2}] [expr {[lindex $ys end] + $strap / 2}]
+    } elseif {$layer eq "m2"} {
+        set x [expr {($x0 + $x1) / 2}]
+        set via_x [expr {$direction < 0 ? $x0 - $unit_gap / 2 : $x1 + $unit_gap / 2}]
+        foreach q $join_rows {
+            set group [group_at $q $a]
+            if {[bottom_net $group] ne $net || [group_at $q [expr {$a + int($direction)}]] ne $group} {
+                error "join of $net: the units at row $q next to column $a are not both on $net"
+            }
+            set y [expr {$row_y($q) + $join_high * $unit_l}]
+            square via2 $via_x $y 0.28
+            rect m2 [expr {$via_x + $direction * ($wire / 2 + 0.1)}] [expr {$y - $wire / 2}] \
+                [expr {$x - $direction * $wire / 2}] [expr {$y + $wire / 2}]
+            lappend ys $y
+        }
+        set ys [lsort -real $ys]
+        rect m2 [expr {$x - $wire / 2}] [expr {[lindex $ys 0] - $wire / 2}] \
+            [expr {$x + $wire / 2}] [expr {[lindex $ys end] + $wire / 2}]
+    } else {
+        error "join of $net: unknown layer $layer"
     }
 }
-foreach net $ports {
-    if {![info exists bus_label($net)]} {
-        error "pattern has no unit of $net"
+
+# PORTS
+set index 1
+foreach side {p n} {
+    foreach kind {s1 s2 i} {
+        foreach net [list ${kind}top_$side ${kind}bot_$side] {
+            if {![info exists pin($net)]} {
+                error "sizing(exits) has no exit of $net"
+            }
+            lassign $pin($net) layer x y
+            square $layer $x $y $wire
+            label $net c $layer
+            port make $index
+            incr index
+        }
     }
-    lassign $bus_label($net) x y
-    square m3 $x $y $wire
-    label $net c m3
-    port make $index
-    incr index
 }
 set ym [expr {($ring_top + $ring_bottom) / 2}]
 square m1 $ring_left $ym $wire

@@ -39,8 +39,45 @@ def test_caparray_mismatch_is_unsigned(caparray):
 def test_caparray_middle_parasitics(caparray):
     # the 0.2 fF between the two middle terminals of p is left out, being one node in phase 2
     assert caparray["mids1_parasitic_pct"] == pytest.approx([100 * 0.7 / 70, 100 * 1.44 / 72], rel=1e-5)
-    assert caparray["mids2_parasitic_pct"] == pytest.approx([100 * 0.85 / 70, 100 * 0.72 / 72], rel=1e-5)
+    # s2top_p: 0.35 fF to its own output plate counts 1.5 times, 0.14 fF to its own reference plate returns
+    # charge and counts 0, and 0.36 fF to the other s2top counts twice
+    assert caparray["mids2_parasitic_pct"] == pytest.approx(
+        [100 * (1.5 * 0.35 + 0 * 0.14 + 2 * 0.36) / 70, 100 * (0.36 + 2 * 0.36) / 72], rel=1e-5)
+    assert caparray["mids2_unweighted_pct"] == pytest.approx([100 * 0.85 / 70, 100 * 0.72 / 72], rel=1e-5)
     assert caparray["s2top_p_to_ibot_p_pct"] == pytest.approx([100 * 0.35 / 70], rel=1e-5)
+
+
+@pytest.fixture
+def weighted(root, cases, tmp_path):
+    require_tool("ngspice")
+    deck = bench_with(root, "caparray_ac.sp", cases / "caparray_weighted.spice")
+    return spice.run(deck, tmp_path, "caparray", expect=["mids1_parasitic_pct", "mids2_parasitic_pct"])
+
+
+# Sums by hand, in fF, coupling by coupling with the weight of the table in doc/cell_limits.rst, in the order
+# vss, own output plate, own virtual ground, own other plate, other reference plate, other s1top, other s2top,
+# other Cs2 bottom plate, other virtual ground, other output plate.
+S1TOP_P = 0.5 * 1 + 0.2 * 2 + 0.3 * 0 + 0.1 * 0 + 0.05 * 4 + 0.07 * 2 + 0.04 * 3 + 0.06 * 3 + 0.08 * 3 + 0.09 * 0
+S2TOP_P = 0.3 * 1 + 0.12 * 1.5 + 0.2 * 0 + 0.11 * 0 + 0.03 * 2.5 + 0.03 * 1.5 + 0.02 * 2 + 0.05 * 3 + 0.04 * 3 + 0.06 * 0.5
+S1TOP_N = 0.6 * 1 + 0.1 * 2 + 0.35 * 0 + 0.15 * 0 + 0.02 * 4 + 0.07 * 2 + 0.03 * 3 + 0.07 * 3 + 0.01 * 3 + 0.05 * 0
+S2TOP_N = 0.25 * 1 + 0.15 * 1.5 + 0.1 * 0 + 0.2 * 0 + 0.04 * 2.5 + 0.04 * 1.5 + 0.02 * 2 + 0.02 * 3 + 0.06 * 3 + 0.03 * 0.5
+
+
+def test_weighted_sums_by_hand():
+    assert (S1TOP_P, S2TOP_P, S1TOP_N, S2TOP_N) == pytest.approx((1.78, 0.94, 1.35, 0.93))
+
+
+def test_middle_node_weights(weighted):
+    # each side over its own Cs1: 180 fF on p and 182 fF on n
+    assert weighted["cs1_ff"] == pytest.approx([180, 182], rel=1e-5)
+    assert weighted["mids1_parasitic_pct"] == pytest.approx([100 * S1TOP_P / 180, 100 * S1TOP_N / 182], rel=1e-5)
+    assert weighted["mids2_parasitic_pct"] == pytest.approx([100 * S2TOP_P / 180, 100 * S2TOP_N / 182], rel=1e-5)
+
+
+def test_middle_node_plain_sums(weighted):
+    # every coupling once, the own capacitor and the joined middle terminal left out
+    assert weighted["mids1_unweighted_pct"] == pytest.approx([100 * 1.49 / 180, 100 * 1.45 / 182], rel=1e-5)
+    assert weighted["mids2_unweighted_pct"] == pytest.approx([100 * 0.96 / 180, 100 * 0.91 / 182], rel=1e-5)
 
 
 @pytest.fixture

@@ -39,7 +39,7 @@ def test_cs1_against_mim_model(root, pdk_root, tmp_path):
     bias = kit_parameter("sw_cap_mim_dw", text) * 1e6   # um
     unit = area * (record.unit_w_um + bias) * (record.unit_l_um + bias)
     hand = record.cs1_units * unit
-    assert hand == pytest.approx(2 * 2.0 * 4.15 ** 2)
+    assert hand == pytest.approx(2 * 2.0 * 6.65 ** 2)
 
     netlist = extracted(root, "cp_caparray")
     deck = bench_deck(root, "caparray_ac.sp", netlist)

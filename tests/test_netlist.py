@@ -21,31 +21,65 @@ def centroids(grid):
             for name, spots in places.items()}
 
 
-@pytest.mark.parametrize("cs1, cs2, ci", [(2, 2, 4), (1, 1, 2), (3, 3, 6), (2, 3, 4), (5, 5, 9), (1, 2, 3), (3, 3, 5), (2, 3, 5)])
-def test_pattern_is_common_centroid(record, cs1, cs2, ci):
-    capacitor = replace(record.capacitor, cs1_units=cs1, cs2_units=cs2, ci_units=ci)
+@pytest.mark.parametrize("cs1, ci", [(2, 4), (3, 6), (2, 8), (4, 8)])
+def test_pattern_is_common_centroid_per_side(record, cs1, ci):
+    capacitor = replace(record.capacitor, cs1_units=cs1, cs2_units=cs1, ci_units=ci)
     grid = netlist.capacitor_pattern(capacitor)
-    rows, columns = len(grid), len(grid[0])
     counts = Counter(name for row in grid for name in row)
-    assert None not in counts
-    assert counts == {f"{name}_{side}": units for side in "pn" for name, units in (("s1", cs1), ("s2", cs2), ("i", ci))}
+    assert counts - Counter({"dummy": counts["dummy"]}) == {
+        f"{name}_{side}": units for side in "pn" for name, units in (("s1", cs1), ("s2", cs1), ("i", ci))}
 
-    # every group within one unit pitch of the centre, exactly on it where its count is even
-    centre = ((rows - 1) / 2, (columns - 1) / 2)
-    units = {"s1": cs1, "s2": cs2, "i": ci}
-    for name, (row, column) in centroids(grid).items():
-        distance = ((row - centre[0]) ** 2 + (column - centre[1]) ** 2) ** 0.5
-        assert distance <= 1.0, (name, distance)
-        if units[name.split("_")[0]] % 2 == 0:
-            assert distance == pytest.approx(0.0), name
+    # a ring of dummies, and a column of them between the halves
+    assert set(grid[0]) == set(grid[-1]) == {"dummy"}
+    assert {row[0] for row in grid} == {row[-1] for row in grid} == {"dummy"}
+    assert {row[len(grid[0]) // 2] for row in grid} == {"dummy"}
+
+    # Ci and Cs1 + Cs2 share their centroid exactly on each side; Cs1 and Cs2 are within one pitch of it
+    found = centroids(grid)
+    for side in "pn":
+        ci_centre = found[f"i_{side}"]
+        split = tuple((a + b) / 2 for a, b in zip(found[f"s1_{side}"], found[f"s2_{side}"]))
+        assert split == pytest.approx(ci_centre)
+        for name in ("s1", "s2"):
+            row, column = found[f"{name}_{side}"]
+            assert ((row - ci_centre[0]) ** 2 + (column - ci_centre[1]) ** 2) ** 0.5 <= 1.0
+
+    # the n half is the mirror image of the p half
+    for row in grid:
+        swapped = [name.replace("_p", "_x").replace("_n", "_p").replace("_x", "_n") for name in row[::-1]]
+        assert swapped == row
 
 
 def test_pattern_of_project_record(record):
     grid = netlist.capacitor_pattern(record.capacitor)
-    assert (len(grid), len(grid[0])) == (4, 4)
-    # each row holds both sides, so a gradient along a column hits p and n alike
-    for row in grid:
-        assert {name[-1] for name in row} == {"p", "n"}
+    assert grid[1:-1] == [["dummy", f"{name}_p", f"{name}_p", "dummy", f"{name}_n", f"{name}_n", "dummy"]
+                          for name in ("i", "s1", "s2", "i")]
+
+
+def test_exits_leave_on_the_outer_edge(record):
+    grid = netlist.capacitor_pattern(record.capacitor)
+    width = len(grid[0])
+    for group, row, column, gap in netlist.array_exits(record.capacitor):
+        assert grid[row][column] == group
+        side = group[-1]
+        # the outer unit of its half, next to the ring on its own side
+        assert column == (1 if side == "p" else width - 2)
+    gaps = {group: (row, gap) for group, row, _, gap in netlist.array_exits(record.capacitor)}
+    # the two middle terminals leave through different row gaps, away from each other
+    assert gaps["s1_p"] == (2, "above") and gaps["s2_p"] == (3, "below")
+
+
+@pytest.mark.parametrize("cs1, cs2, ci, dummy_ring, why", [
+    (2, 3, 4, 1, "need equal counts"),
+    (1, 1, 2, 1, "at least 2 units"),
+    (2, 2, 6, 1, "multiple of 2 cs1"),
+    (2, 2, 3, 1, "multiple of 2 cs1"),
+    (2, 2, 4, 2, "one ring of dummies"),
+])
+def test_pattern_refuses_what_it_cannot_draw(record, cs1, cs2, ci, dummy_ring, why):
+    capacitor = replace(record.capacitor, cs1_units=cs1, cs2_units=cs2, ci_units=ci, dummy_ring=dummy_ring)
+    with pytest.raises(sizing.SizingError, match=why):
+        netlist.capacitor_pattern(capacitor)
 
 
 def test_caparray_schematic_counts(record):
@@ -55,9 +89,9 @@ def test_caparray_schematic_counts(record):
     assert units[("s1top_p", "s1bot_p")] == 2
     assert units[("s2top_n", "s2bot_n")] == 2
     assert units[("itop_p", "ibot_p")] == 4
-    assert units[("vss", "vss")] == 6 * 6 - 16
+    assert units[("vss", "vss")] == 6 * 7 - 16
     assert "m=" not in text
-    assert all("w=4 l=4" in line for line in text.splitlines() if line.startswith("x"))
+    assert all("w=6.5 l=6.5" in line for line in text.splitlines() if line.startswith("x"))
 
 
 def test_tgate_schematic(record):
@@ -74,8 +108,10 @@ def test_committed_cells_match_the_record(root, record):
 
 def test_layout_parameters(record):
     text = netlist.layout_parameters(record)
-    assert "set sizing(unit_w) 4\n" in text
-    assert "set sizing(pattern) {{" in text
+    assert "set sizing(unit_w) 6.5\n" in text
+    assert "set sizing(pattern) {{dummy dummy" in text
+    assert "set sizing(exits) {{s1_p 2 1 above}" in text
+    assert "set sizing(joins) {{itop_p m4 3 1 4} {ibot_p m2 2 1 4}" in text
 
 
 def test_cli_reports_bad_record(tmp_path, capsys):
@@ -87,14 +123,14 @@ def test_cli_reports_bad_record(tmp_path, capsys):
     assert "bad.toml: capacitor.unit_l_um is missing" in capsys.readouterr().err
 
 
-def test_pattern_with_a_far_centroid_fails(tmp_path):
+def test_record_the_array_cannot_draw_fails(tmp_path):
     record_path = tmp_path / "odd.toml"
     record_path.write_text("""
 [capacitor]
 unit_w_um = 4.0
 unit_l_um = 4.0
-cs1_units = 1
-cs2_units = 1
+cs1_units = 2
+cs2_units = 2
 ci_units = 3
 dummy_ring = 1
 
@@ -104,5 +140,5 @@ nmos_l_um = 0.5
 pmos_w_um = 1.0
 pmos_l_um = 0.5
 """)
-    with pytest.raises(sizing.SizingError, match=r"odd.toml: capacitor units 1, 1, 3 .*more than one unit from the centre"):
+    with pytest.raises(sizing.SizingError, match=r"odd.toml: capacitor units 2, 2, 3 .*multiple of 2 cs1"):
         netlist.write(record_path, tmp_path / "cells", tmp_path / "sizing.tcl")

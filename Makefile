@@ -2,12 +2,16 @@ PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 VENV = .venv
 PYTHON = $(VENV)/bin/python
-RECORD = sizing/cp_integrator.toml
+RECORD ?= sizing/cp_integrator.toml
+BUILD ?= build
+CELLS_DIR ?= cells
 CELLS = cp_tgate cp_caparray
-SCHEMATICS = $(CELLS:%=cells/%.spice)
-LAYOUTS = $(CELLS:%=build/gds/%.gds)
+SCHEMATICS = $(CELLS:%=$(CELLS_DIR)/%.spice)
+LAYOUTS = $(CELLS:%=$(BUILD)/gds/%.gds)
+CASE_RECORD = tests/cases/sizing_7um.toml
+CASE_BUILD = build/case7
 
-.PHONY: all setup netlist layout test model bench signoff clean
+.PHONY: all setup netlist layout test model bench signoff case clean
 
 all: netlist layout test signoff
 
@@ -20,21 +24,21 @@ $(PYTHON): pyproject.toml
 	touch $@
 
 # SCHEMATICS AND GENERATOR PARAMETERS
-netlist: $(SCHEMATICS) build/sizing.tcl
+netlist: $(SCHEMATICS) $(BUILD)/sizing.tcl
 
-$(SCHEMATICS) build/sizing.tcl &: $(RECORD) figpump/netlist.py figpump/sizing.py $(PYTHON)
-	$(PYTHON) -m figpump netlist $(RECORD)
+$(SCHEMATICS) $(BUILD)/sizing.tcl &: $(RECORD) figpump/netlist.py figpump/sizing.py $(PYTHON)
+	$(PYTHON) -m figpump netlist $(RECORD) --cells $(CELLS_DIR) --parameters $(BUILD)/sizing.tcl
 
 # LAYOUT
 layout: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.tcl build/sizing.tcl
+$(BUILD)/gds/%.gds: layout/%.tcl $(BUILD)/sizing.tcl
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
-	mkdir -p build/gds build/magic
+	mkdir -p $(BUILD)/gds $(BUILD)/magic
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/magic/$*.log 2>&1 </dev/null \
-		|| { tail -n 30 build/magic/$*.log; exit 1; }
-	@test -s $@ || { tail -n 30 build/magic/$*.log; echo "magic wrote no $@"; exit 1; }
+	FIGPUMP_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > $(BUILD)/magic/$*.log 2>&1 </dev/null \
+		|| { tail -n 30 $(BUILD)/magic/$*.log; exit 1; }
+	@test -s $@ || { tail -n 30 $(BUILD)/magic/$*.log; echo "magic wrote no $@"; exit 1; }
 
 test: $(PYTHON) netlist layout
 	$(PYTHON) -m pytest -q
@@ -49,6 +53,11 @@ bench: $(PYTHON)
 
 signoff: netlist layout
 	signoff run signoff/cp_integrator.toml
+
+# the 7 um record of tests/cases, built apart and checked in DRC, LVS and its cell rows
+case: $(PYTHON)
+	$(MAKE) netlist layout RECORD=$(CASE_RECORD) BUILD=$(CASE_BUILD) CELLS_DIR=$(CASE_BUILD)/cells
+	signoff run signoff/cp_integrator.toml -D build=$(CASE_BUILD) -D cells=$(CASE_BUILD)/cells --only drc,lvs,spec
 
 clean:
 	rm -rf build

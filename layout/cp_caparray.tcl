@@ -1,4 +1,5 @@
-source build/sizing.tcl
+set build [expr {[info exists ::env(FIGPUMP_BUILD)] ? $::env(FIGPUMP_BUILD) : "build"}]
+source $build/sizing.tcl
 
 set unit_w $sizing(unit_w)
 set unit_l $sizing(unit_l)
@@ -379,6 +380,6 @@ label vss c m1
 port make $index
 
 # OUTPUT
-file mkdir build/gds
-gds write build/gds/cp_caparray.gds
+file mkdir $build/gds
+gds write $build/gds/cp_caparray.gds
 quit -noprompt

@@ -1,4 +1,5 @@
-source build/sizing.tcl
+set build [expr {[info exists ::env(FIGPUMP_BUILD)] ? $::env(FIGPUMP_BUILD) : "build"}]
+source $build/sizing.tcl
 
 drc off
 snap internal
@@ -105,5 +106,5 @@ pin ckb m2 $ckb [expr {$bottom + 0.1}]
 pin vss m1 [expr {($tie1 + $tie2) / 2}] $ny1
 pin vdd m1 [expr {($px1 + $px2) / 2}] $py2
 
-gds write build/gds/cp_tgate.gds
+gds write $build/gds/cp_tgate.gds
 quit -noprompt

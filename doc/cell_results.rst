@@ -1,57 +1,91 @@
-Cell results of the provisional sizing
-======================================
+Cell results
+============
 
-Figures from ``signoff run signoff/cp_integrator.toml`` of commit c3a316d, on the
-extracted cells, sizing record ``sizing/cp_integrator.toml`` (provisional: 4 x 4 um units, Cs1 = Cs2 = 2 and
-Ci = 4 units per side, switch devices 1/0.5 um). Limits and their derivation are in doc/cell_limits.rst.
-Mismatch was not simulated for these rows.
+Figures from ``signoff run signoff/cp_integrator.toml`` of commit 3b1974b, on the extracted cells, with the
+sizing record ``sizing/cp_integrator.toml`` (6.5 x 6.5 um units, Cs1 = Cs2 = 2 and Ci = 4 units per side,
+switch devices 1/0.5 um). Limits and their derivation are in doc/cell_limits.rst. Mismatch was not simulated
+for these rows.
 
 Layout checks
 -------------
 
-drc, lvs and pex pass for cp_tgate and cp_caparray. Areas: cp_tgate 22.0 um2, cp_caparray 2957 um2. pex
-gives 4.69 fF of wiring in cp_tgate and 151 fF in cp_caparray (coupling capacitance only; wire resistance is
+drc, lvs and pex pass for cp_tgate and cp_caparray. Areas: cp_tgate 22.0 um2, cp_caparray 3166 um2. pex
+gives 4.69 fF of wiring in cp_tgate and 158 fF in cp_caparray (coupling capacitance only; wire resistance is
 not extracted).
 
 Capacitor array
 ---------------
 
-============================ ============= ============ =============== =======
-Row                          Limit         tt           worst (corner)  Status
-============================ ============= ============ =============== =======
-Ci/(Cs1 + Cs2), each side    0.995 - 1.005 1.0027       1.0031 ff_hot   met
-Cs1 against Cs2              <= 4 %        0.010 %      0.011 % ff_hot  met
-middle node s1top, over Cs1  <= 2 %        13.0/13.9 %  16.3 % ff_hot   missed
-middle node s2top, over Cs1  <= 1 %        17.6/18.4 %  21.5 % ff_hot   missed
-============================ ============= ============ =============== =======
+The array is two mirror-image halves, p on the left and n on the right, with a column of dummies between
+them and a ring of dummies round both. Each half holds Ci above, Cs1, Cs2 and Ci below, one capacitor to a
+row, so Ci and Cs1 + Cs2 share their centroid exactly. Every capacitor of a side leaves on that side's outer
+edge, where its switches will sit, along a row gap widened to 2.4 um. The top plate's metal4 exit runs over a
+2 um metal2 exit of its own bottom plate, which takes most of the track's fringe off the substrate. The two
+halves of Ci meet on a metal4 strap over the middle column and a metal2 strap under their inner column.
 
-The two tt figures of a middle node are the p and the n side.
+============================ ============= ========= =============== =======
+Row                          Limit         tt        worst (corner)  Status
+============================ ============= ========= =============== =======
+Ci/(Cs1 + Cs2), each side    0.995 - 1.005 0.99921   0.99909 ff_hot  met
+Cs1 against Cs2              <= 4 %        0.000 %   0.000 %         met
+middle node s1top, weighted  <= 2 %        0.711 %   0.816 % ff_hot  met
+middle node s2top, weighted  <= 1 %        0.696 %   0.799 % ff_hot  met
+============================ ============= ========= =============== =======
 
-At tt Cs1 is 72.1 fF: 68.9 fF of the kit's MiM model (two units of 2 fF/um2 over (4 + 0.15) um squared) and
-3.2 fF of wiring between its own plates, which the test tests/test_hand_calculations.py checks within 1 %.
+The p and n sides read the same, being mirror images. At tt Cs1 is 185.8 fF: 176.9 fF of the kit's MiM
+model and 8.9 fF of wiring between its own plates.
 
-The two middle-node rows miss by a factor of 8 to 20. The largest couplings at tt, from the bench's
-per-coupling print, are s2top_p to s2top_n (7.7 % of Cs1), s1top_p to s1top_n (4.7 %), and each middle node to
-vss (3.3 to 4.4 %). The router of this first layout takes every top plate out on a metal4 track in the
-channel beside its column and up to a metal3 bus above the array, so each middle node carries about 70 um of
-track and a bus that runs 0.6 um from the other side's bus. A middle node with its two units diagonal across
-the centre and joined directly would need about 11 um of wire, near 0.5 fF or 0.7 % of Cs1; the next layout
-puts the Cs2 pairs at the centre, joins each pair directly, and keeps the p and n middle nodes apart. Until
-then both rows stand in signoff/pending with these figures.
+The largest couplings of a middle terminal at tt are to vss (0.65 % of Cs1 from each), most of it the exit
+through the ring of dummies, and to the Ci plate on the virtual ground next to it (0.31 %), which counts 0.
+Taken plain, with every coupling once, the figures are 1.02 % at tt and 1.17 % at ff_hot for both terminals.
+
+The middle-node figures before and after, with the same weighted bench on both layouts:
+
+=================== =========== ================= =========== =================
+Layout              s1top tt    s1top worst       s2top tt    s2top worst
+=================== =========== ================= =========== =================
+4 um, bus router    20.8/25.7 % 30.0 % ff_hot     28.4/33.7 % 39.3 % ff_hot
+6.5 um, this one    0.711 %     0.816 % ff_hot    0.696 %     0.799 % ff_hot
+=================== =========== ================= =========== =================
+
+The first layout (commit 25ff5ed, 2957 um2) took every top plate out to a metal3 bus above the array; its two
+tt figures are the p and the n side. Taken plain, that layout read 13.0/13.9 % and 17.6/18.4 % at tt.
+
+The steps from the first bus-free array to this one, as the weighted s2top figure, were:
+
+- halves of Ci joined by two metal3 columns outside the ring: 1.44 % at tt, with the ratio at 1.00495
+  because the parallel columns put 1.8 fF between Ci's plates;
+- halves of Ci joined inside the array by straps: 0.96 % at tt;
+- guard ring 1 um from the array, exits 0.3 um wide and ending 1.8 um out: 0.97 % at ff_hot;
+- the bottom plate's 1 um metal2 under the top plate's exit: 0.90 % at ff_hot;
+- exit row gaps of 2.4 um: 0.85 %, and with a 2 um metal2: 0.80 % at ff_hot, the layout above.
+
+Four changes raised the vss coupling and were dropped, each against 0.93 to 0.96 % at tt: 3.0 um gaps
+everywhere (1.00 %), metal3 reaching 0.6 or 1.0 um round the units (1.19 and 1.42 %), exits across the dummies
+instead of between them (1.13 %), and the outer dummies' metal3 merged under the exits (1.20 %). Each micron of
+exit over open substrate costs about 0.077 fF, almost all of it fringe from the track's edges.
+
+Seven-micron record
+~~~~~~~~~~~~~~~~~~~
+
+``make case`` builds the record ``tests/cases/sizing_7um.toml`` (7 x 7 um units) into build/case7 and runs
+drc, lvs and the cell rows on it. At commit 3b1974b it is clean in drc and lvs, 3541 um2, with the ratio at
+0.99916 to 0.99936, s1top at 0.659 % (tt) and 0.755 % (ff_hot), and s2top at 0.645 % and 0.739 %.
 
 Switch
 ------
 
-=============================== ========== ========= ================= =======
-Row                             Limit      tt        worst (corner)    Status
-=============================== ========== ========= ================= =======
-largest Ron over the range      <= 46 kohm 13.9 kohm 25.4 kohm ss_cold met
-open switch, at a and at b      <= 0.58 fF 2.22 fF   2.30 fF ss_hot    missed
-closed switch, a and b together <= 2.3 fF  6.45 fF   6.57 fF fs_hot    missed
-=============================== ========== ========= ================= =======
+=============================== =========== ========= ================= =======
+Row                             Limit       tt        worst (corner)    Status
+=============================== =========== ========= ================= =======
+largest Ron over the range      <= 16.7 kohm 13.9 kohm 25.4 kohm ss_cold missed
+open switch, at a and at b      <= 1.52 fF  2.22 fF   2.30 fF ss_hot    missed
+closed switch, a and b together <= 6.11 fF  6.45 fF   6.57 fF fs_hot    missed
+=============================== =========== ========= ================= =======
 
-The capacitance rows miss at the provisional device size. The extracted devices have 0.29 um2 and 2.58 um of
-drain and of source junction each; with the wiring at a (1.0 fF to all other nets) the open switch
-already exceeds its limit before any gate overlap is counted. The limits follow from a 2 % share of the
-coefficient budget at the smallest Cs1 (doc/cell_limits.rst); the optimiser will trade the switch size
-against Cs, and until then both rows stand in signoff/pending with these figures.
+All three rows miss at the provisional 1/0.5 um gate. Ron now misses too, because the larger Cs of the 6.5 um
+record and the 51 ns time constant leave 16.7 kohm where the first record allowed 46 kohm. Both capacitance
+rows relaxed with Cs1, but the extracted devices have 0.29 um2 and 2.58 um of drain and of source junction
+each, and with the wiring at a the open switch still exceeds its limit. No single size meets all three (R12
+of the design review), so the switches are sized by position, each class with its own rows. Until then the
+three rows stand in signoff/pending with these figures.

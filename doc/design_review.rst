@@ -1,9 +1,10 @@
 Design review
 =============
 
-The first review of the plan raised eleven findings. Each row gives the case that fails without the fix, its
-severity, the fix taken into the plan, and what covers it in this repository today. Where nothing covers it
-yet, the row of ``signoff/pending`` that keeps it open is named.
+The first review of the plan raised eleven findings (R1 to R11), and a second round on the switches and the
+middle node five more (R12 to R16). Each row gives the case that fails without the fix, its severity, the fix
+taken into the plan, and what covers it in this repository today. Where nothing covers it yet, the row of
+``signoff/pending`` that keeps it open is named.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +113,52 @@ yet, the row of ``signoff/pending`` that keeps it open is named.
      - In part. The generators read every size from the sizing record through build/sizing.tcl, so a patch
        to them survives a new record. No fault exists yet (pending: figpump:faults:ci_doubled,
        figpump:faults:split_cap_shorted, figpump:faults:input_l_cut).
+   * - R12
+     - The extracted 1/0.5 um gate has Ron x Coff of about 58 ps at the worst corners, where equal switches
+       meeting both the Ron share and the capacitance shares need at most 27 ps at any capacitor size.
+     - blocker
+     - Switches sized by position, each size class a cell with its own rows and each position its own Ron
+       row, with the shares unchanged.
+     - Not yet. The single provisional cp_tgate stands, and at the 6.5 um record it misses all three of its
+       rows (pending: tgate_ron, tgate_off_capacitance, tgate_on_capacitance, with the figures in
+       doc/cell_results.rst).
+   * - R13
+     - A 0.2 fF coupling from s1top_p to the n side's reference plate costs 0.34 % of the coefficient, not
+       the 0.17 % it was booked at, and the coupling between the two s2top nodes counted once.
+     - major
+     - Each coupling weighted by its step on the full-scale step over the terminal's own step, with the
+       charge it passes into a virtual ground; the passive bench on the extracted array and switches is the
+       reference.
+     - In part. benches/caparray_ac.sp weights every coupling by the table of doc/cell_limits.rst, and
+       tests/test_benches.py checks the weighted and plain figures against sums by hand on a stand-in with a
+       coupling from each middle terminal to every other net, unequal on p and n
+       (tests/cases/caparray_weighted.spice). The passive bench that measures the effect by charge needs the
+       switch cells (pending: the coefficient row).
+   * - R14
+     - s1top and s2top are one node only through S6, outside the array, so joining them inside would short
+       the input to vcm, and the route out to the switches was left out of the array's figure.
+     - major
+     - Each middle terminal joins its own units inside the array and leaves next to S2, S3 and S6, with the
+       route counted; the p and n halves may be mirror images with a common centroid each.
+     - The array generator (layout/cp_caparray.tcl, figpump/netlist.py) draws mirror halves with a column of
+       dummies between them; each capacitor leaves on its side's outer edge along its own row gap, and the
+       route to the cell's edge is in the extracted figure. Both middle-node rows are met at the seven
+       corners (0.82 % and 0.80 % at ff_hot, doc/cell_results.rst). tests/test_netlist.py checks the centroids,
+       the mirror and the exits. Placing S2, S3 and S6 at those exits waits for the integrator's layout
+       (pending: figpump:layout:integrator).
+   * - R15
+     - At Cs1 = 58.5 fF a bare 0.42 um gate already exceeds its open-switch share, and with 1 fF of wiring
+       per terminal the switches alone lose 2.6 % at Cs1 = 100 fF against 2 %.
+     - major
+     - Cs1 of about 130 to 190 fF, units of about 6 to 7.5 um.
+     - The record has 6.5 um units, Cs1 of 153 fF at the low MiM corner and 177 fF nominal, and the cell
+       limits are derived again from it (doc/cell_limits.rst). make case builds a 7 um record clean in drc and
+       lvs. Whether near-minimum switches then meet their shares waits for the position classes (pending:
+       tgate_off_capacitance, tgate_on_capacitance).
+   * - R16
+     - The output slews for about 77 ns before the linear settling, so 0.02 % needs 7.8 time constants in
+       399 ns, and the time constant must be at most 51 ns rather than 56 ns.
+     - minor
+     - The time constant is taken from the window minus the slew.
+     - In part. The switch Ron limit is derived from the 51 ns time constant (doc/cell_limits.rst). The
+       settle bench does not exist (pending: the settling row).

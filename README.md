@@ -19,7 +19,9 @@ make test       # the project's own tests
 ```
 
 `.ci/run` runs both, checks that the committed schematics match the record, prints the equation model's
-tables (`make model`) and the behavioural bench's figures (`make bench`), and prints `signoff/pending`.
+tables (`make model`) and the behavioural bench's figures (`make bench`), builds the 7 um record of
+`tests/cases` into `build/case7` and checks it in DRC, LVS and the cell rows (`make case`), and prints
+`signoff/pending`.
 
 The equation model (`doc/equation_model.rst`) has a command of its own:
 

@@ -114,6 +114,11 @@ other middle terminal of its side, which is the same node in phase 2, are left o
 middle node in the integrator, not in this cell. The passive bench on the extracted array and switches
 measures the whole effect by charge and is the reference for these weights.
 
+tests/test_coupling_weights.py puts each coupling of the table, at 1 % of Cs1 and with its mirror image on the
+other side, into the behavioural CP integrator and compares the change of the full-scale coefficient with the
+weights, before returned charge is counted as 0. The twenty couplings agree within 2 %, the rest being the
+second-order term Cp/(2C), and the test allows 5 %.
+
 The Ci plate on the virtual ground sees the terminal's phase-1 step too. In a running integrator that charge
 comes back one cycle later, so it is a feedthrough rather than a change of the coefficient, but a one-cycle
 step bench does see it. Those couplings are counted at the phase-2 weight above.

@@ -132,8 +132,10 @@ taken into the plan, and what covers it in this repository today. Where nothing 
      - In part. benches/caparray_ac.sp weights every coupling by the table of doc/cell_limits.rst, and
        tests/test_benches.py checks the weighted and plain figures against sums by hand on a stand-in with a
        coupling from each middle terminal to every other net, unequal on p and n
-       (tests/cases/caparray_weighted.spice). The passive bench that measures the effect by charge needs the
-       switch cells (pending: the coefficient row).
+       (tests/cases/caparray_weighted.spice). tests/test_coupling_weights.py checks each weight against the
+       change of k in the behavioural integrator with that coupling, within 5 % (all agree within 2 %). The
+       passive bench on the extracted array and switches needs the switch cells (pending: the coefficient
+       row).
    * - R14
      - s1top and s2top are one node only through S6, outside the array, so joining them inside would short
        the input to vcm, and the route out to the switches was left out of the array's figure.

@@ -81,7 +81,8 @@ proc group_at {q a} {
 for {set a 0} {$a < $columns} {incr a} {
     set column_x($a) [expr {$a * ($unit_w + $unit_gap)}]
 }
-# a row gap that an exit runs along is wider, so the exit keeps away from the dummies on either side of it
+
+# a row gap that carries an exit is wider, which keeps the exit further from the dummies beside it
 set used_gaps {}
 foreach place $exits {
     lassign $place group q a where
@@ -90,9 +91,10 @@ foreach place $exits {
 set y 0.0
 for {set q [expr {$rows - 1}]} {$q >= 0} {incr q -1} {
     set row_y($q) $y
-    set row_gap($q) [expr {[lsearch $used_gaps [expr {$q - 1}]] >= 0 ? $exit_gap : $unit_gap}]
+    set row_gap($q) [expr {[lsearch $used_gaps [expr {$q - 1}]] >= 0 ? $exit_gap : $unit_gap}]  ;# above row q
     set y [expr {$y + $unit_l + $row_gap($q)}]
 }
+
 set array_left 0.0
 set array_right [expr {$column_x([expr {$columns - 1}]) + $unit_w}]
 set array_bottom 0.0
@@ -158,7 +160,6 @@ for {set q 0} {$q < $rows} {incr q} {
 # each dummy shorts its top plate to its own bottom plate; the top and bottom rows and the middle column are
 # merged on metal3, and each dummy of the outer columns is strapped to the guard ring on its own, which keeps
 # the row gaps of those columns clear for the exits
-set middle_column [expr {$columns / 2}]
 for {set q 0} {$q < $rows} {incr q} {
     for {set a 0} {$a < $columns} {incr a} {
         if {[group_at $q $a] ne "dummy"} continue

@@ -95,6 +95,16 @@ for {set q [expr {$rows - 1}]} {$q >= 0} {incr q -1} {
     set y [expr {$y + $unit_l + $row_gap($q)}]
 }
 
+# corners and middle of a unit's capm
+proc unit_place {q a} {
+    global column_x row_y unit_w unit_l
+    set x0 $column_x($a)
+    set y0 $row_y($q)
+    set x1 [expr {$x0 + $unit_w}]
+    set y1 [expr {$y0 + $unit_l}]
+    return [list $x0 $y0 $x1 $y1 [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
+}
+
 set array_left 0.0
 set array_right [expr {$column_x([expr {$columns - 1}]) + $unit_w}]
 set array_bottom 0.0
@@ -106,10 +116,7 @@ drc off
 # UNITS
 for {set q 0} {$q < $rows} {incr q} {
     for {set a 0} {$a < $columns} {incr a} {
-        set x0 $column_x($a)
-        set y0 $row_y($q)
-        set x1 [expr {$x0 + $unit_w}]
-        set y1 [expr {$y0 + $unit_l}]
+        lassign [unit_place $q $a] x0 y0 x1 y1
         set around [expr {[group_at $q $a] eq "dummy" ? $dummy_surround : $plate_surround}]
         rect m3 [expr {$x0 - $around}] [expr {$y0 - $around}] [expr {$x1 + $around}] [expr {$y1 + $around}]
         rect mimcap $x0 $y0 $x1 $y1
@@ -137,12 +144,7 @@ for {set q 0} {$q < $rows} {incr q} {
     for {set a 0} {$a < $columns} {incr a} {
         set group [group_at $q $a]
         if {$group eq "dummy"} continue
-        set x0 $column_x($a)
-        set y0 $row_y($q)
-        set x1 [expr {$x0 + $unit_w}]
-        set y1 [expr {$y0 + $unit_l}]
-        set xm [expr {($x0 + $x1) / 2}]
-        set ym [expr {($y0 + $y1) / 2}]
+        lassign [unit_place $q $a] x0 y0 x1 y1 xm ym
         if {[group_at $q [expr {$a + 1}]] eq $group} {
             set next_x $column_x([expr {$a + 1}])
             rect m3 $x1 [expr {$y0 - $plate_surround}] $next_x [expr {$y1 + $plate_surround}]
@@ -163,12 +165,7 @@ for {set q 0} {$q < $rows} {incr q} {
 for {set q 0} {$q < $rows} {incr q} {
     for {set a 0} {$a < $columns} {incr a} {
         if {[group_at $q $a] ne "dummy"} continue
-        set x0 $column_x($a)
-        set y0 $row_y($q)
-        set x1 [expr {$x0 + $unit_w}]
-        set y1 [expr {$y0 + $unit_l}]
-        set xm [expr {($x0 + $x1) / 2}]
-        set ym [expr {($y0 + $y1) / 2}]
+        lassign [unit_place $q $a] x0 y0 x1 y1 xm ym
 
         if {$q == 0} {
             rect m3 [expr {$x0 - $dummy_surround}] $y1 [expr {$x1 + $dummy_surround}] [expr {$y1 + $tie_reach}]
@@ -270,10 +267,7 @@ foreach place $exits {
     if {[group_at $q [expr {$a - int($direction)}]] ne $group} {
         error "exit of $group: the unit at row $q column $a has no unit of its own capacitor inside it"
     }
-    set x0 $column_x($a)
-    set y0 $row_y($q)
-    set x1 [expr {$x0 + $unit_w}]
-    set y1 [expr {$y0 + $unit_l}]
+    lassign [unit_place $q $a] x0 y0 x1 y1
     set outer_x [expr {$direction < 0 ? $x0 : $x1}]
     set end [edge_x $direction $pin_reach]
     if {$where eq "above"} {

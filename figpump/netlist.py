@@ -68,15 +68,16 @@ def array_exits(capacitor):
     half to the right, where the switches of that side sit. They leave from the outer unit of the row along the
     row gap named by gap ('above' or 'below'): the top plate on a metal4 track and the bottom plate on a wider
     metal2 track right under it, so that the track of a middle terminal sees its own capacitor's bottom plate
-    and not the substrate. The two middle terminals take the gaps away from each other, and Ci the gap under
-    its lower half, towards the OTA.
+    and not the substrate. The two middle terminals share the gap between their rows, each on the side of its
+    own row, so that S6 can join them where they leave; being one node in phase 2, they cost nothing side by
+    side. Ci takes the gap under its lower half, towards the OTA.
     """
     rows = array_rows(capacitor)
     columns = capacitor.cs1_units
     upper, lower, last = rows.index("s1") + 1, rows.index("s2") + 1, len(rows)
     exits = []
     for side, column in (("p", 1), ("n", 2 * columns + 1)):
-        exits += [(f"s1_{side}", upper, column, "above"), (f"s2_{side}", lower, column, "below"),
+        exits += [(f"s1_{side}", upper, column, "below"), (f"s2_{side}", lower, column, "above"),
                   (f"i_{side}", last, column, "below")]
     return exits
 

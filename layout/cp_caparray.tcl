@@ -13,7 +13,10 @@ set dummy_surround 0.14  ;# metal3 beyond capm of a dummy
 set contact_inset 0.2    ;# capm beyond the top-plate via3 field
 set pad_inset 0.195      ;# capm beyond the metal4 pad
 set unit_gap 1.6         ;# capm to capm, so another net's metal3 stays 1.34 from a capm (capm.11)
-set exit_gap 2.4         ;# a row gap that carries exits
+set exit_gap 2.4         ;# a row gap that carries one exit
+set pair_gap 3.6         ;# a row gap that carries the exits of the rows on both sides of it
+set pair_offset 0.9      ;# each of those exits off the gap's centre
+set pair_shield 1.4      ;# their metal2
 set wire 0.4
 set exit_wire 0.3        ;# metal4 exit of a top plate, at the width rule
 set shield 2.0           ;# metal2 exit of a bottom plate, under its top plate's exit
@@ -83,15 +86,20 @@ for {set a 0} {$a < $columns} {incr a} {
 }
 
 # a row gap that carries an exit is wider, which keeps the exit further from the dummies beside it
+# and one that carries the exits of both rows beside it holds two tracks
 set used_gaps {}
 foreach place $exits {
     lassign $place group q a where
-    lappend used_gaps [expr {$where eq "above" ? $q - 1 : $q}]
+    if {[string index $group end] eq "p"} {
+        lappend used_gaps [expr {$where eq "above" ? $q - 1 : $q}]
+    }
 }
 set y 0.0
 for {set q [expr {$rows - 1}]} {$q >= 0} {incr q -1} {
     set row_y($q) $y
-    set row_gap($q) [expr {[lsearch $used_gaps [expr {$q - 1}]] >= 0 ? $exit_gap : $unit_gap}]  ;# above row q
+    set users [llength [lsearch -all $used_gaps [expr {$q - 1}]]]
+    set row_gap($q) [lindex [list $unit_gap $exit_gap $pair_gap] $users]  ;# above row q
+    set gap_users($q) $users
     set y [expr {$y + $unit_l + $row_gap($q)}]
 }
 
@@ -270,16 +278,23 @@ foreach place $exits {
     lassign [unit_place $q $a] x0 y0 x1 y1
     set outer_x [expr {$direction < 0 ? $x0 : $x1}]
     set end [edge_x $direction $pin_reach]
+    # in a shared gap each exit keeps to the side of its own row
     if {$where eq "above"} {
-        set y [expr {$y1 + $row_gap($q) / 2}]
+        set gap $q
         set sense 1.0
         set edge_y $y1
     } elseif {$where eq "below"} {
-        set y [expr {$y0 - $row_gap([expr {$q + 1}]) / 2}]
+        set gap [expr {$q + 1}]
         set sense -1.0
         set edge_y $y0
     } else {
         error "exit of $group: a capacitor leaves above or below its row, not $where"
+    }
+    set y [expr {$edge_y + $sense * $row_gap($gap) / 2}]
+    set width $shield
+    if {$gap_users($gap) > 1} {
+        set y [expr {$y - $sense * $pair_offset}]
+        set width $pair_shield
     }
 
     # top plate: a stub from the pad into the row gap, then the track along the gap and out
@@ -296,8 +311,8 @@ foreach place $exits {
     set bottom_end [edge_x $direction [expr {$pin_reach + $bottom_reach}]]
     square via2 $via_x $via_y 0.28
     rect m2 [expr {$via_x - $wire / 2}] [expr {$via_y - $sense * $wire / 2}] [expr {$via_x + $wire / 2}] $y
-    rect m2 [expr {$via_x - $direction * $wire / 2}] [expr {$y - $shield / 2}] \
-        [expr {$bottom_end + $direction * $wire / 2}] [expr {$y + $shield / 2}]
+    rect m2 [expr {$via_x - $direction * $wire / 2}] [expr {$y - $width / 2}] \
+        [expr {$bottom_end + $direction * $wire / 2}] [expr {$y + $width / 2}]
     set pin($bottom) [list m2 $bottom_end $y]
 }
 

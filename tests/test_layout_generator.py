@@ -31,7 +31,7 @@ def test_generator_draws_the_record(root, pdk_root, tmp_path, parameters):
 
 
 def test_exit_from_a_unit_of_another_capacitor_fails(root, pdk_root, tmp_path, parameters):
-    garbled = parameters.replace("{s1_p 2 1 above}", "{s1_p 3 1 above}")
+    garbled = parameters.replace("{s1_p 2 1 below}", "{s1_p 3 1 below}")
     assert garbled != parameters
     written, log = generate(root, pdk_root, tmp_path / "wrong", garbled)
     assert not written

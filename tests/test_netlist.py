@@ -65,8 +65,8 @@ def test_exits_leave_on_the_outer_edge(record):
         # the outer unit of its half, next to the ring on its own side
         assert column == (1 if side == "p" else width - 2)
     gaps = {group: (row, gap) for group, row, _, gap in netlist.array_exits(record.capacitor)}
-    # the two middle terminals leave through different row gaps, away from each other
-    assert gaps["s1_p"] == (2, "above") and gaps["s2_p"] == (3, "below")
+    # the two middle terminals of a side leave side by side through the gap between their rows
+    assert gaps["s1_p"] == (2, "below") and gaps["s2_p"] == (3, "above")
 
 
 @pytest.mark.parametrize("cs1, cs2, ci, dummy_ring, why", [
@@ -110,7 +110,7 @@ def test_layout_parameters(record):
     text = netlist.layout_parameters(record)
     assert "set sizing(unit_w) 6.5\n" in text
     assert "set sizing(pattern) {{dummy dummy" in text
-    assert "set sizing(exits) {{s1_p 2 1 above}" in text
+    assert "set sizing(exits) {{s1_p 2 1 below}" in text
     assert "set sizing(joins) {{itop_p m4 3 1 4} {ibot_p m2 2 1 4}" in text
 
 

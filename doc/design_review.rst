@@ -143,9 +143,10 @@ taken into the plan, and what covers it in this repository today. Where nothing 
      - Each middle terminal joins its own units inside the array and leaves next to S2, S3 and S6, with the
        route counted; the p and n halves may be mirror images with a common centroid each.
      - The array generator (layout/cp_caparray.tcl, figpump/netlist.py) draws mirror halves with a column of
-       dummies between them; each capacitor leaves on its side's outer edge along its own row gap, and the
-       route to the cell's edge is in the extracted figure. Both middle-node rows are met at the seven
-       corners (0.82 % and 0.80 % at ff_hot, doc/cell_results.rst). tests/test_netlist.py checks the centroids,
+       dummies between them. Each capacitor leaves on its side's outer edge, s1top and s2top side by side
+       between their rows where S6 can join them, and the route to the cell's edge is in the extracted
+       figure. Both middle-node rows are met at the seven corners (0.68 % and 0.66 % at ff_hot,
+       doc/cell_results.rst). tests/test_netlist.py checks the centroids,
        the mirror and the exits. Placing S2, S3 and S6 at those exits waits for the integrator's layout
        (pending: figpump:layout:integrator).
    * - R15

@@ -39,7 +39,9 @@ model and 8.8 fF of wiring between its own plates.
 
 The largest couplings of a middle terminal at tt are to vss (0.52 % of Cs1 from each), most of it the exit
 through the ring of dummies, and to the Ci plate on the virtual ground next to it (0.36 %), which counts 0.
-Taken plain, with every coupling once, the figures are 0.98 % at tt for both terminals.
+Taken plain, with every coupling once, both terminals read 0.98 % at tt and 1.12 % at ff_hot, which would
+miss the s2top limit at ff_hot. Most of the difference is that coupling to the virtual ground, which returns
+charge on the full-scale step (weight -1 in the analysis, counted 0).
 
 The middle-node figures before and after, with the same weighted bench on both layouts:
 

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from figpump import behavioural
-from conftest import require_tool
+from conftest import CASES as CASE_FOLDER, require_tool
 
 FRACTION = 0.01      # each coupling is this share of Cs1
 TOLERANCE = 0.05     # of the predicted change, with a floor of FLOOR times the coupling's share
@@ -61,9 +61,9 @@ def couplings_of(terminal, net):
     return pairs
 
 
-def coefficient(root, case, folder, pairs):
+def coefficient(case, folder, pairs):
     lines = [f"ccouple{index} {a} {b} {{{FRACTION}*cs1}}" for index, (a, b) in enumerate(pairs)]
-    text = (root / "tests/cases/coupling_coef.sp").read_text().replace("\nCOUPLINGS\n", "\n" + "\n".join(lines) + "\n")
+    text = (CASE_FOLDER / "coupling_coef.sp").read_text().replace("\nCOUPLINGS\n", "\n" + "\n".join(lines) + "\n")
     figures = behavioural.run_deck("coupling", case, behavioural.Run(), folder, ("k",), text)
     return figures["k"][-1]
 
@@ -71,12 +71,11 @@ def coefficient(root, case, folder, pairs):
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
     require_tool("ngspice")
-    from conftest import ROOT
     case = behavioural.load_cases()["pole_cp"]
     folder = tmp_path_factory.mktemp("coupling")
     jobs = {"none": []} | {f"{terminal}-{net}": couplings_of(terminal, net) for terminal, net in CASES}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(coefficient, ROOT, case, folder / name, pairs) for name, pairs in jobs.items()}
+        futures = {name: pool.submit(coefficient, case, folder / name, pairs) for name, pairs in jobs.items()}
     return {name: future.result() for name, future in futures.items()}
 
 

@@ -60,15 +60,17 @@ def weighted(root, cases, tmp_path):
 S1TOP_P = 0.5 * 1 + 0.2 * 2 + 0.3 * 0 + 0.1 * 0 + 0.05 * 4 + 0.07 * 2 + 0.04 * 3 + 0.06 * 3 + 0.08 * 3 + 0.09 * 0
 S2TOP_P = 0.3 * 1 + 0.12 * 1.5 + 0.2 * 0 + 0.11 * 0 + 0.03 * 2.5 + 0.03 * 1.5 + 0.02 * 2 + 0.05 * 3 + 0.04 * 3 + 0.06 * 0.5
 S1TOP_N = 0.6 * 1 + 0.1 * 2 + 0.35 * 0 + 0.15 * 0 + 0.02 * 4 + 0.07 * 2 + 0.03 * 3 + 0.07 * 3 + 0.01 * 3 + 0.05 * 0
-S2TOP_N = 0.25 * 1 + 0.15 * 1.5 + 0.1 * 0 + 0.2 * 0 + 0.04 * 2.5 + 0.04 * 1.5 + 0.02 * 2 + 0.02 * 3 + 0.06 * 3 + 0.03 * 0.5
+S2TOP_N = 0.35 * 1 + 0.15 * 1.5 + 0.1 * 0 + 0.2 * 0 + 0.04 * 2.5 + 0.04 * 1.5 + 0.02 * 2 + 0.02 * 3 + 0.06 * 3 + 0.03 * 0.5
 
 
 def test_weighted_sums_by_hand():
-    assert (S1TOP_P, S2TOP_P, S1TOP_N, S2TOP_N) == pytest.approx((1.78, 0.94, 1.35, 0.93))
+    assert (S1TOP_P, S2TOP_P, S1TOP_N, S2TOP_N) == pytest.approx((1.78, 0.94, 1.35, 1.03))
 
 
 def test_middle_node_weights(weighted):
-    # each side over its own Cs1: 180 fF on p and 182 fF on n
+    # each side over its own Cs1: 180 fF on p and 182 fF on n; the worse side is p for s1top and n for s2top,
+    # so a bench that read one side only, or swapped them, misses one of the two rows
+    assert S1TOP_P / 180 > S1TOP_N / 182 and S2TOP_N / 182 > S2TOP_P / 180
     assert weighted["cs1_ff"] == pytest.approx([180, 182], rel=1e-5)
     assert weighted["mids1_parasitic_pct"] == pytest.approx([100 * S1TOP_P / 180, 100 * S1TOP_N / 182], rel=1e-5)
     assert weighted["mids2_parasitic_pct"] == pytest.approx([100 * S2TOP_P / 180, 100 * S2TOP_N / 182], rel=1e-5)
@@ -77,7 +79,7 @@ def test_middle_node_weights(weighted):
 def test_middle_node_plain_sums(weighted):
     # every coupling once, the own capacitor and the joined middle terminal left out
     assert weighted["mids1_unweighted_pct"] == pytest.approx([100 * 1.49 / 180, 100 * 1.45 / 182], rel=1e-5)
-    assert weighted["mids2_unweighted_pct"] == pytest.approx([100 * 0.96 / 180, 100 * 0.91 / 182], rel=1e-5)
+    assert weighted["mids2_unweighted_pct"] == pytest.approx([100 * 0.96 / 180, 100 * 1.01 / 182], rel=1e-5)
 
 
 @pytest.fixture

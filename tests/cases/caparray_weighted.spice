@@ -1,5 +1,6 @@
 * stand-in for cp_caparray with a coupling from each middle terminal to every other net, for the weights of
-* the bench's middle-node figures; p and n carry unequal values, larger on p for some nets and on n for others
+* the bench's middle-node figures; p and n carry unequal values, larger on p for some nets and on n for others,
+* and the weighted figure is worse on p for s1top and worse on n for s2top
 .subckt cp_caparray s1top_p s1bot_p s2top_p s2bot_p itop_p ibot_p s1top_n s1bot_n s2top_n s2bot_n itop_n ibot_n vss
 cs1p s1top_p s1bot_p 180f
 cs2p s2top_p s2bot_p 181f
@@ -49,7 +50,7 @@ cc7 s1top_n itop_p 0.01f
 cc8 s1top_n ibot_p 0.05f
 
 * FROM S2TOP_N
-cd1 s2top_n vss 0.25f
+cd1 s2top_n vss 0.35f
 cd2 s2top_n ibot_n 0.15f
 cd3 s2top_n itop_n 0.1f
 cd4 s2top_n s1bot_n 0.2f

@@ -11,29 +11,40 @@ LAYOUTS = $(CELLS:%=$(BUILD)/gds/%.gds)
 CASE_RECORD = tests/cases/sizing_7um.toml
 CASE_BUILD = build/case7
 
-.PHONY: all setup netlist layout test model bench signoff case clean
+.PHONY: all setup constraints kit netlist layout test quick model bench signoff case clean
 
 all: netlist layout test signoff
 
+# PYTHON
 setup: $(PYTHON)
 
-$(PYTHON): pyproject.toml
+$(PYTHON): pyproject.toml constraints.txt
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e '.[test]'
+	$(VENV)/bin/pip install --quiet -c constraints.txt --upgrade pip
+	$(VENV)/bin/pip install --quiet -c constraints.txt -e '.[test]'
 	touch $@
 
+# pins of the venv in use, to be committed after a package change
+constraints: $(PYTHON)
+	{ echo "# Written by make constraints: pip freeze of the venv that ran the tests and benches."; \
+	  $(VENV)/bin/pip freeze --all --exclude-editable | grep -v '^figpump'; } > constraints.txt
+	touch $(PYTHON)
+
+# KIT
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set; it must be the folder that holds $(PDK)"; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "no Magic start-up file $(MAGICRC): PDK_ROOT must be the folder that holds $(PDK)"; exit 1; }
+
 # SCHEMATICS AND GENERATOR PARAMETERS
-netlist: $(SCHEMATICS) $(BUILD)/sizing.tcl
+netlist: kit $(SCHEMATICS) $(BUILD)/sizing.tcl
 
 $(SCHEMATICS) $(BUILD)/sizing.tcl &: $(RECORD) figpump/netlist.py figpump/sizing.py $(PYTHON)
 	$(PYTHON) -m figpump netlist $(RECORD) --cells $(CELLS_DIR) --parameters $(BUILD)/sizing.tcl
 
 # LAYOUT
-layout: $(LAYOUTS)
+layout: kit $(LAYOUTS)
 
-$(BUILD)/gds/%.gds: layout/%.tcl $(BUILD)/sizing.tcl
-	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+$(BUILD)/gds/%.gds: layout/%.tcl $(BUILD)/sizing.tcl | kit
 	mkdir -p $(BUILD)/gds $(BUILD)/magic
 	rm -f $@
 	FIGPUMP_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > $(BUILD)/magic/$*.log 2>&1 </dev/null \
@@ -43,13 +54,17 @@ $(BUILD)/gds/%.gds: layout/%.tcl $(BUILD)/sizing.tcl
 test: $(PYTHON) netlist layout
 	$(PYTHON) -m pytest -q
 
+# the tests that run no ngspice, a few seconds
+quick: $(PYTHON)
+	$(PYTHON) -m pytest -q -m 'not ngspice'
+
 model: $(PYTHON)
 	$(PYTHON) -m figpump model table1
 	$(PYTHON) -m figpump model table2
 	$(PYTHON) -m figpump model design
 
 bench: $(PYTHON)
-	$(PYTHON) -m figpump bench behavioural --jobs 2
+	$(PYTHON) -m figpump bench behavioural
 
 signoff: netlist layout
 	signoff run signoff/cp_integrator.toml

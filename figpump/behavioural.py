@@ -82,11 +82,13 @@ def load_cases(path=VALUES):
     path = Path(path)
     try:
         tables = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise BenchError(f"{path}: {error}") from None
     cases = {}
     for name, table in tables.items():
         where = f"{path}: [{name}]"
+        if not isinstance(table, dict):
+            raise BenchError(f"{path}: {name} is not a table of element values")
         known = {"kind", "cs1", "ci", "ron", "gm", "rout", "temp", "parasitic", "section5"}
         unknown = sorted(set(table) - known)
         if unknown:
@@ -95,7 +97,9 @@ def load_cases(path=VALUES):
             values = {key: table[key] for key in ("kind", "cs1", "ci", "ron", "gm", "rout", "temp")}
         except KeyError as error:
             raise BenchError(f"{where} has no {error.args[0]}") from None
-        parasitic = dict(table.get("parasitic", {}))
+        if "section5" in table and "parasitic" in table:
+            raise BenchError(f"{where} has both parasitic and section5, which would replace it")
+        parasitic = _parasitic(table.get("parasitic", {}), values["kind"], where)
         if "section5" in table:
             parasitic = section5(values["kind"], table["section5"], values["cs1"])
         case = Case(name, parasitic=parasitic, **values)
@@ -107,6 +111,19 @@ def load_cases(path=VALUES):
             raise BenchError(f"{where}: {error}") from None
         cases[name] = case
     return cases
+
+
+def _parasitic(table, kind, where):
+    if not isinstance(table, dict):
+        raise BenchError(f"{where}: parasitic is not a table of node = farads")
+    nodes = PLATES.get(kind, {})
+    for node, farads in table.items():
+        if node not in nodes:
+            raise BenchError(f"{where}: parasitic.{node} is not a node of the {kind} bench "
+                             f"({', '.join(nodes) or 'unknown kind'})")
+        if isinstance(farads, bool) or not isinstance(farads, (int, float)) or not 0 <= farads < math.inf:
+            raise BenchError(f"{where}: parasitic.{node} = {farads!r} is not a capacitance of at least 0")
+    return dict(table)
 
 
 # DECK PARAMETERS

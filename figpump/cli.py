@@ -3,10 +3,10 @@
 import argparse
 import sys
 
-from . import behavioural, equations, model, netlist, noise, sizing, spec, spice
+from . import behavioural, equations, kit, model, netlist, noise, sizing, spec, spice
 
 
-def main(argv=None):
+def build_parser():
     parser = argparse.ArgumentParser(prog="figpump")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -20,8 +20,11 @@ def main(argv=None):
 
     benches = commands.add_parser("bench", help="benches of our own, run against the equation model")
     behavioural.add_arguments(benches)
+    return parser
 
-    arguments = parser.parse_args(argv)
+
+def main(argv=None):
+    arguments = build_parser().parse_args(argv)
     try:
         if arguments.command == "netlist":
             netlist.write(arguments.record, arguments.cells, arguments.parameters)
@@ -30,7 +33,7 @@ def main(argv=None):
         elif arguments.command == "bench":
             return behavioural.run(arguments)
     except (sizing.SizingError, spec.SpecError, equations.ModelError, behavioural.BenchError, noise.NoiseError,
-            spice.SpiceError) as error:
+            spice.SpiceError, kit.KitError) as error:
         print(f"figpump: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,21 +1,57 @@
 """The `figpump model` command: the paper's tables and the design figures of the equation model."""
 
+import argparse
 import dataclasses
 import json
 import math
 
 from . import equations as eq
-from . import spec
+from . import kit, sizing, spec
 
 FEMTO = 1e-15
 
 # DESIGN POINT
 # Loads are per side. The CMFB puts a held (50 fF) and a sense (25 fF) capacitor on each output in phase 2.
-# The plate figure is metal3 to substrate from the kit's extraction rules on a 6.5 um unit.
+# The plate figure is metal3 to substrate from the kit's extraction rules on a 6.5 um unit. Cs1 and Ci come
+# from the sizing record unless given.
 DEFAULTS = {
-    "cs1": 100.0, "ci": 200.0, "cgate": 30.0, "ccmfb": 75.0, "cout": 10.0, "cwire": 5.0, "plate": 3.0,
-    "ca": 0.0, "cb": 0.0, "ron": 14.0, "slew_ratio": 0.13, "target": 0.02,
+    "cgate": 30.0, "ccmfb": 75.0, "cout": 10.0, "cwire": 5.0, "plate": 3.0, "ca": 0.0, "cb": 0.0, "ron": 14.0,
+    "slew_ratio": 0.13, "target": 0.02,
 }
+
+# name, unit, whether 0 is allowed, highest value, help
+INPUTS = (
+    ("cs1", "fF", False, None, "Cs1 = Cs2 of the CP integrator"),
+    ("ci", "fF", False, None, "Ci of the CP integrator"),
+    ("cgate", "fF", True, None, "input pair gate"),
+    ("ccmfb", "fF", True, None, "CMFB capacitors on an output in phase 2"),
+    ("cout", "fF", True, None, "OTA output node"),
+    ("cwire", "fF", True, None, "virtual-ground wiring and S7"),
+    ("plate", "%", True, 100.0, "MiM bottom plate to substrate"),
+    ("ca", "fF", True, None, "extra on s1top"),
+    ("cb", "fF", True, None, "extra on s2top"),
+    ("ron", "kohm", False, None, "switch on-resistance"),
+    ("slew_ratio", "V", False, None, "slew current over gm"),
+    ("target", "%", False, 100.0, "settling error held by the design"),
+    ("cload", "fF", True, None, "load on each output"),
+)
+
+
+def _quantity(unit, zero, high):
+    """argparse type of an input: a finite number in its range, or a message with the value and its unit."""
+    def convert(text):
+        try:
+            value = float(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{text!r} is not a number of {unit}") from None
+        if not math.isfinite(value):
+            raise argparse.ArgumentTypeError(f"{text} is not a number of {unit}")
+        if value < 0 or (value == 0 and not zero):
+            raise argparse.ArgumentTypeError(f"{text} {unit} must be {'at least 0' if zero else 'above 0'}")
+        if high is not None and value >= high:
+            raise argparse.ArgumentTypeError(f"{text} {unit} must be below {high:g} {unit}")
+        return value
+    return convert
 
 
 def add_arguments(parser):
@@ -26,18 +62,48 @@ def add_arguments(parser):
         view.add_argument("--json", action="store_true")
     design = views.add_parser("design", help="loading, settling, noise and current ratio at a design point")
     design.add_argument("--spec", default="signoff/cp_integrator.limits.toml")
+    design.add_argument("--record", default="sizing/cp_integrator.toml",
+                        help="sizing record that gives Cs1 and Ci, at the kit's nominal MiM figures")
     design.add_argument("--json", action="store_true")
-    for name, unit, text in (
-            ("cs1", "fF", "Cs1 = Cs2 of the CP integrator"), ("ci", "fF", "Ci of the CP integrator"),
-            ("cgate", "fF", "input pair gate"), ("ccmfb", "fF", "CMFB capacitors on an output in phase 2"),
-            ("cout", "fF", "OTA output node"), ("cwire", "fF", "virtual-ground wiring and S7"),
-            ("plate", "%", "MiM bottom plate to substrate"), ("ca", "fF", "extra on s1top"),
-            ("cb", "fF", "extra on s2top"), ("ron", "kohm", "switch on-resistance"),
-            ("slew_ratio", "V", "slew current over gm"), ("target", "%", "settling error held by the design"),
-            ("cload", "fF", "load, default the specification's")):
-        default = DEFAULTS.get(name)
-        design.add_argument(f"--{name.replace('_', '-')}", type=float, default=default,
-                            help=f"{text}, {unit}" + (f" (default {default:g})" if default is not None else ""))
+    for name, unit, zero, high, text in INPUTS:
+        if name in ("cs1", "ci"):
+            origin = "default from the sizing record"
+        elif name == "cload":
+            origin = "default the specification's"
+        else:
+            origin = f"default {DEFAULTS[name]:g}"
+        # argparse formats help with %, so a percent sign is written twice
+        design.add_argument(f"--{name.replace('_', '-')}", type=_quantity(unit, zero, high), default=None,
+                            help=f"{text}, {unit} ({origin})".replace("%", "%%"))
+
+
+def design_inputs(arguments, specification):
+    """Value, unit and origin of each input: an option, the sizing record, the specification or a default."""
+    inputs = {}
+    record = None
+    for name, unit, _, _, _ in INPUTS:
+        given = getattr(arguments, name)
+        if given is not None:
+            inputs[name] = (given, unit, "option")
+        elif name in ("cs1", "ci"):
+            record = record or _record_capacitors(arguments.record)
+            inputs[name] = (record[name][0], unit, record[name][1])
+        elif name == "cload":
+            inputs[name] = (specification.cload / FEMTO, unit, "specification")
+        else:
+            inputs[name] = (DEFAULTS[name], unit, "default")
+    return inputs
+
+
+def _record_capacitors(path):
+    capacitor = sizing.load(path).capacitor
+    if capacitor.cs1_units != capacitor.cs2_units:
+        raise sizing.SizingError(f"{path}: the equation model takes Cs1 = Cs2, not {capacitor.cs1_units} and "
+                                 f"{capacitor.cs2_units} units")
+    unit = kit.mim_unit(capacitor.unit_w_um, capacitor.unit_l_um) / FEMTO
+    size = f"{capacitor.unit_w_um:g} x {capacitor.unit_l_um:g} um"
+    return {name: (count * unit, f"record, {count} units of {size}, {unit:.2f} fF at the kit's nominal MiM")
+            for name, count in (("cs1", capacitor.cs1_units), ("ci", capacitor.ci_units))}
 
 
 def table1_text(rows):
@@ -68,12 +134,13 @@ def table2_text(rows):
     return "\n".join(lines)
 
 
-def cp_design(arguments, specification):
-    cload = specification.cload if arguments.cload is None else arguments.cload * FEMTO
-    loads = eq.Loads(cin=arguments.cgate * FEMTO, cwire=arguments.cwire * FEMTO, cload=cload,
-                     ccmfb=arguments.ccmfb * FEMTO, cout=arguments.cout * FEMTO, plate=arguments.plate / 100)
-    return eq.Design("cp", 2 * arguments.cs1 * FEMTO, arguments.ci * FEMTO, loads, arguments.ron * 1e3,
-                     arguments.slew_ratio, {"s1top": arguments.ca * FEMTO, "s2top": arguments.cb * FEMTO})
+def cp_design(inputs):
+    value = {name: entry[0] for name, entry in inputs.items()}
+    femto = {name: value[name] * FEMTO for name, entry in inputs.items() if entry[1] == "fF"}
+    loads = eq.Loads(cin=femto["cgate"], cwire=femto["cwire"], cload=femto["cload"], ccmfb=femto["ccmfb"],
+                     cout=femto["cout"], plate=value["plate"] / 100)
+    return eq.Design("cp", 2 * femto["cs1"], femto["ci"], loads, value["ron"] * 1e3, value["slew_ratio"],
+                     {"s1top": femto["ca"], "s2top": femto["cb"]})
 
 
 def _figures(design, specification, target, clocking):
@@ -107,8 +174,9 @@ def _figures(design, specification, target, clocking):
 def design_report(arguments):
     specification = spec.load(arguments.spec)
     clocking = eq.Clocking(specification.fs)
-    target = arguments.target / 100
-    cp = cp_design(arguments, specification)
+    inputs = design_inputs(arguments, specification)
+    target = inputs["target"][0] / 100
+    cp = cp_design(inputs)
 
     # EQUAL-NOISE CURRENT RATIO
     saving, conventional = [], None
@@ -129,7 +197,9 @@ def design_report(arguments):
         "osr": specification.osr,
         "temp_c": specification.temp - spec.CELSIUS,
         "window_ns": clocking.window * 1e9,
-        "target_pct": arguments.target,
+        "target_pct": inputs["target"][0],
+        "inputs": {name: {"value": value, "unit": unit, "from": origin}
+                   for name, (value, unit, origin) in inputs.items()},
         "smallest_cs_ff": eq.smallest_cs(specification.noise_max, specification.osr, specification.temp) / FEMTO,
         "designs": [_figures(cp, specification, target, clocking),
                     _figures(conventional, specification, target, clocking)],
@@ -142,7 +212,10 @@ def design_text(report):
              f"{report['temp_c']:g} C; settling window {report['window_ns']:.1f} ns from p2d, design target "
              f"{report['target_pct']:g} %",
              f"Smallest Cs per side that the noise row allows, either integrator: {report['smallest_cs_ff']:.2f} fF",
-             ""]
+             "", "Inputs per side:"]
+    for name, entry in report["inputs"].items():
+        lines.append(f"  {name:<11}{entry['value']:>9g} {entry['unit']:<5} {entry['from']}")
+    lines.append("")
     rows = (("Cs per side (fF)", "cs_ff", ".1f"), ("Ci (fF)", "ci_ff", ".1f"), ("k", "k", ".4f"),
             ("k input path", "k_in", ".4f"), ("k DAC path", "k_dac", ".4f"), ("beta", "beta", ".4f"),
             ("CL (fF)", "cl_ff", ".1f"), ("CL/beta (fF)", "cl_over_beta_ff", ".1f"),

@@ -1,7 +1,7 @@
 """Reading and checking the sizing record."""
 
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 from pathlib import Path
 
 
@@ -39,6 +39,21 @@ MIM_MIN_UM = 2.0
 MIM_MAX_UM = 30.0
 G5V_MIN_W_UM = 0.42
 G5V_MIN_L_UM = 0.5
+
+
+def _known_keys(data, path):
+    tables = {"capacitor": Capacitors, "switch": Switch}
+    for name, value in data.items():
+        if name not in tables:
+            if isinstance(value, dict):
+                raise SizingError(f"{path}: table [{name}] is not part of the sizing record")
+            raise SizingError(f"{path}: {name} is not a key of the sizing record")
+        if not isinstance(value, dict):
+            continue
+        keys = {field.name for field in fields(tables[name])}
+        for key in value:
+            if key not in keys:
+                raise SizingError(f"{path}: {name}.{key} is not a key of the sizing record")
 
 
 def _table(data, path, name):
@@ -79,8 +94,12 @@ def load(path):
         data = tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise SizingError(f"{path}: no such sizing record") from None
-    except tomllib.TOMLDecodeError as error:
+    except IsADirectoryError:
+        raise SizingError(f"{path}: is a folder, not a sizing record") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SizingError(f"{path}: not TOML ({error})") from None
+
+    _known_keys(data, path)
 
     table = _table(data, path, "capacitor")
     capacitor = Capacitors(

@@ -1,11 +1,12 @@
 """Running an ngspice deck in batch mode and reading the figures it prints."""
 
 import math
-import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
+
+from . import kit
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 # a value ngspice could not read is only warned about, and the element is then simulated with what was left
@@ -18,10 +19,10 @@ class SpiceError(RuntimeError):
 
 def kit_models(corner="tt"):
     """The .lib line of the kit's combined model file, which loads several times faster than libs.tech/ngspice."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SpiceError("PDK_ROOT is not set, so the kit's models can't be found")
-    library = Path(root, os.environ.get("PDK", "sky130A"), "libs.tech/combined/sky130.lib.spice")
+    try:
+        library = kit.folder() / "libs.tech/combined/sky130.lib.spice"
+    except kit.KitError as error:
+        raise SpiceError(str(error)) from None
     if not library.is_file():
         raise SpiceError(f"no model library at {library}")
     return f".lib {library} {corner}"

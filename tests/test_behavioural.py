@@ -152,10 +152,11 @@ def test_noise_step_offsets():
 
 # CASES
 def test_design_case_follows_the_model_design(values):
+    # `figpump model design --cs1 100 --ci 200` with the other inputs at their defaults
     case = values["design_cp"]
     defaults = model.DEFAULTS
-    assert case.cs1 == near(defaults["cs1"] * 1e-15)
-    assert case.ci == near(defaults["ci"] * 1e-15)
+    assert case.cs1 == near(100e-15)
+    assert case.ci == near(200e-15)
     assert case.ron == near(defaults["ron"] * 1e3)
     assert case.parasitic["vg"] == near((defaults["cgate"] + defaults["cwire"]) * 1e-15)
     plate = defaults["plate"] / 100
@@ -188,6 +189,37 @@ def test_load_cases_refuses_a_bad_value(tmp_path, key, value):
     path.write_text("[x]\n" + "".join(f"{name} = {text}\n" for name, text in table.items()))
     with pytest.raises(b.BenchError, match=r"\[x\]"):
         b.load_cases(path)
+
+
+CASE = '[x]\nkind = "cp"\ncs1 = 1e-13\nci = 2e-13\nron = 1e3\ngm = 1e-5\nrout = 1e9\ntemp = 300\n'
+
+
+@pytest.mark.parametrize("extra, message", [
+    ("parasitic = {s3top = 1e-15}", r"\[x\]: parasitic.s3top is not a node of the cp bench"),
+    ("parasitic = {vg = -1e-15}", r"\[x\]: parasitic.vg = -1e-15 is not a capacitance"),
+    ("parasitic = {vg = nan}", r"\[x\]: parasitic.vg = nan is not a capacitance"),
+    ('parasitic = {vg = "a"}', r"\[x\]: parasitic.vg = 'a' is not a capacitance"),
+    ("parasitic = 3", r"\[x\]: parasitic is not a table"),
+    ("section5 = 0.1\nparasitic = {vg = 1e-15}", r"\[x\] has both parasitic and section5"),
+])
+def test_load_cases_refuses_a_bad_parasitic(tmp_path, extra, message):
+    path = tmp_path / "values.toml"
+    path.write_text(CASE + extra + "\n")
+    with pytest.raises(b.BenchError, match=message):
+        b.load_cases(path)
+
+
+def test_load_cases_refuses_a_stray_top_level_key(tmp_path):
+    path = tmp_path / "values.toml"
+    path.write_text("seed = 3\n" + CASE)
+    with pytest.raises(b.BenchError, match="values.toml: seed is not a table of element values"):
+        b.load_cases(path)
+
+
+def test_load_cases_reads_a_good_parasitic(tmp_path):
+    path = tmp_path / "values.toml"
+    path.write_text(CASE + "parasitic = {vg = 1e-15, s2top = 2e-15}\n")
+    assert b.load_cases(path)["x"].parasitic == {"vg": 1e-15, "s2top": 2e-15}
 
 
 def test_load_cases_refuses_garbled_toml(tmp_path):

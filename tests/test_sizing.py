@@ -47,6 +47,13 @@ def test_garbled_file_names_it(tmp_path):
         sizing.load(path)
 
 
+def test_binary_file_names_it(tmp_path):
+    path = tmp_path / "record.toml"
+    path.write_bytes(b"\xff\xfe[capacitor]\n")
+    with pytest.raises(sizing.SizingError, match="record.toml: not TOML"):
+        sizing.load(path)
+
+
 @pytest.mark.parametrize("old, new, key", [
     ("unit_w_um = 4.0", "unit_w_um = -4.0", "capacitor.unit_w_um"),
     ("nmos_w_um = 1.0", "nmos_w_um = -1.0", "switch.nmos_w_um"),
@@ -85,3 +92,31 @@ def test_smallest_legal_sizes_pass(tmp_path):
     record = sizing.load(write(tmp_path, text))
     assert record.capacitor.unit_w_um == 2.0 and record.switch.nmos_w_um == 0.42
 
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ("dummy_ring = 1", "dummy_ring = 1\ncolour = 3", "capacitor.colour"),
+    ("pmos_l_um = 0.5", "pmos_l_um = 0.5\nfingers = 2", "switch.fingers"),
+    ("[capacitor]", "version = 1\n\n[capacitor]", "version"),
+])
+def test_unknown_key_names_it(tmp_path, old, new, key):
+    with pytest.raises(sizing.SizingError, match=rf"record.toml: {key} is not a key of the sizing record"):
+        sizing.load(write(tmp_path, GOOD.replace(old, new)))
+
+
+def test_unknown_table_names_it(tmp_path):
+    text = GOOD + "\n[optimiser]\nseed = 1\n"
+    with pytest.raises(sizing.SizingError, match=r"record.toml: table \[optimiser\] is not part of the sizing record"):
+        sizing.load(write(tmp_path, text))
+
+
+def test_folder_names_it(tmp_path):
+    folder = tmp_path / "record.toml"
+    folder.mkdir()
+    with pytest.raises(sizing.SizingError, match="record.toml: is a folder, not a sizing record"):
+        sizing.load(folder)
+
+
+def test_case_record_loads(root):
+    record = sizing.load(root / "tests/cases/sizing_7um.toml")
+    assert record.capacitor.unit_w_um == 7.0 and record.switch.pmos_w_um == 1.0

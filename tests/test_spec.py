@@ -73,7 +73,7 @@ def test_model_command_fails_on_a_missing_specification(root, tmp_path):
 def test_model_command_fails_on_a_negative_capacitance(root):
     result = figpump("model", "design", "--cgate", "-30", cwd=root)
     assert result.returncode == 2
-    assert "cin = -3e-14 must be at least 0" in result.stderr
+    assert "argument --cgate: -30 fF must be at least 0" in result.stderr
 
 
 def test_model_command_prints_json(root):

@@ -2,6 +2,7 @@
 
 import functools
 import math
+import os
 import shutil
 import time
 import tomllib
@@ -360,8 +361,13 @@ def noise_expectation(case, step, differential):
     return sides * held, held / white
 
 
-def bench(cases, folder, jobs=2):
-    """Run every behavioural measurement, jobs decks at a time, and return the figures.
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
+def bench(cases, folder, jobs=2, progress=None):
+    """Run every behavioural measurement, jobs decks at a time, and return the figures; progress, where
+    given, is called with a line as each run ends.
 
     The noise runs take k_in from the coefficient run of the same case, so every noise case is also a
     coefficient case.
@@ -383,10 +389,17 @@ def bench(cases, folder, jobs=2):
     tasks[("long", "design_cp")] = (transient_noise, cases["design_cp"], folder / "long", LONG_CYCLES,
                                     tper / LONG_STEPS)
 
+    def timed(key):
+        start = time.monotonic()
+        result = tasks[key][0](*tasks[key][1:])
+        if progress:
+            progress(f"  {key[0]} {key[1]}: {time.monotonic() - start:.1f} s")
+        return result
+
     # the longest runs go first, so two workers finish together
     order = sorted(tasks, key=lambda key: key[0] not in ("long", "noise"))
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {key: pool.submit(tasks[key][0], *tasks[key][1:]) for key in order}
+        futures = {key: pool.submit(timed, key) for key in order}
         results = {key: future.result() for key, future in futures.items()}
     return figures_from(cases, results)
 
@@ -447,21 +460,45 @@ def figures_from(cases, results):
     return figures
 
 
+def _decibels(ratio):
+    return 10 * math.log10(ratio) if ratio > 0 else -math.inf
+
+
 def report(figures):
-    rows = [("figure", "measured", "equation", "error (%)", "tolerance (%)", "against", "")]
+    """The figures as a table; power figures in dBV, with their gap and tolerance in dB."""
+    rows = [("figure", "measured", "equation", "gap", "tolerance", "against", "verdict")]
     for figure in figures:
         if figure.unit == "V2":
-            measured, expected = (f"{10 * math.log10(value):.2f} dBV" for value in (figure.measured, figure.expected))
-        elif figure.unit == "s":
-            measured, expected = (f"{value * 1e9:.2f} ns" for value in (figure.measured, figure.expected))
+            measured, expected = (f"{_decibels(value):.2f} dBV" for value in (figure.measured, figure.expected))
+            gap = f"{_decibels(figure.measured / figure.expected):+.2f} dB"
+            tolerance = (f"{_decibels(1 - figure.tolerance):+.2f}/{_decibels(1 + figure.tolerance):+.2f} dB")
         else:
-            measured, expected = f"{figure.measured:.5f}", f"{figure.expected:.5f}"
-        tolerance = "report" if math.isinf(figure.tolerance) else f"{100 * figure.tolerance:.1f}"
-        verdict = "" if math.isinf(figure.tolerance) else ("pass" if figure.passed else "FAIL")
-        rows.append((figure.name, measured, expected, f"{100 * figure.error:+.2f}", tolerance, figure.against,
-                     verdict))
+            if figure.unit == "s":
+                measured, expected = (f"{value * 1e9:.2f} ns" for value in (figure.measured, figure.expected))
+            else:
+                measured, expected = f"{figure.measured:.5f}", f"{figure.expected:.5f}"
+            gap = f"{100 * figure.error:+.2f} %"
+            tolerance = f"{100 * figure.tolerance:.1f} %"
+        if math.isinf(figure.tolerance):
+            tolerance, verdict = "none", "report figure"
+        else:
+            verdict = "pass" if figure.passed else "FAIL"
+        rows.append((figure.name, measured, expected, gap, tolerance, figure.against, verdict))
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
     return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows)
+
+
+def failures(figures):
+    return [figure.name for figure in figures if not math.isinf(figure.tolerance) and not figure.passed]
+
+
+def summary(figures):
+    return "\n".join([
+        f"Behavioural bench: fs {limits().fs / 1e6:g} MHz, OSR {limits().osr:g}, noise over {NOISE_CYCLES} "
+        f"cycles with a {period() / NOISE_STEPS * 1e9:.3f} ns noise step, {LONG_CYCLES} cycles in the long run, "
+        f"tolerances {SIGMAS:g} sigma",
+        report(figures),
+        f"{len(figures)} figures, {len(failures(figures))} outside tolerance"])
 
 
 # COMMAND
@@ -470,17 +507,17 @@ def add_arguments(parser):
     behavioural = benches.add_parser("behavioural", help="behavioural ngspice benches against the equation model")
     behavioural.add_argument("--values", default=str(VALUES), help="element values, a table a case")
     behavioural.add_argument("--folder", default="build/behavioural", help="run folders, one a deck")
-    behavioural.add_argument("--jobs", type=int, default=2, help="decks run at a time, one ngspice thread each")
+    behavioural.add_argument("--jobs", type=int, default=cores(),
+                             help="decks run at a time, one ngspice thread each (default the cores, %(default)s)")
 
 
 def run(arguments):
+    if arguments.jobs < 1:
+        raise BenchError(f"--jobs {arguments.jobs}: at least one deck must run at a time")
     start = time.monotonic()
-    figures = bench(load_cases(arguments.values), arguments.folder, arguments.jobs)
-    print(f"Behavioural bench: fs {limits().fs / 1e6:g} MHz, OSR {limits().osr:g}, noise over {NOISE_CYCLES} "
-          f"cycles with a {period() / NOISE_STEPS * 1e9:.3f} ns noise step, {LONG_CYCLES} cycles in the long run, "
-          f"tolerances {SIGMAS:g} sigma")
-    print(report(figures))
-    failed = [figure.name for figure in figures if not math.isinf(figure.tolerance) and not figure.passed]
-    print(f"{len(figures)} figures, {len(failed)} outside tolerance, {time.monotonic() - start:.0f} s with "
-          f"{arguments.jobs} jobs")
-    return 1 if failed else 0
+    print(f"Running the behavioural decks, {arguments.jobs} at a time", flush=True)
+    figures = bench(load_cases(arguments.values), arguments.folder, arguments.jobs,
+                    lambda line: print(line, flush=True))
+    print(summary(figures))
+    print(f"{time.monotonic() - start:.0f} s with {arguments.jobs} jobs")
+    return 1 if failures(figures) else 0

@@ -4,8 +4,19 @@ from pathlib import Path
 
 import pytest
 
+from figpump import behavioural
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+BENCH_FIGURES = pytest.StashKey[list]()
+
+
+def pytest_terminal_summary(terminalreporter, config):
+    """The behavioural bench's table, where a test ran the bench."""
+    figures = config.stash.get(BENCH_FIGURES, None)
+    if figures is not None:
+        terminalreporter.write_sep("=", "behavioural bench")
+        terminalreporter.write_line(behavioural.summary(figures))
 
 
 @pytest.fixture

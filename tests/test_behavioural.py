@@ -5,7 +5,7 @@ import pytest
 from figpump import behavioural as b
 from figpump import equations as eq
 from figpump import model, noise, spice
-from conftest import near, require_tool
+from conftest import BENCH_FIGURES, near, require_tool
 
 NOISE_FIGURES = ("paper_cp in-band noise", "paper_conv in-band noise", "design_cp in-band noise differential")
 
@@ -16,10 +16,12 @@ def values():
 
 
 @pytest.fixture(scope="session")
-def figures(values, tmp_path_factory):
-    """The whole bench, once: about a minute and a half with two jobs."""
+def figures(values, tmp_path_factory, pytestconfig):
+    """The whole bench, once, a deck a core; conftest prints its table at the end of the session."""
     require_tool("ngspice")
-    return {figure.name: figure for figure in b.bench(values, tmp_path_factory.mktemp("behavioural"), jobs=2)}
+    measured = b.bench(values, tmp_path_factory.mktemp("behavioural"), jobs=b.cores())
+    pytestconfig.stash[BENCH_FIGURES] = measured
+    return {figure.name: figure for figure in measured}
 
 
 def failed(figures, names):
@@ -27,8 +29,14 @@ def failed(figures, names):
             if not figures[name].passed]
 
 
+@pytest.mark.ngspice
+def test_every_figure_with_a_tolerance_is_within_it(figures):
+    assert not b.failures(list(figures.values()))
+
+
 # TIME CONSTANT
 # Runs its own decks, so that the beta_swap fault can run it alone.
+@pytest.mark.ngspice
 @pytest.mark.parametrize("name", b.POLE_CASES)
 def test_time_constant(values, tmp_path, name):
     require_tool("ngspice")
@@ -55,12 +63,14 @@ def test_time_constant_tolerance_catches_swapped_feedback_factors():
 
 
 # COEFFICIENT
+@pytest.mark.ngspice
 def test_coefficients(figures):
     names = [name for name in figures if name.split()[0] in b.COEFFICIENT_CASES and "noise" not in name]
     assert len(names) == 6 * len(b.COEFFICIENT_CASES) + 2 * 3
     assert not failed(figures, names)
 
 
+@pytest.mark.ngspice
 def test_passive_gain_with_section5_parasitics(figures):
     # 10 % of 4 pF on each plate: 40 fF of switches and 100 fF on each top plate,
     # alpha1 = 8.14/8.28 = 0.98309, alpha2 = 8/8.28 = 0.96618
@@ -69,6 +79,7 @@ def test_passive_gain_with_section5_parasitics(figures):
     assert not failed(figures, ["paper_cp_section5 alpha1", "paper_cp_section5 alpha2"])
 
 
+@pytest.mark.ngspice
 def test_shorted_split_capacitor_moves_only_the_full_scale_step(figures):
     assert not failed(figures, ["Cs2 shorted on one side, k", "Cs2 shorted on one side, k_in"])
     assert figures["Cs2 shorted on one side, k"].measured == pytest.approx(0.625, abs=0.015)
@@ -80,6 +91,7 @@ def test_shorted_hand_calculation():
     assert b.shorted_coefficient(0.5) == near(0.6136364, rel=1e-6)
 
 
+@pytest.mark.ngspice
 def test_swapped_clocks_change_the_coefficient(values, tmp_path):
     require_tool("ngspice")
     text = (b.DECKS / "coef.sp").read_text()
@@ -92,6 +104,7 @@ def test_swapped_clocks_change_the_coefficient(values, tmp_path):
 
 
 # NOISE
+@pytest.mark.ngspice
 def test_noise_against_the_network_model(figures):
     # N = 400 cycles: a variance within sqrt(2/400) = 7.1 %, so the tolerance of 3.5 spreads is 24.7 %
     assert b.NOISE_CYCLES == 400
@@ -100,10 +113,12 @@ def test_noise_against_the_network_model(figures):
     assert not failed(figures, NOISE_FIGURES)
 
 
+@pytest.mark.ngspice
 def test_paper_example_against_table1(figures):
     assert not failed(figures, [f"{name} in-band noise against Table I" for name in ("paper_cp", "paper_conv")])
 
 
+@pytest.mark.ngspice
 def test_noise_tolerance_catches_a_factor_of_two(figures):
     for name in NOISE_FIGURES:
         figure = figures[name]
@@ -112,6 +127,7 @@ def test_noise_tolerance_catches_a_factor_of_two(figures):
             assert not moved.passed, (name, factor)
 
 
+@pytest.mark.ngspice
 def test_sampled_capacitor_gives_kt_over_c(figures, values):
     # kT/C = 1.380649e-23 * 300 / 100e-15 = 4.14195e-8 V2; the held samples keep nearly all of it
     case = values["sampled_rc"]
@@ -119,12 +135,14 @@ def test_sampled_capacitor_gives_kt_over_c(figures, values):
     assert not failed(figures, ["kT/C sampled through a switch"])
 
 
+@pytest.mark.ngspice
 def test_static_phase2_ota_noise_against_dot_noise(figures):
     """The static check sees the OTA only: in phase 2 the switches give a few percent of this output noise."""
     figure = figures["static phase 2, OTA noise: transient"]
     assert abs(10 * math.log10(figure.measured / figure.expected)) <= b.STATIC_TOLERANCE_DB
 
 
+@pytest.mark.ngspice
 def test_dot_noise_agrees_with_the_network_model(figures, values):
     """.noise of the static deck against the Lyapunov variance of the output in phase 2, a second method."""
     case = values["design_cp"]
@@ -134,10 +152,12 @@ def test_dot_noise_agrees_with_the_network_model(figures, values):
     assert figures["static phase 2, OTA noise: transient"].expected == near(expected, rel=0.02)
 
 
+@pytest.mark.ngspice
 def test_output_spectrum_confirms_the_charge_estimator(figures):
     assert not failed(figures, ["long run: output spectrum in band"])
 
 
+@pytest.mark.ngspice
 def test_plain_output_increment_reads_high(figures):
     figure = figures["long run: output increment as if white"]
     assert 10 * math.log10(figure.measured / figure.expected) > 6
@@ -230,6 +250,7 @@ def test_load_cases_refuses_garbled_toml(tmp_path):
 
 
 # BAD RUNS
+@pytest.mark.ngspice
 def test_ngspice_error_names_deck_and_folder(values, tmp_path):
     require_tool("ngspice")
     text = (b.DECKS / "tau.sp").read_text().replace("xse in vcm", "xse in nowhere vcm vg out p1 p2 nosuchcell\n"
@@ -239,6 +260,7 @@ def test_ngspice_error_names_deck_and_folder(values, tmp_path):
     assert str(tmp_path) in str(caught.value)
 
 
+@pytest.mark.ngspice
 def test_failed_measure_fails(values, tmp_path):
     require_tool("ngspice")
     text = (b.DECKS / "tau.sp").read_text().replace("let spacing = 60n", "let spacing = 60u")
@@ -246,6 +268,7 @@ def test_failed_measure_fails(values, tmp_path):
         b.time_constant(values["pole_cp"], tmp_path, text)
 
 
+@pytest.mark.ngspice
 def test_nan_fails(values, tmp_path):
     require_tool("ngspice")
     text = (b.DECKS / "tau.sp").read_text().replace('echo "tau = $&tau"', 'echo "tau = nan"')
@@ -253,6 +276,7 @@ def test_nan_fails(values, tmp_path):
         b.time_constant(values["pole_cp"], tmp_path, text)
 
 
+@pytest.mark.ngspice
 def test_missing_figure_fails(values, tmp_path):
     require_tool("ngspice")
     text = (b.DECKS / "tau.sp").read_text().replace('echo "tau = $&tau"', "")

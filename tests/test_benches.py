@@ -21,21 +21,25 @@ def caparray(root, cases, tmp_path):
     return spice.run(deck, tmp_path, "caparray", expect=["ratio", "mids1_parasitic_pct"])
 
 
+@pytest.mark.ngspice
 def test_caparray_capacitors(caparray):
     assert caparray["cs1_ff"] == pytest.approx([70, 72], rel=1e-5)
     assert caparray["cs2_ff"] == pytest.approx([72, 70], rel=1e-5)
     assert caparray["ci_ff"] == pytest.approx([143, 141], rel=1e-5)
 
 
+@pytest.mark.ngspice
 def test_caparray_ratio_both_ways(caparray):
     assert caparray["ratio"] == pytest.approx([143 / 142, 141 / 142], rel=1e-5)
 
 
+@pytest.mark.ngspice
 def test_caparray_mismatch_is_unsigned(caparray):
     # Cs1 is the smaller on p and the larger on n
     assert caparray["split_mismatch_pct"] == pytest.approx([200 * 2 / 142] * 2, rel=1e-5)
 
 
+@pytest.mark.ngspice
 def test_caparray_middle_parasitics(caparray):
     # the 0.2 fF between the two middle terminals of p is left out, being one node in phase 2
     assert caparray["mids1_parasitic_pct"] == pytest.approx([100 * 0.7 / 70, 100 * 1.44 / 72], rel=1e-5)
@@ -67,6 +71,7 @@ def test_weighted_sums_by_hand():
     assert (S1TOP_P, S2TOP_P, S1TOP_N, S2TOP_N) == pytest.approx((1.78, 0.94, 1.35, 1.03))
 
 
+@pytest.mark.ngspice
 def test_middle_node_weights(weighted):
     # each side over its own Cs1: 180 fF on p and 182 fF on n; the worse side is p for s1top and n for s2top,
     # so a bench that read one side only, or swapped them, misses one of the two rows
@@ -76,6 +81,7 @@ def test_middle_node_weights(weighted):
     assert weighted["mids2_parasitic_pct"] == pytest.approx([100 * S2TOP_P / 180, 100 * S2TOP_N / 182], rel=1e-5)
 
 
+@pytest.mark.ngspice
 def test_middle_node_plain_sums(weighted):
     # every coupling once, the own capacitor and the joined middle terminal left out
     assert weighted["mids1_unweighted_pct"] == pytest.approx([100 * 1.49 / 180, 100 * 1.45 / 182], rel=1e-5)
@@ -89,12 +95,14 @@ def tgate(root, cases, tmp_path):
     return spice.run(deck, tmp_path, "tgate", expect=["ron_max_kohm", "coff_ff", "con_ff"])
 
 
+@pytest.mark.ngspice
 def test_tgate_resistance(tgate):
     assert tgate["ron_max_kohm"] == pytest.approx([12], rel=1e-4)
     assert tgate["ron_min_kohm"] == pytest.approx([12], rel=1e-4)
     assert tgate["ron_low_kohm"] == pytest.approx([12], rel=1e-4)
 
 
+@pytest.mark.ngspice
 def test_tgate_capacitances(tgate):
     assert tgate["con_ff"] == pytest.approx([0.4 + 0.5 + 0.1 + 0.2], rel=1e-4)
     assert tgate["coff_ff"] == pytest.approx([0.4 + 0.1, 0.5 + 0.2], rel=1e-4)
@@ -102,6 +110,7 @@ def test_tgate_capacitances(tgate):
     assert tgate["cckb_ff"] == pytest.approx([0.2], rel=1e-4)
 
 
+@pytest.mark.ngspice
 def test_bench_on_a_garbled_cell_fails(root, cases, tmp_path):
     require_tool("ngspice")
     garbled = tmp_path / "garbled.spice"
@@ -110,12 +119,14 @@ def test_bench_on_a_garbled_cell_fails(root, cases, tmp_path):
         spice.run(bench_with(root, "caparray_ac.sp", garbled), tmp_path, "caparray", expect=["ratio"])
 
 
+@pytest.mark.ngspice
 def test_bench_with_a_missing_cell_fails(root, tmp_path):
     require_tool("ngspice")
     with pytest.raises(spice.SpiceError, match="tgate in .*ngspice failed"):
         spice.run(bench_with(root, "tgate.sp", tmp_path / "absent.spice"), tmp_path, "tgate", expect=["con_ff"])
 
 
+@pytest.mark.ngspice
 def test_missing_figure_fails(tmp_path):
     require_tool("ngspice")
     deck = "* prints nothing\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho \"other = 1\"\n.endc\n.end\n"

@@ -79,10 +79,12 @@ def measured(tmp_path_factory):
     return {name: future.result() for name, future in futures.items()}
 
 
+@pytest.mark.ngspice
 def test_bare_coefficient(measured):
     assert measured["none"] == pytest.approx(0.5, rel=2e-4)
 
 
+@pytest.mark.ngspice
 @pytest.mark.parametrize("terminal, net", CASES)
 def test_weight(measured, terminal, net):
     pairs = couplings_of(terminal, net)

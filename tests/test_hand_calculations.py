@@ -8,6 +8,8 @@ import pytest
 from figpump import sizing, spice
 from conftest import require_tool
 
+pytestmark = pytest.mark.ngspice
+
 
 def extracted(root, cell):
     require_tool("signoff")

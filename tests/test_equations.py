@@ -76,6 +76,17 @@ def test_table2_rises_and_lies_near_the_paper():
         assert abs(row["network_dbv"] - row["paper_dbv"]) <= 0.5, row
 
 
+@pytest.mark.parametrize("switch, expected", [
+    (20 * FF, {"s1bot": 440, "s1top": 140, "s2top": 140, "s2bot": 440, "vg": 20}),
+    (0.0, {"s1bot": 400, "s1top": 100, "s2top": 100, "s2bot": 400, "vg": 0}),
+])
+def test_table2_parasitic_by_node(switch, expected):
+    # 10 % of 4 pF on each bottom plate and a quarter of that on each top plate, two switch terminals at
+    # every plate node and one at the virtual ground
+    parasitic = eq.table2_parasitic(0.1, c=4000 * FF, switch=switch)
+    assert parasitic == {node: near(value * FF) for node, value in expected.items()}
+
+
 # FEEDBACK FACTOR AND TIME CONSTANT
 @pytest.mark.parametrize("kind, beta", [("cp", 0.8), ("conv", 2 / 3)])
 def test_feedback_factor_at_half(kind, beta):
@@ -182,6 +193,17 @@ def test_middle_node_load_on_the_stack():
     assert state.stack == near(100 * 110 / 210 * FF)
     assert state.divider == near(100 / 110)
     assert eq.phase2("cp", 2 * c, 2 * c).stack == near(50 * FF)
+
+
+def test_settling_budget_with_a_middle_node_load():
+    state = eq.phase2("cp", 200 * FF, 200 * FF, eq.Loads(cload=100 * FF), cmid=10 * FF)
+    budget = eq.settling_budget(state, 0.8, 2e-4, 476e-9, 0.13)
+
+    # by hand: 100/110 of the 1.6 V plate step reaches a stack of 100 * 110 / 210 = 1100/21 fF, and Ci in
+    # series with the load is 200/3 = 1400/21 fF, so the kick is 1.6 * (10/11) * 1100/2500 = 0.64 V
+    assert budget.kick == near(0.64, rel=1e-9)
+    assert budget.wrong_way == near(0.64 * 200 / 300, rel=1e-9)
+    assert budget.final == near(1.6 * (10 / 11) * (1100 / 21) / 200, rel=1e-9)
 
 
 # SWITCHED NETWORK

@@ -77,6 +77,14 @@ def test_per_cycle_picks_one_time_in_each_period():
                                                                       33.0, 37.0]
 
 
+def test_per_cycle_starts_in_the_first_period():
+    times = np.arange(0, 40) * 0.25
+    values = np.arange(40.0)
+    picked = list(noise.per_cycle(times, values, 1.0, 0.25))
+    assert picked[0] == 1.0
+    assert picked == [1.0, 5.0, 9.0, 13.0, 17.0, 21.0, 25.0, 29.0, 33.0, 37.0]
+
+
 def test_per_cycle_refuses_a_grid_without_the_time():
     times = np.arange(0, 40) * 0.3
     with pytest.raises(noise.NoiseError, match="does not hold"):

@@ -8,8 +8,9 @@ single-ended and a differential OTA, and the clocks. The element values come fro
 a table a case, so that one deck runs the paper's example (Cs = 8 pF, Ron = 200 ohm, gm 2 and 8 mA/V) and our
 design point. figpump writes each case's parameters into the run folder as ``values.inc``.
 
-``figpump bench behavioural`` (``make bench``) runs every deck, two at a time with one ngspice thread each,
-and prints each figure against the equation model. Equation numbers and sections are those of "Analysis of
+``figpump bench behavioural`` (``make bench``) runs every deck, one a core by default with one ngspice
+thread each, and prints each figure against the equation model. ``make test`` runs the same bench once in a
+session fixture and prints its table after the tests, which is where CI shows it. Equation numbers and sections are those of "Analysis of
 Thermal Noise and the Effect of Parasitics in the Charge-Pump Integrator".
 
 Circuit
@@ -100,11 +101,13 @@ Two checks stand beside the model comparison:
 Results
 -------
 
-``figpump bench behavioural`` at commit e0e4787, two jobs, 105 s:
+The table below is from ``make test`` in the CI run of commit 5c790d5 on a clean clone, eight jobs. The
+figures are the same to the last digit as those of ``figpump bench behavioural`` at commit e0e4787 (two jobs,
+105 s), whose table gave the power gaps in percent.
 
-======================================== ============ ============ ========= ==========
-Figure                                   measured     equation     error     tolerance
-======================================== ============ ============ ========= ==========
+======================================== ============ ============ ========= ===============
+Figure                                   measured     equation     gap       tolerance
+======================================== ============ ============ ========= ===============
 CP, k / k_in / k_dac                     0.50000      0.50000      0.00 %    0.2 %
 conventional, k / k_in / k_dac           0.50000      0.50000      0.00 %    0.2 %
 CP at 10 %, k                            0.48732      0.48732      0.00 %    0.2 %
@@ -116,21 +119,22 @@ Cs2 shorted on one side, k               0.61364      0.61364      0.00 %    0.2
 Cs2 shorted on one side, k_in            0.50000      0.50000      0.00 %    0.2 %
 CP time constant                         40.30 ns     40.00 ns     +0.75 %   5 %
 conventional time constant               100.80 ns    100.00 ns    +0.80 %   5 %
-paper CP noise                           -111.10 dBV  -110.85 dBV  -5.7 %    24.7 %
-paper CP noise against Table I           -111.10 dBV  -110.74 dBV  -7.9 %    24.7 %
-paper conventional noise                 -110.43 dBV  -110.88 dBV  +10.9 %   24.7 %
-paper conventional noise against Table I -110.43 dBV  -110.73 dBV  +7.1 %    24.7 %
-design point noise, differential         -91.92 dBV   -92.16 dBV   +5.7 %    24.7 %
-kT/C through a switch                    -74.07 dBV   -73.83 dBV   -5.4 %    11.1 %
-static phase 2, transient against .noise -74.96 dBV   -75.02 dBV   +1.5 %    12.2 %
-long run, output spectrum in band        -99.37 dBV   -98.73 dBV   -13.7 %   30.9 %
-long run, output increment as if white   -87.05 dBV   -98.73 dBV   +11.7 dB  (reported)
-======================================== ============ ============ ========= ==========
+paper CP noise                           -111.10 dBV  -110.85 dBV  -0.25 dB  -1.23/+0.96 dB
+paper CP noise against Table I           -111.10 dBV  -110.74 dBV  -0.36 dB  -1.23/+0.96 dB
+paper conventional noise                 -110.43 dBV  -110.88 dBV  +0.45 dB  -1.23/+0.96 dB
+paper conventional noise against Table I -110.43 dBV  -110.73 dBV  +0.30 dB  -1.23/+0.96 dB
+design point noise, differential         -91.92 dBV   -92.16 dBV   +0.24 dB  -1.23/+0.96 dB
+kT/C through a switch                    -74.07 dBV   -73.83 dBV   -0.24 dB  -0.51/+0.46 dB
+static phase 2, transient against .noise -74.96 dBV   -75.02 dBV   +0.07 dB  -0.57/+0.50 dB
+long run, output spectrum in band        -99.37 dBV   -98.73 dBV   -0.64 dB  -1.61/+1.17 dB
+long run, output increment as if white   -87.05 dBV   -98.73 dBV   +11.68 dB report figure
+======================================== ============ ============ ========= ===============
 
 The single-ended and differential coefficients agree to the last digit shown. The design point's noise is
 25.3 uV differential in band, with held samples that keep 0.93 of the white-noise figure. The
 Table I rows compare the bench with the paper's calculated column times the share that the held samples
-keep. The figures are in dBV of the in-band power, and the errors in percent of power.
+keep. The power figures are in dBV of the in-band power. A tolerance on power is a relative one, 3.5 spreads
+of the variance estimate, so its bounds in dB are unequal.
 
 Findings
 ~~~~~~~~

@@ -126,13 +126,15 @@ Design point
 ------------
 
 ``figpump model design`` reads the noise limit, the band and sampling rate, the temperature of the noise row,
-the load, vfs and the settling limit from ``signoff/cp_integrator.limits.toml``. Its other inputs are
-options, with these defaults per side:
+the load, vfs and the settling limit from ``signoff/cp_integrator.limits.toml``, and Cs1 and Ci from the
+sizing record, each a whole number of MiM units at the kit's nominal area capacitance and edge bias
+(2 fF/um2 over (6.5 + 0.15) um squared, 88.45 fF a unit). The other inputs have these defaults per side, and
+an option overrides any input. The command prints where each input came from.
 
 ====================== ============ ================================================================
 Input                  Default      Source
 ====================== ============ ================================================================
-Cs1 = Cs2, Ci          100, 200 fF  the plan's design point
+Cs1 = Cs2, Ci          record       2 and 4 units of 6.5 um in the record in force
 input pair gate        30 fF        about 25 um2 per device (plan, Circuit)
 CMFB on each output    75 fF        a held capacitor of 50 fF and a sense capacitor of 25 fF
 OTA output node        10 fF        estimate until the OTA is drawn
@@ -143,21 +145,29 @@ slew current over gm   0.13 V       the plan's 1.3 uA and 10 uS
 settling target        0.02 %       the plan's design target
 ====================== ============ ================================================================
 
-At these defaults (commit 435cc6a) the CP integrator has beta 0.694 and CL/beta 363 fF, inside the plan's
-350 to 500 fF. Note that the lower end depends on the CMFB and plate figures. With the review's 85 fF beside
-Ci and no plate capacitance the same point gives 349 fF. The 0.431 V kick leaves 0.620 V of slew and
-156 fC of slewing charge, and the window needs 7.7 uS and 1.0 uA. The differential in-band noise is 25.6 uV,
-far below the 150 uV row, and the smallest Cs that the row allows at the worst factor of equation (10) is
-6.7 fF per side. Middle-node parasitics are zero unless given (--ca, --cb), and the MiM corners are not
-applied. The settling step takes the middle node's capacitance only as a load on the stack and leaves out
-the charge that it carries from phase 1.
+At the plan's first point, ``--cs1 100 --ci 200`` with the other defaults (commit 435cc6a; the same figures
+at d6f146d), the CP integrator has beta 0.694 and CL/beta 363 fF, inside the plan's 350 to 500 fF. Note that
+the lower end depends on the CMFB and plate figures. With the review's 85 fF beside Ci and no plate
+capacitance the same point gives 349 fF. The 0.431 V kick leaves 0.620 V of slew and 156 fC of slewing
+charge, and the window needs 7.7 uS and 1.0 uA. The differential in-band noise is 25.6 uV, far below the
+150 uV row, and the smallest Cs that the row allows at the worst factor of equation (10) is 6.7 fF per side.
+The behavioural bench's design case is this point.
+
+At the record's 176.9 fF Cs1 and 353.8 fF Ci (commit d6f146d) the larger Ci lifts beta to 0.733 and CL/beta
+to 396 fF. The kick grows to 0.556 V, and the window needs 9.1 uS and 1.19 uA of slew current, against the
+plan's budget of 10 uS and 1.3 uA at ss_hot. The noise falls to 19.5 uV.
+
+Middle-node parasitics are zero unless given (--ca, --cb), and the MiM corners are not applied. The settling
+step takes the middle node's capacitance only as a load on the stack and leaves out the charge that it
+carries from phase 1.
 
 Current saving at equal noise
 -----------------------------
 
 The conventional integrator is sized to the CP design's noise: its Cs is found by bisection with
 Ci = 2 Cs, each candidate with the gm that its own window needs and the noise at that gm. The OTA current
-follows gm at a fixed ratio of slew current to gm. ``figpump model design`` at commit 435cc6a:
+follows gm at a fixed ratio of slew current to gm. ``figpump model design --cs1 100 --ci 200`` at commit
+435cc6a:
 
 =================== ================== ============ ============ ==================
 Case                conventional Cs    gm, CP       gm, conv.    ratio conv. / CP
@@ -167,9 +177,12 @@ no external load    195.1 fF           4.99 uS      8.67 uS      1.74
 capacitors only     198.4 fF           1.99 uS      5.40 uS      2.72
 =================== ================== ============ ============ ==================
 
-With the 100 fF load the ratio is at the top of the plan's 1.2 to 1.5. Even with the capacitors alone it
-stays below the paper's 4, because the CP integrator slews a larger step on its plate (2 vfs against vfs)
-and the settling budget is partly slewing, which does not scale with CL/beta alone. The stretch row asks for
+At the record's capacitors (commit d6f146d) the conventional Cs is 344.3 fF, and the three ratios are 1.73,
+1.98 and 2.71. At 100 fF Cs1 the ratio with the load is at the top of the plan's 1.2 to 1.5. The record's
+larger capacitors make the fixed load a smaller part of CL and move the ratio above that range. Even with
+the capacitors alone it stays below the paper's 4, because the CP integrator slews a larger step on its
+plate (2 vfs against vfs) and the settling budget is partly slewing, which does not scale with CL/beta
+alone. The stretch row asks for
 3. The saving study will sweep the load and the noise target.
 
 Not modelled

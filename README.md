@@ -5,23 +5,68 @@ devices: a fully differential charge-pump (CP) switched-capacitor integrator, an
 sized to the same specification, so that the saving of the CP technique is measured.
 
 The sizing record `sizing/cp_integrator.toml` drives everything downstream. Python writes the schematics
-(`cells/`) and the parameters of the Magic generators (`layout/`), Magic draws the layouts into `build/gds/`,
-and `signoff` judges the result against the locked specification in `signoff/`. The benches are plain
-ngspice decks in `benches/`. Design notes are in `doc/`.
+(`cells/`) and the parameters of the Magic generators (`build/sizing.tcl`), Magic draws the layouts into
+`build/gds/`, and `signoff` judges the result against the locked specification in `signoff/`. The benches are
+plain ngspice decks in `benches/`. Design notes are in `doc/`.
 
 ## Use
 
-On a fresh machine with the chip tools and `$PDK_ROOT` set, these two commands do all the set-up:
+On a fresh machine with the chip tools, Python 3.11 or newer, and `PDK_ROOT` set to the folder that holds
+`sky130A`, these two commands do all the set-up:
 
 ```
 make signoff    # build the schematics and layouts from the sizing record and sign them off
 make test       # the project's own tests
 ```
 
-`.ci/run` runs both, checks that the committed schematics match the record, prints the equation model's
-tables (`make model`) and the behavioural bench's figures (`make bench`), builds the 7 um record of
-`tests/cases` into `build/case7` and checks it in DRC, LVS and the cell rows (`make case`), and prints
-`signoff/pending`.
+The first call of either builds `.venv` with the package versions pinned in `constraints.txt`, the versions
+that measured the figures in `doc/`. After a deliberate package change, `make constraints` writes the pins
+again from the venv, to be committed with the change.
+
+`make test` runs the behavioural bench once and prints the bench's figures at the end. Its tests took 126 s
+on eight cores in the CI run of commit 5c790d5, and 162 s on two cores at the same commit, most of it the
+bench's long noise run. For a quick loop while editing Python, the tests that run no ngspice took 14 s:
+
+```
+make quick      # pytest -m 'not ngspice'
+```
+
+`make netlist` rewrites `cells/*.spice` from the sizing record. Commit the cells together with every change to
+the record or to `figpump/netlist.py`, because CI fails when the committed cells differ from what the record
+gives. Everything else that make writes goes to `build/` and is never committed.
+
+`.ci/run` runs both commands, checks the committed cells, prints the equation model's tables (`make model`),
+builds the 7 um record of `tests/cases` into `build/case7` and checks it in DRC, LVS and the cell rows
+(`make case`), and prints `signoff/pending`.
+
+## Reading the results
+
+Only a run of `signoff run signoff/cp_integrator.toml` whose last line is SIGNOFF PASS is signed off. A last
+line of SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, with its reason. After a
+run, `build/signoff/cp_integrator/spec/table.md` holds each row of the specification with its limit, worst
+value, corner and status, and `build/signoff/cp_integrator/report.json` holds the verdict, every figure and
+the items of each check.
+
+While designing, one bench at one corner runs on the extracted cells with
+
+```
+signoff sim signoff/cp_integrator.toml tgate --corner ss_cold
+```
+
+which prints the bench's figures and the rows they meet or miss, and leaves its table in
+`build/signoff/cp_integrator.sim.tgate/spec/`. The corners are those of `signoff/cp_integrator.limits.toml`:
+
+| Corner | Process | Supply (V) | Temperature (C) | MiM and wiring |
+|---|---|---|---|---|
+| tt | tt | 3.3 | 27 | typical |
+| ss_cold | ss | 3.0 | -40 | high |
+| ss_hot | ss | 3.0 | 125 | high |
+| ff_hot | ff | 3.6 | 125 | low |
+| sf_cold | sf | 3.0 | -40 | typical |
+| fs_cold | fs | 3.0 | -40 | typical |
+| fs_hot | fs | 3.0 | 125 | typical |
+
+## Equation model and behavioural bench
 
 The equation model (`doc/equation_model.rst`) has a command of its own:
 
@@ -31,21 +76,24 @@ The equation model (`doc/equation_model.rst`) has a command of its own:
 .venv/bin/python -m figpump model design    # loading, settling, noise and current ratio at a design point
 ```
 
+`model design` takes Cs1 and Ci from the sizing record at the kit's nominal MiM figures, and the loads, Ron
+and the OTA's slew ratio from defaults. Options override each input (`--help` lists them), and the output
+names where each input came from.
+
 The behavioural ngspice benches in `behavioural/` check the equation model (`doc/behavioural_bench.rst`).
-Their element values come from `behavioural/values.toml`, and one command runs them all, two decks at a time,
-and prints each figure against the equation model:
+Their element values come from `behavioural/values.toml`. One command runs them all, a deck a core by
+default, prints a line as each run ends, and then each figure against the equation model:
 
 ```
-.venv/bin/python -m figpump bench behavioural    # about 100 s; exit 1 when a figure is outside its tolerance
+.venv/bin/python -m figpump bench behavioural    # exit 1 when a figure is outside its tolerance
 ```
 
 ## Tools
 
 The project needs `signoff` (the sign-off tool of this machine), Magic, netgen, KLayout and ngspice, with the
-sky130A kit under `$PDK_ROOT`. Python 3.11 and its packages are installed into `.venv` by the Makefile.
-
-Only a run of `signoff run signoff/cp_integrator.toml` whose last line is SIGNOFF PASS is signed off. A last
-line of SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, with its reason.
+sky130A kit under `PDK_ROOT`. A `PDK_ROOT` that is unset or holds no sky130A stops make before the netlist
+step, naming what is missing. Python 3.11 or newer and its packages are installed into `.venv` by the
+Makefile.
 
 ## Status
 

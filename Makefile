@@ -55,7 +55,7 @@ test: $(PYTHON) netlist layout
 	$(PYTHON) -m pytest -q
 
 # the tests that run no ngspice, a few seconds
-quick: $(PYTHON)
+quick: kit $(PYTHON)
 	$(PYTHON) -m pytest -q -m 'not ngspice'
 
 model: $(PYTHON)

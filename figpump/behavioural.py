@@ -102,7 +102,10 @@ def load_cases(path=VALUES):
             raise BenchError(f"{where} has both parasitic and section5, which would replace it")
         parasitic = _parasitic(table.get("parasitic", {}), values["kind"], where)
         if "section5" in table:
-            parasitic = section5(values["kind"], table["section5"], values["cs1"])
+            fraction = table["section5"]
+            if isinstance(fraction, bool) or not isinstance(fraction, (int, float)) or not 0 <= fraction < 1:
+                raise BenchError(f"{where}: section5 = {fraction!r} is not a fraction of Cs1 from 0 to below 1")
+            parasitic = section5(values["kind"], fraction, values["cs1"])
         case = Case(name, parasitic=parasitic, **values)
         try:
             case.circuit()
@@ -511,13 +514,30 @@ def add_arguments(parser):
                              help="decks run at a time, one ngspice thread each (default the cores, %(default)s)")
 
 
+def bench_cases():
+    return set(COEFFICIENT_CASES) | set(POLE_CASES) | {name for name, _ in NOISE_CASES} | {"sampled_rc"}
+
+
+def check_cases(cases, path):
+    """The values file holds exactly the cases that the bench runs."""
+    missing, unused = sorted(bench_cases() - set(cases)), sorted(set(cases) - bench_cases())
+    if missing:
+        raise BenchError(f"{path} has no case {', '.join(missing)}, which the bench runs")
+    if unused:
+        raise BenchError(f"{path}: the bench runs no case {', '.join(unused)}")
+
+
 def run(arguments):
     if arguments.jobs < 1:
         raise BenchError(f"--jobs {arguments.jobs}: at least one deck must run at a time")
+    cases = load_cases(arguments.values)
+    check_cases(cases, arguments.values)
+    folder = Path(arguments.folder)
+    if folder.exists() and not folder.is_dir():
+        raise BenchError(f"--folder {folder} is a file, not a folder")
     start = time.monotonic()
     print(f"Running the behavioural decks, {arguments.jobs} at a time", flush=True)
-    figures = bench(load_cases(arguments.values), arguments.folder, arguments.jobs,
-                    lambda line: print(line, flush=True))
+    figures = bench(cases, folder, arguments.jobs, lambda line: print(line, flush=True))
     print(summary(figures))
     print(f"{time.monotonic() - start:.0f} s with {arguments.jobs} jobs")
     return 1 if failures(figures) else 0

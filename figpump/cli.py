@@ -11,9 +11,11 @@ def build_parser():
     commands = parser.add_subparsers(dest="command", required=True)
 
     emit = commands.add_parser("netlist", help="write cells/*.spice and build/sizing.tcl from a sizing record")
-    emit.add_argument("record", nargs="?", default="sizing/cp_integrator.toml")
-    emit.add_argument("--cells", default="cells")
-    emit.add_argument("--parameters", default="build/sizing.tcl")
+    emit.add_argument("record", nargs="?", default="sizing/cp_integrator.toml",
+                      help="sizing record (default %(default)s)")
+    emit.add_argument("--cells", default="cells", help="folder of the schematics (default %(default)s)")
+    emit.add_argument("--parameters", default="build/sizing.tcl",
+                      help="parameter file of the Magic generators (default %(default)s)")
 
     equation_model = commands.add_parser("model", help="the equation model: the paper's tables and a design point")
     model.add_arguments(equation_model)
@@ -35,6 +37,11 @@ def main(argv=None):
     except (sizing.SizingError, spec.SpecError, equations.ModelError, behavioural.BenchError, noise.NoiseError,
             spice.SpiceError, kit.KitError) as error:
         print(f"figpump: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        # a folder given where a file goes, or the reverse
+        where = f"{error.filename}: {error.strerror}" if error.filename else str(error)
+        print(f"figpump: {where}", file=sys.stderr)
         return 2
     return 0
 

@@ -59,12 +59,13 @@ def add_arguments(parser):
     for name, text in (("table1", "Table I: noise of the CP and conventional integrators"),
                        ("table2", "Table II: CP noise against the bottom-plate parasitic")):
         view = views.add_parser(name, help=text)
-        view.add_argument("--json", action="store_true")
+        view.add_argument("--json", action="store_true", help="print the rows as JSON")
     design = views.add_parser("design", help="loading, settling, noise and current ratio at a design point")
-    design.add_argument("--spec", default="signoff/cp_integrator.limits.toml")
+    design.add_argument("--spec", default="signoff/cp_integrator.limits.toml",
+                        help="locked limits that give the noise row, band, load and vfs (default %(default)s)")
     design.add_argument("--record", default="sizing/cp_integrator.toml",
                         help="sizing record that gives Cs1 and Ci, at the kit's nominal MiM figures")
-    design.add_argument("--json", action="store_true")
+    design.add_argument("--json", action="store_true", help="print the inputs and figures as JSON")
     for name, unit, zero, high, text in INPUTS:
         if name in ("cs1", "ci"):
             origin = "default from the sizing record"
@@ -216,7 +217,7 @@ def design_text(report):
     for name, entry in report["inputs"].items():
         lines.append(f"  {name:<11}{entry['value']:>9g} {entry['unit']:<5} {entry['from']}")
     lines.append("")
-    rows = (("Cs per side (fF)", "cs_ff", ".1f"), ("Ci (fF)", "ci_ff", ".1f"), ("k", "k", ".4f"),
+    rows = (("Cs per side, Cs1 + Cs2 of CP (fF)", "cs_ff", ".1f"), ("Ci (fF)", "ci_ff", ".1f"), ("k", "k", ".4f"),
             ("k input path", "k_in", ".4f"), ("k DAC path", "k_dac", ".4f"), ("beta", "beta", ".4f"),
             ("CL (fF)", "cl_ff", ".1f"), ("CL/beta (fF)", "cl_over_beta_ff", ".1f"),
             ("driven plate step at p2d (V)", "bottom_step_v", ".3f"),

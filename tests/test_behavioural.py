@@ -229,6 +229,33 @@ def test_load_cases_refuses_a_bad_parasitic(tmp_path, extra, message):
         b.load_cases(path)
 
 
+@pytest.mark.parametrize("fraction", ['"abc"', "true", "1.0", "10", "-0.1"])
+def test_load_cases_refuses_a_section5_that_is_not_a_fraction(tmp_path, fraction):
+    path = tmp_path / "values.toml"
+    path.write_text(CASE + f"section5 = {fraction}\n")
+    with pytest.raises(b.BenchError, match=r"\[x\]: section5 = .* is not a fraction of Cs1"):
+        b.load_cases(path)
+
+
+def test_load_cases_reads_a_section5_just_below_one(tmp_path):
+    path = tmp_path / "values.toml"
+    path.write_text(CASE + "section5 = 0.99\n")
+    assert b.load_cases(path)["x"].parasitic["s1bot"] == near(0.99e-13 + 2 * eq.PAPER_SWITCH_PARASITIC)
+
+
+def test_project_values_hold_exactly_the_bench_cases(values):
+    b.check_cases(values, "values.toml")
+
+
+def test_a_missing_or_unused_case_is_refused(values):
+    fewer = {name: case for name, case in values.items() if name != "sampled_rc"}
+    with pytest.raises(b.BenchError, match="values.toml has no case sampled_rc, which the bench runs"):
+        b.check_cases(fewer, "values.toml")
+    more = values | {"mycase": values["paper_cp"]}
+    with pytest.raises(b.BenchError, match="values.toml: the bench runs no case mycase"):
+        b.check_cases(more, "values.toml")
+
+
 def test_load_cases_refuses_a_stray_top_level_key(tmp_path):
     path = tmp_path / "values.toml"
     path.write_text("seed = 3\n" + CASE)

@@ -66,7 +66,7 @@ def test_design_reads_another_record(root, cases):
 
 def test_options_override_the_record_and_defaults(root, monkeypatch):
     # with both capacitors given, neither the record nor the kit is read
-    monkeypatch.delenv("PDK_ROOT")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
     inputs = design(root, "--cs1", "100", "--ci", "210", "--ron", "20", "--cload", "0", "--record", "absent.toml")
     assert inputs["cs1"] == {"value": 100.0, "unit": "fF", "from": "option"}
     assert inputs["ci"] == {"value": 210.0, "unit": "fF", "from": "option"}
@@ -124,9 +124,29 @@ def test_unequal_split_capacitors_are_refused(root, tmp_path):
     assert "takes Cs1 = Cs2, not 2 and 3 units" in result.stderr
 
 
+# FILES IN THE WRONG PLACE
+@pytest.mark.parametrize("option", ["--cells", "--parameters"])
+def test_netlist_into_the_wrong_kind_of_path(root, tmp_path, option):
+    # a file where the cells folder goes, or a folder where the parameter file goes
+    (tmp_path / "afile").write_text("")
+    paths = {"--cells": tmp_path / "afile", "--parameters": tmp_path}
+    other = {"--cells": ["--parameters", str(tmp_path / "sizing.tcl")], "--parameters": ["--cells", str(tmp_path)]}
+    result = figpump("netlist", "sizing/cp_integrator.toml", option, str(paths[option]), *other[option], cwd=root)
+    assert result.returncode == 2
+    assert result.stderr.startswith(f"figpump: {tmp_path}")
+    assert "Traceback" not in result.stderr
+
+
+def test_bench_into_a_file(root, tmp_path):
+    (tmp_path / "afile").write_text("")
+    result = figpump("bench", "behavioural", "--folder", str(tmp_path / "afile"), cwd=root)
+    assert result.returncode == 2
+    assert f"figpump: --folder {tmp_path / 'afile'} is a file, not a folder" in result.stderr
+
+
 # KIT
 def test_design_without_pdk_root_says_what_it_must_hold(root, monkeypatch):
-    monkeypatch.delenv("PDK_ROOT")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
     result = figpump("model", "design", cwd=root)
     assert result.returncode == 2
     assert "PDK_ROOT is not set; it must be the folder that holds sky130A" in result.stderr

@@ -54,7 +54,8 @@ signoff sim signoff/cp_integrator.toml tgate --corner ss_cold
 ```
 
 which prints the bench's figures and the rows they meet or miss, and leaves its table in
-`build/signoff/cp_integrator.sim.tgate/spec/`. The corners are those of `signoff/cp_integrator.limits.toml`:
+`build/signoff/cp_integrator.sim.tgate/spec/`. It exits 1 and ends with "Not a sign-off." when a row misses,
+as the three switch rows do today (they stand in `signoff/pending`). The corners are those of `signoff/cp_integrator.limits.toml`:
 
 | Corner | Process | Supply (V) | Temperature (C) | MiM and wiring |
 |---|---|---|---|---|

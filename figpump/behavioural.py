@@ -474,7 +474,7 @@ def report(figures):
         if figure.unit == "V2":
             measured, expected = (f"{_decibels(value):.2f} dBV" for value in (figure.measured, figure.expected))
             gap = f"{_decibels(figure.measured / figure.expected):+.2f} dB"
-            tolerance = (f"{_decibels(1 - figure.tolerance):+.2f}/{_decibels(1 + figure.tolerance):+.2f} dB")
+            tolerance = f"{_decibels(1 - figure.tolerance):+.2f}/{_decibels(1 + figure.tolerance):+.2f} dB"
         else:
             if figure.unit == "s":
                 measured, expected = (f"{value * 1e9:.2f} ns" for value in (figure.measured, figure.expected))
@@ -532,6 +532,7 @@ def run(arguments):
         raise BenchError(f"--jobs {arguments.jobs}: at least one deck must run at a time")
     cases = load_cases(arguments.values)
     check_cases(cases, arguments.values)
+    # caught here rather than by the command's OSError handler, which would see it only after every deck ran
     folder = Path(arguments.folder)
     if folder.exists() and not folder.is_dir():
         raise BenchError(f"--folder {folder} is a file, not a folder")

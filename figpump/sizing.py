@@ -57,9 +57,11 @@ def _known_keys(data, path):
 
 
 def _table(data, path, name):
-    table = data.get(name)
-    if not isinstance(table, dict):
+    if name not in data:
         raise SizingError(f"{path}: table [{name}] is missing")
+    table = data[name]
+    if not isinstance(table, dict):
+        raise SizingError(f"{path}: {name} = {table!r} is not a table")
     return table
 
 

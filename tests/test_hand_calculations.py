@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from figpump import sizing, spice
+from figpump import kit, sizing, spice
 from conftest import require_tool
 
 pytestmark = pytest.mark.ngspice
@@ -26,20 +26,11 @@ def bench_deck(root, bench, cell_netlist, corner="tt", vdd=3.3):
     return f"* {bench} at {corner}\n{spice.kit_models(corner)}\n.param vdd={vdd}\n.include {cell_netlist}\n{body}"
 
 
-def kit_parameter(name, text):
-    match = re.search(rf"^\.param\s+{name}\s*=\s*\{{\s*([0-9.]+(?:[eE][+-]?[0-9]+)?)", text, re.M)
-    if not match:
-        pytest.fail(f"no {name} in the kit's MiM parameters")
-    return float(match[1])
-
-
 def test_cs1_against_mim_model(root, pdk_root, tmp_path):
     require_tool("ngspice")
     record = sizing.load(root / "sizing/cp_integrator.toml").capacitor
-    text = (pdk_root / "sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice").read_text()
-    area = kit_parameter("sw_cap_mim_ca", text) * 1e15  # fF/um2
-    bias = kit_parameter("sw_cap_mim_dw", text) * 1e6   # um
-    unit = area * (record.unit_w_um + bias) * (record.unit_l_um + bias)
+    area, bias = kit.mim_nominal()
+    unit = area * 1e15 * (record.unit_w_um + bias) * (record.unit_l_um + bias)   # fF
     hand = record.cs1_units * unit
     assert hand == pytest.approx(2 * 2.0 * 6.65 ** 2)
 

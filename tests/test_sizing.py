@@ -47,6 +47,12 @@ def test_garbled_file_names_it(tmp_path):
         sizing.load(path)
 
 
+def test_plain_key_in_place_of_a_table_names_it(tmp_path):
+    path = write(tmp_path, "capacitor = 3\n" + GOOD[GOOD.index("[switch]"):])
+    with pytest.raises(sizing.SizingError, match="record.toml: capacitor = 3 is not a table"):
+        sizing.load(path)
+
+
 def test_binary_file_names_it(tmp_path):
     path = tmp_path / "record.toml"
     path.write_bytes(b"\xff\xfe[capacitor]\n")

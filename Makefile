@@ -5,7 +5,8 @@ PYTHON = $(VENV)/bin/python
 RECORD ?= sizing/cp_integrator.toml
 BUILD ?= build
 CELLS_DIR ?= cells
-CELLS = cp_tgate cp_caparray
+SWITCHES = cp_switch_sample cp_switch_middle cp_switch_join cp_switch_reference cp_switch_summing
+CELLS = $(SWITCHES) cp_caparray
 SCHEMATICS = $(CELLS:%=$(CELLS_DIR)/%.spice)
 LAYOUTS = $(CELLS:%=$(BUILD)/gds/%.gds)
 CASE_RECORD = tests/cases/sizing_7um.toml
@@ -43,6 +44,14 @@ $(SCHEMATICS) $(BUILD)/sizing.tcl &: $(RECORD) figpump/netlist.py figpump/sizing
 
 # LAYOUT
 layout: kit $(LAYOUTS)
+
+# one generator draws every switch class, named by FIGPUMP_SWITCH
+$(BUILD)/gds/cp_switch_%.gds: layout/cp_switch.tcl $(BUILD)/sizing.tcl | kit
+	mkdir -p $(BUILD)/gds $(BUILD)/magic
+	rm -f $@
+	FIGPUMP_BUILD=$(BUILD) FIGPUMP_SWITCH=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/cp_switch.tcl \
+		> $(BUILD)/magic/cp_switch_$*.log 2>&1 </dev/null || { tail -n 30 $(BUILD)/magic/cp_switch_$*.log; exit 1; }
+	@test -s $@ || { tail -n 30 $(BUILD)/magic/cp_switch_$*.log; echo "magic wrote no $@"; exit 1; }
 
 $(BUILD)/gds/%.gds: layout/%.tcl $(BUILD)/sizing.tcl | kit
 	mkdir -p $(BUILD)/gds $(BUILD)/magic

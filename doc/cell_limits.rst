@@ -1,11 +1,13 @@
 Limits of the cell rows
 =======================
 
-The capacitor array (cp_caparray) and the transmission gate (cp_tgate) are signed off on rows of our own, in
+The capacitor array (cp_caparray) and the five switch cells (cp_switch_sample, cp_switch_middle,
+cp_switch_join, cp_switch_reference and cp_switch_summing) are signed off on rows of our own, in
 ``signoff/cp_integrator.toml``, at every locked corner on the extracted layout. Each limit below is a share of
 the coefficient or settling budget of the integrator. The capacitances come from the sizing record in force
 (``sizing/cp_integrator.toml``: 6.5 um x 6.5 um units, Cs1 = Cs2 = 2 units, Ci = 4 units per side), so the
-limits are derived again when the record changes. The shares never change with the record.
+limits are derived again when the record changes. The shares never change with the record, and a share that
+is divided among switch positions is never widened to fit a cell.
 
 MiM units
 ---------
@@ -158,14 +160,73 @@ Switches
 
 In phase 2 the middle node carries S3 open (on the Cs1 side, Ca), S2 open (on the Cs2 side, Cb) and S6
 closed. The terminal of S6 on the Cs2 side holds its phase-1 charge (Cb), and the rest of its closed-switch
-capacitance does not (Ca). The loss is then
+capacitance does not (Ca). With one gate at every position the loss is
 
    Coff/(4C) + Coff/(2C) + Coff/(2C) + (Con - Coff)/(4C) = Coff/C + Con/(4C)
 
-We give each term 1 %. At the smallest Cs1 of 153.0 fF:
+The first division gave each term 1 %. At the smallest Cs1 of 153.0 fF:
 
 - open switch, each of a and b: Coff <= 0.01 Cs1 = 1.53 fF, set at 1.52 fF (row tgate_off_capacitance);
 - closed switch, a and b together: Con <= 0.04 Cs1 = 6.12 fF, set at 6.11 fF (row tgate_on_capacitance).
+
+Ron x Coff of one gate
+~~~~~~~~~~~~~~~~~~~~~~
+
+One gate must meet the open-switch row at the low MiM corner and the Ron row (16.7 kohm, Settling budget
+below) at the high one. Both limits scale with the unit, so their product does not:
+
+   Ron Coff <= (5.1 ns / (3 Cs_high/4)) (0.01 Cs1_low) = 34 ps x Cs1_low/Cs1_high = 25.6 ps
+
+for the 6.5 um unit (16.7 kohm x 1.52 fF = 25.4 ps as set). The extracted 1/0.5 um gate of the first record
+has 25.4 kohm at ss_cold and 2.30 fF at ss_hot (doc/cell_results.rst, commit 1db129e), 58 ps, more than
+twice the allowed product. A narrower gate lowers Coff and raises Ron by about the same factor, and the
+drain junctions and the wiring at a do not shrink with the width, so no size meets both rows (R12 of the
+second round of the design review).
+
+The positions do not need both. S2 and S3 sit on the middle node but carry charge only in phase 1, whose
+window has no OTA in it. S5 and S7 carry the phase-2 charge but sit on a driven node and on the virtual
+ground. Only S6 is on both, and it takes the largest part of the phase-2 switch time constant. The switches
+are therefore five cells, one per position class:
+
+============ ========= ================================================ ======================
+Class        Positions Terminal a in the integrator                     nfet / pfet W (um)
+============ ========= ================================================ ======================
+sample       S1, S4    bottom of Cs1 (S1), bottom of Cs2 (S4)           0.42 / 0.84
+middle       S2, S3    top of Cs2 (S2), top of Cs1 (S3): middle node    0.42 / 0.42
+join         S6        top of Cs1, and b on the top of Cs2              0.42 / 1.26
+reference    S5        bottom of Cs1                                    1.5 / 4.0
+summing      S7        bottom of Cs2, and b on the virtual ground       1.0 / 2.5
+============ ========= ================================================ ======================
+
+Every device has L = 0.5 um and one finger, which gives the smallest drain junction that the kit draws.
+
+Middle-node capacitance by position
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same 2 % of the coefficient is divided by position. Let Coff_a be the open capacitance of a middle cell
+at a, and Con and Coff_b those of the join cell closed and open at b. The loss is
+
+   (Coff_a/4 + Coff_a/2 + (Con + Coff_b)/4) / C <= 2 %
+
+that is 3.06 fF of weighted capacitance at Cs1 = 153.0 fF. The first division, regrouped by position, gives
+the middle class 0.75 % and the join cell 1.25 %, and the rows keep that split:
+
+- middle cell, open at a: (3/4) Coff_a <= 0.75 % of 153.0 fF, so Coff_a <= 1.53 fF, set at 1.52 fF as
+  before (row switch_middle_off_capacitance);
+- join cell: (Con + Coff_b)/4 <= 1.25 % of 153.0 fF = 1.91 fF (row switch_join_capacitance).
+
+Each figure is taken at vdd/2 with the cell's own wiring. The wiring from the cells to the array waits for the
+integrator's layout.
+
+Virtual-ground capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In phase 2 the closed S7 and the open S4 (at a, on the bottom of Cs2) load the virtual ground. They cost no
+passive gain but lower the feedback factor, so they are counted in beta and paid for in gm, not in the switch
+tenth of the time constant. The plan budgets gm of at least 10 uS at ss_hot. ``figpump model design --cs1
+202.9 --ci 405.8`` (high MiM, the other inputs at their defaults) needs 9.64 uS with 5 fF of virtual-ground
+wiring and 9.98 uS with 20 fF, so 20 fF fits the budget. We give the switches 15 fF and leave 5 fF to the
+wiring (row switch_virtual_ground_capacitance, S7 closed plus S4 open at a).
 
 Settling budget
 ---------------
@@ -174,12 +235,93 @@ The optimiser holds the settling error to 0.02 % in the 476 ns window from the r
 falling edge of p2. The output first slews for about 77 ns, until its error is about 0.2 V, and the linear
 part then has 399 ns to come down by ln(0.2 V/(0.02 % of 0.4 V)) = 7.8 time constants. The phase-2 time
 constant must therefore stay under 51 ns. We give the switches a tenth of it, 5.1 ns. In phase 2, S5, S6 and
-S7 put 3 Ron in series with the stack Cs/4, so 3 Ron Cs/4 <= 5.1 ns. At the largest Cs of 405.8 fF this gives
-Ron <= 16.76 kohm, set at 16.7 kohm (row tgate_ron). In phase 1, S1 and S3 put 2 Ron in series with Cs1,
-which is 6.8 ns at that Ron and far inside the sampling window.
+S7 are in series with the stack Cs/4, so (R5 + R6 + R7) Cs/4 <= 5.1 ns, and at the largest Cs of 405.8 fF
+the three together may have 50.27 kohm.
 
-Ron is taken over the range the switches see, from vdd/2 - vfs (the lowest input) to vdd/2 + 1.5 vfs (the
-peak of the middle node when the reference joins the stack), which is 0.7 to 2.7 V at the 3.0 V corners.
+The first division gave each of them a third, Ron <= 16.76 kohm, set at 16.7 kohm (row tgate_ron), over the
+range from vdd/2 - vfs to vdd/2 + 1.5 vfs. In phase 1, S1 and S3 put 2 Ron in series with Cs1, which is
+6.8 ns at that Ron and far inside the sampling window.
+
+Phase-2 Ron by position
+~~~~~~~~~~~~~~~~~~~~~~~
+
+By position, S6 takes most of the 50.27 kohm, because it must stay small on the middle node. S5 is on a
+driven node and can be wide. S7 gets twice the share of S5, because its width costs virtual-ground
+capacitance:
+
+========== ========= ======================================================== ==================
+Position   Ron       Range of the row                                         Row
+========== ========= ======================================================== ==================
+S5         7 kohm    the larger of the two references, vdd/2 - vfs and + vfs  switch_s5_ron
+S6         28 kohm   the middle node, vdd/2 +/- vfs/2                         switch_s6_ron
+S7         15 kohm   the virtual ground with its kick, vdd/2 +/- 0.3 V        switch_s7_ron
+========== ========= ======================================================== ==================
+
+The sum is 50 kohm. Each range is where the switch carries the charge of the linear settling. S5 sits at one
+reference. The middle node ends at the mean of the reference and vdd/2, within vdd/2 +/- vfs/2, and stays
+there once S5 has joined the stack. The first division's upper end, vdd/2 + 1.5 vfs, is reached only by the
+floating bottom of Cs1 before S5 closes. The virtual ground kicks at p2d and is back near vdd/2 when the
+linear part starts, so the plan's 0.3 V kick bounds it.
+
+Phase-1 Ron by position
+~~~~~~~~~~~~~~~~~~~~~~~
+
+In phase 1, S1 and S3 charge Cs1, and S2 and S4 charge Cs2. Both pairs conduct from the rise of p1d to the
+fall of p1, which with the plan's 5 ns of non-overlap and 2 ns from p1 to p1d is 476.3 ns, as in phase 2.
+The same 0.02 % target needs ln(5000) = 8.5 time constants, so the time constant may be 55.9 ns. The
+switches take half of it, 27.96 ns, and leave the rest to the source that drives the input and vcm. At
+the largest Cs1 of 202.9 fF each pair may have 137.8 kohm:
+
+========== ========= ================================================ ==================
+Position   Ron       Range of the row                                 Row
+========== ========= ================================================ ==================
+S1         91 kohm   the input, vdd/2 +/- vfs/2                       switch_s1_ron
+S3         45 kohm   vdd/2                                            switch_s3_ron
+S2         91 kohm   the input, vdd/2 +/- vfs/2                       switch_s2_ron
+S4         45 kohm   vdd/2                                            switch_s4_ron
+========== ========= ================================================ ==================
+
+The positions on the input take two thirds of each pair, because their range holds the peak of a
+transmission gate's Ron, where neither device is fully on.
+
+Rows replaced
+~~~~~~~~~~~~~
+
+The rows of the division by position replace the three rows of the first division in the same change:
+switch_middle_off_capacitance and switch_join_capacitance replace tgate_off_capacitance and
+tgate_on_capacitance, and switch_s1_ron to switch_s7_ron replace tgate_ron. The shares are those of the first
+division, the 2 % of the coefficient and the tenth of the phase-2 time constant, now divided by position. The
+phase-1 rows are new, since the first division only noted that phase 1 was far inside its window, and the
+virtual-ground row is new, counted in beta.
+
+Passive bench
+-------------
+
+benches/passive.sp composes the extracted cp_caparray with the extracted switch cells of both sides, in both
+phases at 1.024 MHz. A gain of 10^6 across each Ci stands in for the OTA and a switch resets each Ci in the
+first phase 1. Both are bench-only elements. The p side samples vdd/2 + vfs/2 and takes vdd/2 - vfs in phase
+2, and the n side mirrors it. The bench prints k = differential output step/(2 vfs) from the release of the
+reset to 1 ns before p2 falls, and k_p and k_n of each side. Row passive_coefficient holds k to the
+coefficient's limits, 0.475 to 0.525, at every corner. The two sides differ by about 2 % at tt (k_p 0.507, k_n
+0.490), which is the common-mode part of the charge that the switches inject, and the differential k cancels
+it.
+
+tests/test_passive.py compares the bench with the loss formula. On stand-ins with Cs1 = Cs2 = 100 fF, Ci =
+200 fF and ideal switches, Ca = Cb = 10 fF on each side give a loss of 6.82 %, where Cb counted once would
+give 4.5 %, and Ca on p with Cb on n checks that each side reads its own parasitic. On the extracted switches
+at tt, with ideal capacitors of the extracted array's values, the loss is compared with Ca and Cb from the
+switch bench (Ca = Coff_a of S3 plus Con - Coff_b of S6, Cb = Coff_a of S2 plus Coff_b of S6). At tt
+(commit @@C@@) the switches lose 1.190 % on the bench against 1.184 % predicted.
+
+The same comparison on the whole extracted array and switches at tt misses, and stands as a listed miss
+(tests/test_passive.py, test_whole_loss_on_extracted_cells). The bench reads k = 0.4986, a loss of 0.29 %,
+where the formula with the array's weighted middle-node figures predicts 0.4921, 1.60 %. With the stand-in's
+ideal 10 kohm switches the extracted array alone reads k = 0.5045 at tt, 0.88 % above Cs1/Ci, although its
+middle node alone would lower k by 0.38 %. Two couplings of the array act outside the middle node. The 1.73 fF
+between the bottom plates of Cs1 and Cs2 passes the reference plate's 1.5 vfs step into the virtual ground in
+phase 2, which adds about 1.4 % to k, and the 1.66 fF from the output plate of Ci to the bottom of Cs2 joins
+Ci through S7, which takes about 0.45 %. No row of the array holds either, and together they exceed the 0.5 %
+share of Ci/(Cs1 + Cs2) from layout and wiring.
 
 Earlier records
 ---------------

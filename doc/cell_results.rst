@@ -1,17 +1,30 @@
 Cell results
 ============
 
-Figures from ``signoff run signoff/cp_integrator.toml`` of commit 1db129e, on the extracted cells, with the
+Figures from ``signoff run signoff/cp_integrator.toml`` of commit @@C@@, on the extracted cells, with the
 sizing record ``sizing/cp_integrator.toml`` (6.5 x 6.5 um units, Cs1 = Cs2 = 2 and Ci = 4 units per side,
-switch devices 1/0.5 um). Limits and their derivation are in doc/cell_limits.rst. Mismatch was not simulated
-for these rows.
+switches sized by position class). Limits and their derivation are in doc/cell_limits.rst. Mismatch was not
+simulated for these rows.
 
 Layout checks
 -------------
 
-drc, lvs and pex pass for cp_tgate and cp_caparray. Areas: cp_tgate 22.0 um2, cp_caparray 3190 um2. pex
-gives 4.69 fF of wiring in cp_tgate and 152 fF in cp_caparray (coupling capacitance only; wire resistance is
-not extracted).
+drc, lvs and pex pass for the five switch cells and cp_caparray. Wire resistance is not extracted, so the Ron
+figures leave out the wiring.
+
+============ =========== ================ ================
+Cell         Area (um2)  Wiring at a (fF) Wiring at b (fF)
+============ =========== ================ ================
+sample       18.06       0.431            0.514
+middle       16.77       0.381            0.427
+join         19.36       0.469            0.464
+reference    31.12       1.521            1.516
+summing      24.96       0.699            0.976
+cp_caparray  3190        \-               \-
+============ =========== ================ ================
+
+The wiring figures are the sums of the extracted couplings on each terminal. pex gives 152 fF of coupling in
+cp_caparray.
 
 Capacitor array
 ---------------
@@ -74,23 +87,79 @@ Seven-micron record
 ~~~~~~~~~~~~~~~~~~~
 
 ``make case`` builds the record ``tests/cases/sizing_7um.toml`` (7 x 7 um units) into build/case7 and runs
-drc, lvs and the cell rows on it. At commit 1db129e it is clean in drc and lvs, 3566 um2, with the ratio at
+drc, lvs and the cell rows on it. At commit 1db129e it was clean in drc and lvs, 3566 um2, with the ratio at
 0.99977 to 0.99983, s1top at 0.536 % (tt) and 0.614 % (ff_hot), and s2top at 0.521 % and 0.597 %.
 
-Switch
-------
+Switches
+--------
 
-=============================== =========== ========= ================= =======
-Row                             Limit       tt        worst (corner)    Status
-=============================== =========== ========= ================= =======
-largest Ron over the range      <= 16.7 kohm 13.9 kohm 25.4 kohm ss_cold missed
-open switch, at a and at b      <= 1.52 fF  2.22 fF   2.30 fF ss_hot    missed
-closed switch, a and b together <= 6.11 fF  6.45 fF   6.57 fF fs_hot    missed
-=============================== =========== ========= ================= =======
+Each class is a transmission gate of one nfet and one pfet, L = 0.5 um and one finger each, every device in
+its own guard ring with the pfet above the nfet. Terminals a and b run straight up their contact columns. On
+every class but the reference, terminal a is local interconnect alone with one minimum metal1 landing for the
+port, and on the join cell b is too. The facing sides of the two rings carry no contacts, so the runs cross
+bare tap. The first drawing took both terminals out to metal1 straps over the rings and had 0.73 fF of wiring
+at a of the middle cell, against 0.381 fF now.
 
-All three rows miss at the provisional 1/0.5 um gate. Ron now misses too, because the larger Cs of the 6.5 um
-record and the 51 ns time constant leave 16.7 kohm where the first record allowed 46 kohm. Both capacitance
-rows relaxed with Cs1, but the extracted devices have 0.29 um2 and 2.58 um of drain and of source junction
-each, and with the wiring at a the open switch still exceeds its limit. No single size meets all three (R12
-of the design review), so the switches are sized by position, each class with its own rows. Until then the
-three rows stand in signoff/pending with these figures.
+============ ========== ============== ================== ===============
+Position     Limit      tt             worst (corner)     Status
+============ ========== ============== ================== ===============
+S1 Ron       91 kohm    15.97 kohm     29.64 ss_cold      met
+S2 Ron       91 kohm    27.27 kohm     57.97 ss_cold      met
+S3 Ron       45 kohm    13.20 kohm     26.61 ss_hot       met
+S4 Ron       45 kohm    11.25 kohm     21.29 ss_hot       met
+S5 Ron       7 kohm     2.753 kohm     3.787 ss_hot       met
+S6 Ron       28 kohm    11.26 kohm     21.09 ss_cold      met
+S7 Ron       15 kohm    5.530 kohm     11.84 ss_cold      met
+============ ========== ============== ================== ===============
+
+In phase 2 the worst figures of S5, S6 and S7 add to 36.7 kohm against the 50.27 kohm that the switch tenth
+of the time constant allows, and in phase 1 S1 and S3 add to 56.2 kohm and S2 and S4 to 79.3 kohm, against
+137.8 kohm.
+
+Capacitance of each class at vdd/2, in fF. The worst is the largest over the seven corners, at ss_hot for
+every open figure and at fs_hot for every closed one.
+
+============ ========== ========== ========== ========== ========== ==========
+Class        Con tt     Con worst  Coff a tt  Coff a wst Coff b tt  Coff b wst
+============ ========== ========== ========== ========== ========== ==========
+sample       3.889      3.938      1.204      1.251      1.287      1.334
+middle       2.822      2.882      0.930      0.968      0.977      1.014
+join         4.694      4.733      1.465      1.522      1.460      1.517
+reference    14.56      14.70      4.575      4.738      4.570      4.733
+summing      9.528      9.620      2.678      2.786      2.955      3.063
+============ ========== ========== ========== ========== ========== ==========
+
+============================================ ========= ======== =============== =======
+Row                                          Limit     tt       worst (corner)  Status
+============================================ ========= ======== =============== =======
+middle cell open at a                        1.52 fF   0.930    0.968 ss_hot    met
+join cell, (Con + Coff_b)/4                  1.91 fF   1.538    1.560 ss_hot    met
+S7 closed and S4 open, on the virtual ground 15 fF     10.73    10.84 fs_hot    met
+============================================ ========= ======== =============== =======
+
+On the middle node the switches weigh 0.75 x 0.968 + 1.560 = 2.29 fF at the worst corners, 1.50 % of the
+153.0 fF Cs1 against the 2 % share.
+
+Passive coefficient
+~~~~~~~~~~~~~~~~~~~
+
+benches/passive.sp on the extracted array and switches reads k = 0.49865 at tt (k_p 0.50738, k_n 0.48991).
+Over the seven corners k lies between 0.49849 (fs_hot) and 0.49905 (sf_cold), inside 0.475 to 0.525 (row
+passive_coefficient, met). With ideal capacitors of the extracted array's values, the switches lose 1.190 % at
+tt against the formula's 1.184 %. The whole composition misses the formula, because of two couplings of the
+array outside the middle node (doc/cell_limits.rst, Passive bench), and stands in signoff/pending as a listed
+miss.
+
+First gate
+~~~~~~~~~~
+
+Before the classes, one 1/0.5 um gate served every position. At commit 1db129e it missed all three of its
+rows:
+
+=============================== ============ ========== ================= =======
+Row                             Limit        tt         worst (corner)    Status
+=============================== ============ ========== ================= =======
+largest Ron over the range      <= 16.7 kohm 13.9 kohm  25.4 kohm ss_cold missed
+open switch, at a and at b      <= 1.52 fF   2.22 fF    2.30 fF ss_hot    missed
+closed switch, a and b together <= 6.11 fF   6.45 fF    6.57 fF fs_hot    missed
+=============================== ============ ========== ================= =======

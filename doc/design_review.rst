@@ -19,9 +19,9 @@ taken into the plan, and what covers it in this repository today. Where nothing 
      - The OTA output, the plate of Ci and the load are one net in the extracted integrator, so no deck can
        break the loop and the phase margin has no value.
      - blocker
-     - The loop bench composes the extracted cp_ota, cp_caparray and cp_tgate in the phase-2 configuration,
-       with a Tian probe at the OTA's own output port. Its DC loop gain is checked once against the OTA gain
-       times the extracted feedback factor, within 1 dB.
+     - The loop bench composes the extracted cp_ota, cp_caparray and switch cells in the phase-2
+       configuration, with a Tian probe at the OTA's own output port. Its DC loop gain is checked once against
+       the OTA gain times the extracted feedback factor, within 1 dB.
      - Not yet. The OTA and the loop bench do not exist (pending: figpump:netlist:transistor_level and the
        phase_margin row).
    * - R2
@@ -65,8 +65,8 @@ taken into the plan, and what covers it in this repository today. Where nothing 
        window from p2d, and a design target of 0.02 %.
      - In part. The equation model's settling budget (doc/equation_model.rst) counts the gate, the kick at
        p2d, the wrong-way step and the slew, and tests/test_equations.py reproduces R5's figures with it. The
-       switch on-resistance limit (row tgate_ron) is derived from the 476 ns window and the 0.02 % target in
-       doc/cell_limits.rst. The settle bench does not exist (pending: the settling row).
+       switch on-resistance rows (switch_s1_ron to switch_s7_ron) are derived from the 476 ns windows and the
+       0.02 % target in doc/cell_limits.rst. The settle bench does not exist (pending: the settling row).
    * - R6
      - The optimiser's corners were not the sign-off corners (ss_hot with nominal MiM, fs at 3.6 V).
      - major
@@ -119,9 +119,12 @@ taken into the plan, and what covers it in this repository today. Where nothing 
      - blocker
      - Switches sized by position, each size class a cell with its own rows and each position its own Ron
        row, with the shares unchanged.
-     - Not yet. The single provisional cp_tgate stands, and at the 6.5 um record it misses all three of its
-       rows (pending: tgate_ron, tgate_off_capacitance, tgate_on_capacitance, with the figures in
-       doc/cell_results.rst).
+     - The record holds five classes (sample, middle, join, reference, summing), each emitted by
+       figpump/netlist.py and drawn by layout/cp_switch.tcl, clean in drc, lvs and pex. benches/switches.sp
+       gives a Ron row to each of S1 to S7 and the capacitance rows of the middle and join cells and of the
+       virtual ground, all met at the seven corners in the signoff run of commit @@C@@ (doc/cell_results.rst).
+       tests/test_benches.py checks the bench on stand-ins of known Ron and capacitance, and
+       tests/test_sizing.py and tests/test_netlist.py the record's classes and their cells.
    * - R13
      - A 0.2 fF coupling from s1top_p to the n side's reference plate costs 0.34 % of the coefficient, not
        the 0.17 % it was booked at, and the coupling between the two s2top nodes counted once.
@@ -133,9 +136,11 @@ taken into the plan, and what covers it in this repository today. Where nothing 
        tests/test_benches.py checks the weighted and plain figures against sums by hand on a stand-in with a
        coupling from each middle terminal to every other net, unequal on p and n
        (tests/cases/caparray_weighted.spice). tests/test_coupling_weights.py checks each weight against the
-       change of k in the behavioural integrator with that coupling, within 5 % (all agree within 2 %). The
-       passive bench on the extracted array and switches needs the switch cells (pending: the coefficient
-       row).
+       change of k in the behavioural integrator with that coupling, within 5 % (all agree within 2 %).
+       benches/passive.sp on the extracted array and switches is met at the seven corners (row
+       passive_coefficient). On the extracted cells at tt it misses the middle-node formula, because two
+       couplings of the array act outside the middle node (pending:
+       figpump:miss:whole_loss_on_extracted_cells).
    * - R14
      - s1top and s2top are one node only through S6, outside the array, so joining them inside would short
        the input to vcm, and the route out to the switches was left out of the array's figure.
@@ -156,12 +161,16 @@ taken into the plan, and what covers it in this repository today. Where nothing 
      - Cs1 of about 130 to 190 fF, units of about 6 to 7.5 um.
      - The record has 6.5 um units, Cs1 of 153 fF at the low MiM corner and 177 fF nominal, and the cell
        limits are derived again from it (doc/cell_limits.rst). make case builds a 7 um record clean in drc and
-       lvs. Whether near-minimum switches then meet their shares waits for the position classes (pending:
-       tgate_off_capacitance, tgate_on_capacitance).
+       lvs. The near-minimum middle and join cells meet their shares of the 2 %: 2.29 fF weighted at the worst
+       corners, 1.50 % of Cs1 (rows switch_middle_off_capacitance and switch_join_capacitance, signoff run of
+       commit @@C@@). tests/test_passive.py compares the passive bench with the loss formula on a stand-in
+       with Ca and Cb at 10 % of C on both sides, which tells Cb counted twice from once, and on the extracted
+       switches at tt (1.190 % against 1.184 %).
    * - R16
      - The output slews for about 77 ns before the linear settling, so 0.02 % needs 7.8 time constants in
        399 ns, and the time constant must be at most 51 ns rather than 56 ns.
      - minor
      - The time constant is taken from the window minus the slew.
-     - In part. The switch Ron limit is derived from the 51 ns time constant (doc/cell_limits.rst). The
-       settle bench does not exist (pending: the settling row).
+     - In part. The phase-2 Ron rows (switch_s5_ron, switch_s6_ron, switch_s7_ron) share the switch tenth of
+       the 51 ns time constant (doc/cell_limits.rst). The settle bench does not exist (pending: the settling
+       row).

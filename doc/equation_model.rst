@@ -138,12 +138,15 @@ Cs1 = Cs2, Ci          record       2 and 4 units of 6.5 um in the record in for
 input pair gate        30 fF        about 25 um2 per device (plan, Circuit)
 CMFB on each output    75 fF        a held capacitor of 50 fF and a sense capacitor of 25 fF
 OTA output node        10 fF        estimate until the OTA is drawn
-virtual-ground wiring  5 fF         as in the review's R5
+virtual-ground wiring  20 fF        5 fF of wiring as in the review's R5, and 15 fF for S7 closed and S4
+                                    open, the limit of their row (doc/cell_limits.rst)
 MiM bottom plate       3 %          metal3 to substrate by the kit's extraction rules, 6.5 um unit
-Ron                    14 kohm      the extracted 1/0.5 um gate at tt (doc/cell_results.rst)
+Ron                    14 kohm      the extracted 1/0.5 um gate of the first switch at tt, kept for the noise
 slew current over gm   0.13 V       the plan's 1.3 uA and 10 uS
 settling target        0.02 %       the plan's design target
 ====================== ============ ================================================================
+
+The runs quoted below, all made before the switches were sized by position, had 5 fF on the virtual ground.
 
 At the plan's first point, ``--cs1 100 --ci 200`` with the other defaults (commit 435cc6a; the same figures
 at d6f146d), the CP integrator has beta 0.694 and CL/beta 363 fF, inside the plan's 350 to 500 fF. Note that

@@ -15,7 +15,7 @@ FEMTO = 1e-15
 # The plate figure is metal3 to substrate from the kit's extraction rules on a 6.5 um unit. Cs1 and Ci come
 # from the sizing record unless given.
 DEFAULTS = {
-    "cgate": 30.0, "ccmfb": 75.0, "cout": 10.0, "cwire": 5.0, "plate": 3.0, "ca": 0.0, "cb": 0.0, "ron": 14.0,
+    "cgate": 30.0, "ccmfb": 75.0, "cout": 10.0, "cwire": 20.0, "plate": 3.0, "ca": 0.0, "cb": 0.0, "ron": 14.0,
     "slew_ratio": 0.13, "target": 0.02,
 }
 
@@ -26,7 +26,7 @@ INPUTS = (
     ("cgate", "fF", True, None, "input pair gate"),
     ("ccmfb", "fF", True, None, "CMFB capacitors on an output in phase 2"),
     ("cout", "fF", True, None, "OTA output node"),
-    ("cwire", "fF", True, None, "virtual-ground wiring and S7"),
+    ("cwire", "fF", True, None, "virtual-ground wiring, S7 closed and S4 open"),
     ("plate", "%", True, 100.0, "MiM bottom plate to substrate"),
     ("ca", "fF", True, None, "extra on s1top"),
     ("cb", "fF", True, None, "extra on s2top"),

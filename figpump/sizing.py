@@ -27,11 +27,21 @@ class Switch:
     pmos_l_um: float
 
 
+# Position classes of the switches of one side, named as in Fig. 1 of the CP paper.
+SWITCH_CLASSES = {
+    "sample": ("S1", "S4"),   # phase-1 sampling on the bottom plates
+    "middle": ("S2", "S3"),   # phase-1 switches with one terminal on the middle node
+    "join": ("S6",),          # joins the two top plates in phase 2
+    "reference": ("S5",),     # the reference to the bottom of Cs1 in phase 2
+    "summing": ("S7",),       # the bottom of Cs2 to the virtual ground in phase 2
+}
+
+
 @dataclass(frozen=True)
 class Sizing:
     path: Path
     capacitor: Capacitors
-    switch: Switch
+    switches: dict   # class name to Switch, in the order of SWITCH_CLASSES
 
 
 # SMALLEST SIZES THE KIT DRAWS
@@ -42,7 +52,7 @@ G5V_MIN_L_UM = 0.5
 
 
 def _known_keys(data, path):
-    tables = {"capacitor": Capacitors, "switch": Switch}
+    tables = {"capacitor": Capacitors, "switch": None}
     for name, value in data.items():
         if name not in tables:
             if isinstance(value, dict):
@@ -50,18 +60,32 @@ def _known_keys(data, path):
             raise SizingError(f"{path}: {name} is not a key of the sizing record")
         if not isinstance(value, dict):
             continue
-        keys = {field.name for field in fields(tables[name])}
-        for key in value:
-            if key not in keys:
-                raise SizingError(f"{path}: {name}.{key} is not a key of the sizing record")
+        if name == "switch":
+            for key, table in value.items():
+                if key not in SWITCH_CLASSES:
+                    what = (f"table [switch.{key}] is not a switch class" if isinstance(table, dict)
+                            else f"switch.{key} is not a key of the sizing record")
+                    raise SizingError(f"{path}: {what} (classes: {', '.join(SWITCH_CLASSES)})")
+                if isinstance(table, dict):
+                    _known_fields(table, path, f"switch.{key}", Switch)
+            continue
+        _known_fields(value, path, name, tables[name])
 
 
-def _table(data, path, name):
+def _known_fields(table, path, section, kind):
+    keys = {field.name for field in fields(kind)}
+    for key in table:
+        if key not in keys:
+            raise SizingError(f"{path}: {section}.{key} is not a key of the sizing record")
+
+
+def _table(data, path, name, section=None):
+    section = section or name
     if name not in data:
-        raise SizingError(f"{path}: table [{name}] is missing")
+        raise SizingError(f"{path}: table [{section}] is missing")
     table = data[name]
     if not isinstance(table, dict):
-        raise SizingError(f"{path}: {name} = {table!r} is not a table")
+        raise SizingError(f"{path}: {section} = {table!r} is not a table")
     return table
 
 
@@ -113,11 +137,15 @@ def load(path):
         dummy_ring=_count(table, path, "capacitor", "dummy_ring", low=0),
     )
 
-    table = _table(data, path, "switch")
-    switch = Switch(
-        nmos_w_um=_number(table, path, "switch", "nmos_w_um", G5V_MIN_W_UM),
-        nmos_l_um=_number(table, path, "switch", "nmos_l_um", G5V_MIN_L_UM),
-        pmos_w_um=_number(table, path, "switch", "pmos_w_um", G5V_MIN_W_UM),
-        pmos_l_um=_number(table, path, "switch", "pmos_l_um", G5V_MIN_L_UM),
-    )
-    return Sizing(path, capacitor, switch)
+    switch = _table(data, path, "switch")
+    switches = {}
+    for name in SWITCH_CLASSES:
+        section = f"switch.{name}"
+        table = _table(switch, path, name, section)
+        switches[name] = Switch(
+            nmos_w_um=_number(table, path, section, "nmos_w_um", G5V_MIN_W_UM),
+            nmos_l_um=_number(table, path, section, "nmos_l_um", G5V_MIN_L_UM),
+            pmos_w_um=_number(table, path, section, "pmos_w_um", G5V_MIN_W_UM),
+            pmos_l_um=_number(table, path, section, "pmos_l_um", G5V_MIN_L_UM),
+        )
+    return Sizing(path, capacitor, switches)

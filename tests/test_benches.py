@@ -3,6 +3,8 @@
 ngspice's echo gives six digits, so values agree to 1e-5.
 """
 
+import re
+
 import pytest
 
 from figpump import spice
@@ -88,26 +90,86 @@ def test_middle_node_plain_sums(weighted):
     assert weighted["mids2_unweighted_pct"] == pytest.approx([100 * 0.96 / 180, 100 * 1.01 / 182], rel=1e-5)
 
 
+SWITCH_FIGURES = ["s1_ron_kohm", "s7_ron_kohm", "middle_coff_a_ff", "join_con_ff", "vg_ff"]
+
+
+def switch_bench(root, case, tmp_path, **peaks):
+    text = case.read_text()
+    for name, value in peaks.items():
+        text, found = re.subn(rf"{name}=[0-9.]+", f"{name}={value}", text)
+        assert found == 1, name
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    stand_in = tmp_path / case.name
+    stand_in.write_text(text)
+    return spice.run(bench_with(root, "switches.sp", stand_in), tmp_path / "run", "switches", expect=SWITCH_FIGURES)
+
+
 @pytest.fixture
-def tgate(root, cases, tmp_path):
+def switches(root, cases, tmp_path):
     require_tool("ngspice")
-    deck = bench_with(root, "tgate.sp", cases / "tgate_known.spice")
-    return spice.run(deck, tmp_path, "tgate", expect=["ron_max_kohm", "coff_ff", "con_ff"])
+    return switch_bench(root, cases / "switches_known.spice", tmp_path)
+
+
+# Each class's on-resistance peaks at a known voltage and falls 10 kohm per volt either side (vdd = 3.3 V, vcm
+# 1.65 V). Each position reads the class it is drawn from, over its own range: S1 and S2 over the input, vcm
+# +/- 0.4 V; S3 and S4 at vcm; S5 at the two references, vcm +/- 0.8 V; S6 over vcm +/- 0.4 V; S7 over vcm
+# +/- 0.3 V. A peak outside a range leaves the nearer edge as the largest value.
+@pytest.mark.ngspice
+def test_switch_resistance_by_position(switches):
+    expected = {
+        "s1_ron_kohm": 20 - 10 * (2.2 - 2.05),   # sample, peak above the input range
+        "s4_ron_kohm": 20 - 10 * (2.2 - 1.65),   # sample at vcm
+        "s2_ron_kohm": 30 - 10 * (1.25 - 1.0),   # middle, peak below the input range
+        "s3_ron_kohm": 30 - 10 * (1.65 - 1.0),   # middle at vcm
+        "s5_ron_kohm": 50 - 10 * (2.45 - 1.9),   # reference: the high reference is the worse
+        "s6_ron_kohm": 40,                       # join, peak inside the range
+        "s7_ron_kohm": 60,                       # summing, peak inside vcm +/- 0.3 V
+    }
+    for name, value in expected.items():
+        assert switches[name] == pytest.approx([value], rel=1e-3), name
 
 
 @pytest.mark.ngspice
-def test_tgate_resistance(tgate):
-    assert tgate["ron_max_kohm"] == pytest.approx([12], rel=1e-4)
-    assert tgate["ron_min_kohm"] == pytest.approx([12], rel=1e-4)
-    assert tgate["ron_low_kohm"] == pytest.approx([12], rel=1e-4)
+def test_reference_switch_takes_the_worse_reference_both_ways(root, cases, tmp_path):
+    require_tool("ngspice")
+    low = switch_bench(root, cases / "switches_known.spice", tmp_path, reference_peak=1.4)
+    assert low["s5_ron_low"] == pytest.approx([50 - 10 * (1.4 - 0.85)], rel=1e-3)
+    assert low["s5_ron_kohm"] == pytest.approx(low["s5_ron_low"], rel=1e-6)
+    high = switch_bench(root, cases / "switches_known.spice", tmp_path / "high", reference_peak=1.9)
+    assert high["s5_ron_kohm"] == pytest.approx(high["s5_ron_high"], rel=1e-6)
+    assert high["s5_ron_high"] > high["s5_ron_low"]
 
 
 @pytest.mark.ngspice
-def test_tgate_capacitances(tgate):
-    assert tgate["con_ff"] == pytest.approx([0.4 + 0.5 + 0.1 + 0.2], rel=1e-4)
-    assert tgate["coff_ff"] == pytest.approx([0.4 + 0.1, 0.5 + 0.2], rel=1e-4)
-    assert tgate["cck_ff"] == pytest.approx([0.1 + 0.3], rel=1e-4)
-    assert tgate["cckb_ff"] == pytest.approx([0.2], rel=1e-4)
+def test_range_edges_follow_the_peak(root, cases, tmp_path):
+    require_tool("ngspice")
+    # the peak of S7's class moved just past the top of vcm +/- 0.3 V leaves the edge, 10 mV below the top
+    past = switch_bench(root, cases / "switches_known.spice", tmp_path, summing_peak=1.96)
+    assert past["s7_ron_kohm"] == pytest.approx([60 - 10 * 0.01], rel=2e-4)
+
+
+@pytest.mark.ngspice
+def test_switch_capacitances(switches):
+    # closed: a and b to vss, the coupling between them moving with both; open: one terminal with the coupling
+    classes = {"sample": (1.1, 1.2, 0.1), "middle": (0.5, 0.9, 0.2), "join": (1.5, 1.3, 0.3),
+               "reference": (4.0, 5.0, 0.4), "summing": (3.0, 2.0, 0.5)}
+    for name, (a, b, ab) in classes.items():
+        assert switches[f"{name}_con_ff"] == pytest.approx([a + b], rel=1e-4), name
+        assert switches[f"{name}_coff_a_ff"] == pytest.approx([a + ab], rel=1e-4), name
+        assert switches[f"{name}_coff_b_ff"] == pytest.approx([b + ab], rel=1e-4), name
+    assert switches["join_weighted_ff"] == pytest.approx([(2.8 + 1.6) / 4], rel=1e-4)
+    # S7 closed and S4 open at a
+    assert switches["vg_ff"] == pytest.approx([5.0 + 1.2], rel=1e-4)
+
+
+@pytest.mark.ngspice
+def test_switch_bench_without_a_class_fails(root, cases, tmp_path):
+    require_tool("ngspice")
+    text = (cases / "switches_known.spice").read_text()
+    stand_in = tmp_path / "four.spice"
+    stand_in.write_text(text[:text.index(".subckt cp_switch_summing")])
+    with pytest.raises(spice.SpiceError, match="switches in .*ngspice failed"):
+        spice.run(bench_with(root, "switches.sp", stand_in), tmp_path, "switches", expect=SWITCH_FIGURES)
 
 
 @pytest.mark.ngspice
@@ -122,8 +184,9 @@ def test_bench_on_a_garbled_cell_fails(root, cases, tmp_path):
 @pytest.mark.ngspice
 def test_bench_with_a_missing_cell_fails(root, tmp_path):
     require_tool("ngspice")
-    with pytest.raises(spice.SpiceError, match="tgate in .*ngspice failed"):
-        spice.run(bench_with(root, "tgate.sp", tmp_path / "absent.spice"), tmp_path, "tgate", expect=["con_ff"])
+    with pytest.raises(spice.SpiceError, match="switches in .*ngspice failed"):
+        spice.run(bench_with(root, "switches.sp", tmp_path / "absent.spice"), tmp_path, "switches",
+                  expect=SWITCH_FIGURES)
 
 
 @pytest.mark.ngspice

@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from figpump import kit, sizing, spice
+from figpump import kit, netlist, sizing, spice
 from conftest import require_tool
 
 pytestmark = pytest.mark.ngspice
@@ -21,9 +21,13 @@ def extracted(root, cell):
     return path
 
 
-def bench_deck(root, bench, cell_netlist, corner="tt", vdd=3.3):
+def bench_deck(root, bench, cell_netlists, corner="tt", vdd=3.3):
+    """A bench with the kit's models at one corner and the cells' netlists, one path or a list of them."""
+    if not isinstance(cell_netlists, (list, tuple)):
+        cell_netlists = [cell_netlists]
     body = (root / "benches" / bench).read_text().split("\n", 1)[1]
-    return f"* {bench} at {corner}\n{spice.kit_models(corner)}\n.param vdd={vdd}\n.include {cell_netlist}\n{body}"
+    includes = "".join(f".include {path}\n" for path in cell_netlists)
+    return f"* {bench} at {corner}\n{spice.kit_models(corner)}\n.param vdd={vdd}\n{includes}{body}"
 
 
 def test_cs1_against_mim_model(root, pdk_root, tmp_path):
@@ -62,7 +66,7 @@ def own_plate_wiring_ff(text):
     return found
 
 
-OPERATING_POINT = """* nfet of the switch in saturation at the gate drive of the lowest signal
+OPERATING_POINT = """* nfet of the reference switch in saturation at the gate drive of the low reference
 {models}
 .param vdd={vdd} vsig={vsig}
 xn d g s 0 sky130_fd_pr__nfet_g5v0d10v5 w={w} l={l}
@@ -82,7 +86,8 @@ echo "vth = $&vth"
 
 def test_ron_against_operating_point(root, pdk_root, tmp_path):
     require_tool("ngspice")
-    switch = sizing.load(root / "sizing/cp_integrator.toml").switch
+    record = sizing.load(root / "sizing/cp_integrator.toml")
+    switch = record.switches["reference"]
     vdd, vsig = 3.3, 3.3 / 2 - 0.8
     deck = OPERATING_POINT.format(models=spice.kit_models("tt"), vdd=vdd, vsig=vsig,
                                   w=f"{switch.nmos_w_um:g}", l=f"{switch.nmos_l_um:g}")
@@ -92,8 +97,10 @@ def test_ron_against_operating_point(root, pdk_root, tmp_path):
     overdrive = vdd - vsig - point["vth"][0]
     hand_kohm = overdrive / (2 * point["id"][0]) / 1e3
 
-    bench = spice.run(bench_deck(root, "tgate.sp", extracted(root, "cp_tgate")), tmp_path / "bench", "tgate",
-                      expect=["ron_low_kohm"])
-    ratio = bench["ron_low_kohm"][0] / hand_kohm
+    cells = [extracted(root, netlist.switch_cell(name)) for name in record.switches]
+    bench = spice.run(bench_deck(root, "switches.sp", cells), tmp_path / "bench", "switches",
+                      expect=["s5_ron_low"])
+    # S5 to the low reference, vcm - vfs
+    ratio = bench["s5_ron_low"][0] / hand_kohm
     # velocity saturation lowers the saturation current, so the square law reads Ron about a quarter high
-    assert 0.6 < ratio < 1.1, (bench["ron_low_kohm"][0], hand_kohm)
+    assert 0.6 < ratio < 1.1, (bench["s5_ron_low"][0], hand_kohm)

@@ -94,21 +94,28 @@ def test_caparray_schematic_counts(record):
     assert all("w=6.5 l=6.5" in line for line in text.splitlines() if line.startswith("x"))
 
 
-def test_tgate_schematic(record):
-    text = netlist.tgate_spice(record)
-    assert ".subckt cp_tgate a b ck ckb vdd vss" in text
-    assert re.search(r"^xn a ck b vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5$", text, re.M)
-    assert re.search(r"^xp a ckb b vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5$", text, re.M)
+def test_switch_schematics(record):
+    text = netlist.switch_spice(record, "join")
+    assert ".subckt cp_switch_join a b ck ckb vdd vss" in text
+    assert "* S6 of each side" in text
+    assert re.search(r"^xn a ck b vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5$", text, re.M)
+    assert re.search(r"^xp a ckb b vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.26 l=0.5$", text, re.M)
+    text = netlist.switch_spice(record, "reference")
+    assert re.search(r"^xn a ck b vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5$", text, re.M)
+    assert re.search(r"^xp a ckb b vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5$", text, re.M)
 
 
 def test_committed_cells_match_the_record(root, record):
-    assert (root / "cells/cp_tgate.spice").read_text() == netlist.tgate_spice(record)
+    for name in record.switches:
+        cell = netlist.switch_cell(name)
+        assert (root / "cells" / f"{cell}.spice").read_text() == netlist.switch_spice(record, name)
     assert (root / "cells/cp_caparray.spice").read_text() == netlist.caparray_spice(record)
 
 
 def test_layout_parameters(record):
     text = netlist.layout_parameters(record)
     assert "set sizing(unit_w) 6.5\n" in text
+    assert "set sizing(middle.nmos_w) 0.42\n" in text and "set sizing(reference.pmos_w) 4\n" in text
     assert "set sizing(pattern) {{dummy dummy" in text
     assert "set sizing(exits) {{s1_p 2 1 below}" in text
     assert "set sizing(joins) {{itop_p m4 3 1 4} {ibot_p m2 2 1 4}" in text
@@ -123,7 +130,9 @@ def test_cli_reports_bad_record(tmp_path, capsys):
     assert "bad.toml: capacitor.unit_l_um is missing" in capsys.readouterr().err
 
 
-def test_record_the_array_cannot_draw_fails(tmp_path):
+def test_record_the_array_cannot_draw_fails(root, tmp_path):
+    committed = (root / "sizing/cp_integrator.toml").read_text()
+    switches = committed[committed.index("[switch."):]
     record_path = tmp_path / "odd.toml"
     record_path.write_text("""
 [capacitor]
@@ -133,12 +142,6 @@ cs1_units = 2
 cs2_units = 2
 ci_units = 3
 dummy_ring = 1
-
-[switch]
-nmos_w_um = 1.0
-nmos_l_um = 0.5
-pmos_w_um = 1.0
-pmos_l_um = 0.5
-""")
+""" + switches)
     with pytest.raises(sizing.SizingError, match=r"odd.toml: capacitor units 2, 2, 3 .*multiple of 2 cs1"):
         netlist.write(record_path, tmp_path / "cells", tmp_path / "sizing.tcl")

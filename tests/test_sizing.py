@@ -11,10 +11,34 @@ cs2_units = 2
 ci_units = 4
 dummy_ring = 1
 
-[switch]
+[switch.sample]
+nmos_w_um = 0.42
+nmos_l_um = 0.5
+pmos_w_um = 0.84
+pmos_l_um = 0.5
+
+[switch.middle]
+nmos_w_um = 0.42
+nmos_l_um = 0.5
+pmos_w_um = 0.42
+pmos_l_um = 0.5
+
+[switch.join]
+nmos_w_um = 0.42
+nmos_l_um = 0.5
+pmos_w_um = 1.26
+pmos_l_um = 0.5
+
+[switch.reference]
+nmos_w_um = 1.5
+nmos_l_um = 0.5
+pmos_w_um = 4.0
+pmos_l_um = 0.5
+
+[switch.summing]
 nmos_w_um = 1.0
 nmos_l_um = 0.5
-pmos_w_um = 1.0
+pmos_w_um = 2.5
 pmos_l_um = 0.5
 """
 
@@ -28,7 +52,8 @@ def write(tmp_path, text):
 def test_project_record_loads(root):
     record = sizing.load(root / "sizing/cp_integrator.toml")
     assert record.capacitor.cs1_units == 2 and record.capacitor.ci_units == 4
-    assert record.switch.nmos_l_um == 0.5
+    assert list(record.switches) == ["sample", "middle", "join", "reference", "summing"]
+    assert record.switches["join"].pmos_w_um == 1.26 and record.switches["middle"].nmos_l_um == 0.5
 
 
 def test_good_record(tmp_path):
@@ -48,7 +73,7 @@ def test_garbled_file_names_it(tmp_path):
 
 
 def test_plain_key_in_place_of_a_table_names_it(tmp_path):
-    path = write(tmp_path, "capacitor = 3\n" + GOOD[GOOD.index("[switch]"):])
+    path = write(tmp_path, "capacitor = 3\n" + GOOD[GOOD.index("[switch.sample]"):])
     with pytest.raises(sizing.SizingError, match="record.toml: capacitor = 3 is not a table"):
         sizing.load(path)
 
@@ -62,8 +87,8 @@ def test_binary_file_names_it(tmp_path):
 
 @pytest.mark.parametrize("old, new, key", [
     ("unit_w_um = 4.0", "unit_w_um = -4.0", "capacitor.unit_w_um"),
-    ("nmos_w_um = 1.0", "nmos_w_um = -1.0", "switch.nmos_w_um"),
-    ("pmos_l_um = 0.5", "pmos_l_um = 0.49", "switch.pmos_l_um"),
+    ("nmos_w_um = 1.5", "nmos_w_um = -1.0", "switch.reference.nmos_w_um"),
+    ("pmos_w_um = 0.42", "pmos_w_um = 0.41", "switch.middle.pmos_w_um"),
     ("unit_l_um = 4.0", "unit_l_um = 1.99", "capacitor.unit_l_um"),
     ("unit_l_um = 4.0", "unit_l_um = 30.01", "capacitor.unit_l_um"),
     ("ci_units = 4", "ci_units = 0", "capacitor.ci_units"),
@@ -79,7 +104,7 @@ def test_out_of_range_names_key(tmp_path, old, new, key):
     ("cs1_units = 2\n", "", "capacitor.cs1_units", "is missing"),
     ("cs1_units = 2", "cs1_units = 2.5", "capacitor.cs1_units", "is not a whole number"),
     ("cs1_units = 2", "cs1_units = true", "capacitor.cs1_units", "is not a whole number"),
-    ("nmos_w_um = 1.0", 'nmos_w_um = "1u"', "switch.nmos_w_um", "is not a number"),
+    ("nmos_w_um = 1.0", 'nmos_w_um = "1u"', "switch.summing.nmos_w_um", "is not a number"),
 ])
 def test_bad_value_names_key(tmp_path, old, new, key, why):
     with pytest.raises(sizing.SizingError, match=rf"record.toml: {key}.*{why}"):
@@ -87,22 +112,43 @@ def test_bad_value_names_key(tmp_path, old, new, key, why):
 
 
 def test_missing_table_names_it(tmp_path):
-    text = GOOD.split("[switch]")[0]
+    text = GOOD.split("[switch.sample]")[0]
     with pytest.raises(sizing.SizingError, match=r"record.toml: table \[switch\] is missing"):
+        sizing.load(write(tmp_path, text))
+
+
+def test_missing_switch_class_names_it(tmp_path):
+    start = GOOD.index("[switch.join]")
+    text = GOOD[:start] + GOOD[GOOD.index("[switch.reference]"):]
+    with pytest.raises(sizing.SizingError, match=r"record.toml: table \[switch.join\] is missing"):
+        sizing.load(write(tmp_path, text))
+
+
+def test_unknown_switch_class_names_it(tmp_path):
+    text = GOOD + "\n[switch.series]\nnmos_w_um = 1.0\n"
+    with pytest.raises(sizing.SizingError, match=r"table \[switch.series\] is not a switch class \(classes: sample"):
+        sizing.load(write(tmp_path, text))
+
+
+def test_plain_key_in_place_of_a_switch_class_names_it(tmp_path):
+    text = GOOD.replace("[switch.sample]", "[switch]\nwidth = 1.0\n\n[switch.sample]")
+    with pytest.raises(sizing.SizingError, match=r"switch.width is not a key of the sizing record"):
         sizing.load(write(tmp_path, text))
 
 
 def test_smallest_legal_sizes_pass(tmp_path):
     text = GOOD.replace("unit_w_um = 4.0", "unit_w_um = 2.0").replace("nmos_w_um = 1.0", "nmos_w_um = 0.42")
+    text = text.replace("pmos_w_um = 2.5", "pmos_w_um = 0.42").replace("nmos_l_um = 0.5", "nmos_l_um = 0.5", 1)
     text = text.replace("dummy_ring = 1", "dummy_ring = 0").replace("ci_units = 4", "ci_units = 1")
     record = sizing.load(write(tmp_path, text))
-    assert record.capacitor.unit_w_um == 2.0 and record.switch.nmos_w_um == 0.42
+    assert record.capacitor.unit_w_um == 2.0 and record.switches["summing"].nmos_w_um == 0.42
+    assert record.switches["summing"].pmos_w_um == 0.42
 
 
 
 @pytest.mark.parametrize("old, new, key", [
     ("dummy_ring = 1", "dummy_ring = 1\ncolour = 3", "capacitor.colour"),
-    ("pmos_l_um = 0.5", "pmos_l_um = 0.5\nfingers = 2", "switch.fingers"),
+    ("pmos_w_um = 1.26", "pmos_w_um = 1.26\nfingers = 2", "switch.join.fingers"),
     ("[capacitor]", "version = 1\n\n[capacitor]", "version"),
 ])
 def test_unknown_key_names_it(tmp_path, old, new, key):
@@ -125,4 +171,4 @@ def test_folder_names_it(tmp_path):
 
 def test_case_record_loads(root):
     record = sizing.load(root / "tests/cases/sizing_7um.toml")
-    assert record.capacitor.unit_w_um == 7.0 and record.switch.pmos_w_um == 1.0
+    assert record.capacitor.unit_w_um == 7.0 and record.switches["join"].pmos_w_um == 1.26

@@ -50,12 +50,13 @@ the items of each check.
 While designing, one bench at one corner runs on the extracted cells with
 
 ```
-signoff sim signoff/cp_integrator.toml tgate --corner ss_cold
+signoff sim signoff/cp_integrator.toml switches --corner ss_cold
 ```
 
 which prints the bench's figures and the rows they meet or miss, and leaves its table in
-`build/signoff/cp_integrator.sim.tgate/spec/`. It exits 1 and ends with "Not a sign-off." when a row misses,
-as the three switch rows do today (they stand in `signoff/pending`). The corners are those of `signoff/cp_integrator.limits.toml`:
+`build/signoff/cp_integrator.sim.switches/spec/`. It exits 1 and ends with "Not a sign-off." when a row
+misses. `signoff extract signoff/cp_integrator.toml CELL` writes one cell's extracted netlist to
+`build/extracted/`. The corners are those of `signoff/cp_integrator.limits.toml`:
 
 | Corner | Process | Supply (V) | Temperature (C) | MiM and wiring |
 |---|---|---|---|---|
@@ -98,6 +99,6 @@ Makefile.
 
 ## Status
 
-The equation model and its behavioural bench exist, and of the circuit only the transmission gate
-(`cp_tgate`) and the capacitor array (`cp_caparray`). Everything of the specification that is not built or not
-met is listed in `signoff/pending`.
+The equation model and its behavioural bench exist, and of the circuit the five switch cells (`cp_switch_*`,
+one per position class) and the capacitor array (`cp_caparray`), with a passive bench that composes them.
+Everything of the specification that is not built or not met is listed in `signoff/pending`.

@@ -311,17 +311,18 @@ tests/test_passive.py compares the bench with the loss formula. On stand-ins wit
 give 4.5 %, and Ca on p with Cb on n checks that each side reads its own parasitic. On the extracted switches
 at tt, with ideal capacitors of the extracted array's values, the loss is compared with Ca and Cb from the
 switch bench (Ca = Coff_a of S3 plus Con - Coff_b of S6, Cb = Coff_a of S2 plus Coff_b of S6). At tt
-(commit @@C@@) the switches lose 1.190 % on the bench against 1.184 % predicted.
+(commit 5d1c589) the switches lose 1.190 % on the bench against 1.184 % predicted.
 
 The same comparison on the whole extracted array and switches at tt misses, and stands as a listed miss
 (tests/test_passive.py, test_whole_loss_on_extracted_cells). The bench reads k = 0.4986, a loss of 0.29 %,
-where the formula with the array's weighted middle-node figures predicts 0.4921, 1.60 %. With the stand-in's
-ideal 10 kohm switches the extracted array alone reads k = 0.5045 at tt, 0.88 % above Cs1/Ci, although its
-middle node alone would lower k by 0.38 %. Two couplings of the array act outside the middle node. The 1.73 fF
-between the bottom plates of Cs1 and Cs2 passes the reference plate's 1.5 vfs step into the virtual ground in
-phase 2, which adds about 1.4 % to k, and the 1.66 fF from the output plate of Ci to the bottom of Cs2 joins
-Ci through S7, which takes about 0.45 %. No row of the array holds either, and together they exceed the 0.5 %
-share of Ci/(Cs1 + Cs2) from layout and wiring.
+where the formula with the array's weighted middle-node figures predicts 0.4921, 1.60 %. The bench at tt with
+the extracted array of commit 5d1c589 and the ideal 10 kohm switches of the stand-in
+(tests/cases/passive_known.spice) reads k = 0.5045, 0.88 % above Cs1/Ci, although its middle node alone would
+lower k by 0.38 %. Two couplings of the array act outside the middle node. The 1.73 fF between the bottom
+plates of Cs1 and Cs2 passes the reference plate's 1.5 vfs step into the virtual ground in phase 2, which adds
+about 1.4 % to k, and the 1.66 fF from the output plate of Ci to the bottom of Cs2 joins Ci through S7, which
+takes about 0.45 %. No row of the array holds either, and together they exceed the 0.5 % share of Ci/(Cs1 +
+Cs2) from layout and wiring.
 
 Earlier records
 ---------------

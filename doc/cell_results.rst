@@ -1,7 +1,7 @@
 Cell results
 ============
 
-Figures from ``signoff run signoff/cp_integrator.toml`` of commit @@C@@, on the extracted cells, with the
+Figures from ``signoff run signoff/cp_integrator.toml`` of commit 5d1c589, on the extracted cells, with the
 sizing record ``sizing/cp_integrator.toml`` (6.5 x 6.5 um units, Cs1 = Cs2 = 2 and Ci = 4 units per side,
 switches sized by position class). Limits and their derivation are in doc/cell_limits.rst. Mismatch was not
 simulated for these rows.

@@ -122,7 +122,7 @@ taken into the plan, and what covers it in this repository today. Where nothing 
      - The record holds five classes (sample, middle, join, reference, summing), each emitted by
        figpump/netlist.py and drawn by layout/cp_switch.tcl, clean in drc, lvs and pex. benches/switches.sp
        gives a Ron row to each of S1 to S7 and the capacitance rows of the middle and join cells and of the
-       virtual ground, all met at the seven corners in the signoff run of commit @@C@@ (doc/cell_results.rst).
+       virtual ground, all met at the seven corners in the signoff run of commit 5d1c589 (doc/cell_results.rst).
        tests/test_benches.py checks the bench on stand-ins of known Ron and capacitance, and
        tests/test_sizing.py and tests/test_netlist.py the record's classes and their cells.
    * - R13
@@ -163,7 +163,7 @@ taken into the plan, and what covers it in this repository today. Where nothing 
        limits are derived again from it (doc/cell_limits.rst). make case builds a 7 um record clean in drc and
        lvs. The near-minimum middle and join cells meet their shares of the 2 %: 2.29 fF weighted at the worst
        corners, 1.50 % of Cs1 (rows switch_middle_off_capacitance and switch_join_capacitance, signoff run of
-       commit @@C@@). tests/test_passive.py compares the passive bench with the loss formula on a stand-in
+       commit 5d1c589). tests/test_passive.py compares the passive bench with the loss formula on a stand-in
        with Ca and Cb at 10 % of C on both sides, which tells Cb counted twice from once, and on the extracted
        switches at tt (1.190 % against 1.184 %).
    * - R16

@@ -138,12 +138,11 @@ def test_plain_key_in_place_of_a_switch_class_names_it(tmp_path):
 
 def test_smallest_legal_sizes_pass(tmp_path):
     text = GOOD.replace("unit_w_um = 4.0", "unit_w_um = 2.0").replace("nmos_w_um = 1.0", "nmos_w_um = 0.42")
-    text = text.replace("pmos_w_um = 2.5", "pmos_w_um = 0.42").replace("nmos_l_um = 0.5", "nmos_l_um = 0.5", 1)
+    text = text.replace("pmos_w_um = 2.5", "pmos_w_um = 0.42")
     text = text.replace("dummy_ring = 1", "dummy_ring = 0").replace("ci_units = 4", "ci_units = 1")
     record = sizing.load(write(tmp_path, text))
     assert record.capacitor.unit_w_um == 2.0 and record.switches["summing"].nmos_w_um == 0.42
     assert record.switches["summing"].pmos_w_um == 0.42
-
 
 
 @pytest.mark.parametrize("old, new, key", [

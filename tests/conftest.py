@@ -1,10 +1,11 @@
 import os
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from figpump import behavioural
+from figpump import behavioural, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -46,3 +47,28 @@ def pdk_root():
 def near(expected, rel=1e-6):
     """pytest.approx without its absolute floor of 1e-12, which would pass any femtofarad."""
     return pytest.approx(expected, rel=rel, abs=0)
+
+
+# BENCH DECKS
+def bench_with(root, bench, case, vdd=3.3):
+    body = (root / "benches" / bench).read_text().split("\n", 1)[1]
+    return f"* {bench} on {case.name}\n.param vdd={vdd}\n.include {case}\n{body}"
+
+
+def extracted(root, cell):
+    require_tool("signoff")
+    result = subprocess.run(["signoff", "extract", "signoff/cp_integrator.toml", cell],
+                            cwd=root, capture_output=True, text=True)
+    path = root / "build/extracted" / f"{cell}.spice"
+    if result.returncode != 0 or not path.is_file():
+        pytest.fail(f"signoff extract {cell} failed: {result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return path
+
+
+def bench_deck(root, bench, cell_netlists, corner="tt", vdd=3.3):
+    """A bench with the kit's models at one corner and the cells' netlists, one path or a list of them."""
+    if not isinstance(cell_netlists, (list, tuple)):
+        cell_netlists = [cell_netlists]
+    body = (root / "benches" / bench).read_text().split("\n", 1)[1]
+    includes = "".join(f".include {path}\n" for path in cell_netlists)
+    return f"* {bench} at {corner}\n{spice.kit_models(corner)}\n.param vdd={vdd}\n{includes}{body}"

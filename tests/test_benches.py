@@ -8,12 +8,7 @@ import re
 import pytest
 
 from figpump import spice
-from conftest import require_tool
-
-
-def bench_with(root, bench, case, vdd=3.3):
-    body = (root / "benches" / bench).read_text().split("\n", 1)[1]
-    return f"* {bench} on {case.name}\n.param vdd={vdd}\n.include {case}\n{body}"
+from conftest import bench_with, require_tool
 
 
 @pytest.fixture

@@ -1,33 +1,13 @@
 """Bench figures on the extracted cells at tt, against hand calculations from the kit's models."""
 
 import re
-import subprocess
 
 import pytest
 
 from figpump import kit, netlist, sizing, spice
-from conftest import require_tool
+from conftest import bench_deck, extracted, require_tool
 
 pytestmark = pytest.mark.ngspice
-
-
-def extracted(root, cell):
-    require_tool("signoff")
-    result = subprocess.run(["signoff", "extract", "signoff/cp_integrator.toml", cell],
-                            cwd=root, capture_output=True, text=True)
-    path = root / "build/extracted" / f"{cell}.spice"
-    if result.returncode != 0 or not path.is_file():
-        pytest.fail(f"signoff extract {cell} failed: {result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return path
-
-
-def bench_deck(root, bench, cell_netlists, corner="tt", vdd=3.3):
-    """A bench with the kit's models at one corner and the cells' netlists, one path or a list of them."""
-    if not isinstance(cell_netlists, (list, tuple)):
-        cell_netlists = [cell_netlists]
-    body = (root / "benches" / bench).read_text().split("\n", 1)[1]
-    includes = "".join(f".include {path}\n" for path in cell_netlists)
-    return f"* {bench} at {corner}\n{spice.kit_models(corner)}\n.param vdd={vdd}\n{includes}{body}"
 
 
 def test_cs1_against_mim_model(root, pdk_root, tmp_path):

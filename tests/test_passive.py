@@ -5,9 +5,7 @@ import pytest
 
 from figpump import equations as eq
 from figpump import netlist, sizing, spice
-from conftest import ROOT, require_tool
-from test_benches import bench_with
-from test_hand_calculations import bench_deck, extracted
+from conftest import ROOT, bench_deck, bench_with, extracted, require_tool
 
 pytestmark = pytest.mark.ngspice
 

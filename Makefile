@@ -7,7 +7,9 @@ BUILD ?= build
 CELLS_DIR ?= cells
 SWITCHES = cp_switch_sample cp_switch_middle cp_switch_join cp_switch_reference cp_switch_summing
 CELLS = $(SWITCHES) cp_caparray
-SCHEMATICS = $(CELLS:%=$(CELLS_DIR)/%.spice)
+# cells with a schematic and no layout yet
+SCHEMATIC_ONLY = cp_ota
+SCHEMATICS = $(CELLS:%=$(CELLS_DIR)/%.spice) $(SCHEMATIC_ONLY:%=$(CELLS_DIR)/%.spice)
 LAYOUTS = $(CELLS:%=$(BUILD)/gds/%.gds)
 CASE_RECORD = tests/cases/sizing_7um.toml
 CASE_BUILD = build/case7

@@ -13,6 +13,8 @@ CAPACITORS = ("i", "s1", "s2")
 CAPARRAY_PORTS = [f"{name}_{side}" for side in SIDES
                   for name in ("s1top", "s1bot", "s2top", "s2bot", "itop", "ibot")] + ["vss"]
 SWITCH_PORTS = ["a", "b", "ck", "ckb", "vdd", "vss"]
+# ibias is also the gate of the NMOS mirrors, so the CMFB can take its bias from it
+OTA_PORTS = ["inp", "inn", "outp", "outn", "cmfb", "ibias", "vdd", "vss"]
 DUMMY = "dummy"
 
 
@@ -127,6 +129,55 @@ def switch_spice(record, name):
     ])
 
 
+def ota_connections():
+    """Drain, gate and source of every instance set of cp_ota, as (group, label, drain, gate, source).
+
+    A rise at inp draws more current from foldn, so outn falls and outp rises: outp - outn = A (inp - inn).
+    NMOS bodies are on vss and PMOS bodies on vdd.
+    """
+    return [
+        ("n_reference", "", "ibias", "ibias", "vss"),
+        ("p_reference_feed", "", "pbias", "ibias", "vss"),
+        ("p_reference", "", "pbias", "pbias", "vdd"),
+        ("tail", "", "tail", "ibias", "vss"),
+        ("input", "p", "foldn", "inp", "tail"),
+        ("input", "n", "foldp", "inn", "tail"),
+        ("source", "p", "foldp", "pbias", "vdd"),
+        ("p_cascode", "p", "outp", "vbp2", "foldp"),
+        ("n_cascode", "p", "outp", "vbn2", "sinkp"),
+        ("sink", "p", "sinkp", "cmfb", "vss"),
+        ("source", "n", "foldn", "pbias", "vdd"),
+        ("p_cascode", "n", "outn", "vbp2", "foldn"),
+        ("n_cascode", "n", "outn", "vbn2", "sinkn"),
+        ("sink", "n", "sinkn", "cmfb", "vss"),
+        ("n_cascode_feed", "", "vbn2", "pbias", "vdd"),
+        ("n_cascode_bias", "", "vbn2", "vbn2", "vss"),
+        ("p_cascode_feed", "", "vbp2", "ibias", "vss"),
+        ("p_cascode_bias", "", "vbp2", "vbp2", "vdd"),
+    ]
+
+
+def ota_instance(group, label, index):
+    """Instance name of one device of cp_ota, as the operating-point table and the tests name it."""
+    return f"x{group}{'_' + label if label else ''}_{index}"
+
+
+def ota_spice(record):
+    """The fully differential folded cascode: every group of the record as repeated kit instances."""
+    lines = [_header(record),
+             "* fully differential folded cascode; outp - outn = A (inp - inn); ibias sinks 1 uA and is the NMOS mirror gate",
+             f".subckt cp_ota {' '.join(OTA_PORTS)}"]
+    for group, label, drain, gate, source in ota_connections():
+        kind, _ = sizing_record.OTA_GROUPS[group]
+        model, body = (NFET, "vss") if kind == "nfet" else (PFET, "vdd")
+        size = record.ota[group]
+        for index in range(size.count):
+            lines.append(f"{ota_instance(group, label, index)} {drain} {gate} {source} {body} {model} "
+                         f"w={size.w_um:g} l={size.l_um:g}")
+    lines += [".ends cp_ota", ""]
+    return "\n".join(lines)
+
+
 def caparray_spice(record):
     capacitor = record.capacitor
     size = f"w={capacitor.unit_w_um:g} l={capacitor.unit_l_um:g}"
@@ -174,6 +225,7 @@ def write(record_path, cells_folder="cells", parameters_path="build/sizing.tcl")
     for name in record.switches:
         (cells / f"{switch_cell(name)}.spice").write_text(switch_spice(record, name))
     (cells / "cp_caparray.spice").write_text(caparray_spice(record))
+    (cells / "cp_ota.spice").write_text(ota_spice(record))
     parameters = Path(parameters_path)
     parameters.parent.mkdir(parents=True, exist_ok=True)
     parameters.write_text(layout_parameters(record))

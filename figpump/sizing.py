@@ -38,10 +38,37 @@ SWITCH_CLASSES = {
 
 
 @dataclass(frozen=True)
+class DeviceGroup:
+    w_um: float
+    l_um: float
+    count: int       # repeated instances, on each side where the group has one
+
+
+# Device groups of cp_ota, the fully differential folded cascode (doc/ota_design.rst): the kit device of each,
+# and whether it has one set of instances on each side.
+OTA_GROUPS = {
+    "input": ("nfet", True),               # input pair, gates on inp and inn
+    "tail": ("nfet", False),               # tail of the pair, mirrored from ibias
+    "source": ("pfet", True),              # folding current sources, gates on pbias
+    "p_cascode": ("pfet", True),           # PMOS cascodes, folding node to output
+    "n_cascode": ("nfet", True),           # NMOS cascodes, output to sink
+    "sink": ("nfet", True),                # current sinks, gates on the common-mode control input cmfb
+    "n_reference": ("nfet", False),        # diode that sinks ibias; its gate is the NMOS mirror bias
+    "p_reference": ("pfet", False),        # PMOS diode that sets pbias
+    "p_reference_feed": ("nfet", False),   # mirror that draws the current of the PMOS diode
+    "n_cascode_bias": ("nfet", False),     # narrow long diode that sets the NMOS cascode gate
+    "n_cascode_feed": ("pfet", False),     # mirror that feeds it from pbias
+    "p_cascode_bias": ("pfet", False),     # narrow long diode that sets the PMOS cascode gate
+    "p_cascode_feed": ("nfet", False),     # mirror that draws its current from the ibias gate
+}
+
+
+@dataclass(frozen=True)
 class Sizing:
     path: Path
     capacitor: Capacitors
     switches: dict   # class name to Switch, in the order of SWITCH_CLASSES
+    ota: dict        # group name to DeviceGroup, in the order of OTA_GROUPS
 
 
 # SMALLEST SIZES THE KIT DRAWS
@@ -52,7 +79,7 @@ G5V_MIN_L_UM = 0.5
 
 
 def _known_keys(data, path):
-    tables = {"capacitor": Capacitors, "switch": None}
+    tables = {"capacitor": Capacitors, "switch": None, "ota": None}
     for name, value in data.items():
         if name not in tables:
             if isinstance(value, dict):
@@ -60,14 +87,16 @@ def _known_keys(data, path):
             raise SizingError(f"{path}: {name} is not a key of the sizing record")
         if not isinstance(value, dict):
             continue
-        if name == "switch":
+        if name in ("switch", "ota"):
+            known, kind, what, listed = ((SWITCH_CLASSES, Switch, "switch class", "classes") if name == "switch"
+                                         else (OTA_GROUPS, DeviceGroup, "device group of the OTA", "groups"))
             for key, table in value.items():
-                if key not in SWITCH_CLASSES:
-                    what = (f"table [switch.{key}] is not a switch class" if isinstance(table, dict)
-                            else f"switch.{key} is not a key of the sizing record")
-                    raise SizingError(f"{path}: {what} (classes: {', '.join(SWITCH_CLASSES)})")
+                if key not in known:
+                    problem = (f"table [{name}.{key}] is not a {what}" if isinstance(table, dict)
+                               else f"{name}.{key} is not a key of the sizing record")
+                    raise SizingError(f"{path}: {problem} ({listed}: {', '.join(known)})")
                 if isinstance(table, dict):
-                    _known_fields(table, path, f"switch.{key}", Switch)
+                    _known_fields(table, path, f"{name}.{key}", kind)
             continue
         _known_fields(value, path, name, tables[name])
 
@@ -148,4 +177,15 @@ def load(path):
             pmos_w_um=_number(table, path, section, "pmos_w_um", G5V_MIN_W_UM),
             pmos_l_um=_number(table, path, section, "pmos_l_um", G5V_MIN_L_UM),
         )
-    return Sizing(path, capacitor, switches)
+
+    ota = _table(data, path, "ota")
+    groups = {}
+    for name in OTA_GROUPS:
+        section = f"ota.{name}"
+        table = _table(ota, path, name, section)
+        groups[name] = DeviceGroup(
+            w_um=_number(table, path, section, "w_um", G5V_MIN_W_UM),
+            l_um=_number(table, path, section, "l_um", G5V_MIN_L_UM),
+            count=_count(table, path, section, "count"),
+        )
+    return Sizing(path, capacitor, switches, groups)

@@ -40,6 +40,71 @@ nmos_w_um = 1.0
 nmos_l_um = 0.5
 pmos_w_um = 2.5
 pmos_l_um = 0.5
+
+[ota.input]
+w_um = 5.0
+l_um = 2.0
+count = 2
+
+[ota.tail]
+w_um = 2.0
+l_um = 4.0
+count = 6
+
+[ota.source]
+w_um = 2.0
+l_um = 4.0
+count = 6
+
+[ota.p_cascode]
+w_um = 4.0
+l_um = 1.0
+count = 1
+
+[ota.n_cascode]
+w_um = 4.0
+l_um = 1.0
+count = 1
+
+[ota.sink]
+w_um = 2.0
+l_um = 4.0
+count = 3
+
+[ota.n_reference]
+w_um = 2.0
+l_um = 4.0
+count = 2
+
+[ota.p_reference]
+w_um = 2.0
+l_um = 4.0
+count = 2
+
+[ota.p_reference_feed]
+w_um = 2.0
+l_um = 4.0
+count = 2
+
+[ota.n_cascode_bias]
+w_um = 0.42
+l_um = 8.0
+count = 1
+
+[ota.n_cascode_feed]
+w_um = 2.0
+l_um = 4.0
+count = 1
+
+[ota.p_cascode_bias]
+w_um = 0.42
+l_um = 8.0
+count = 1
+
+[ota.p_cascode_feed]
+w_um = 2.0
+l_um = 4.0
+count = 1
 """
 
 

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import behavioural, equations, kit, model, netlist, noise, sizing, spec, spice
+from . import behavioural, equations, kit, model, netlist, noise, ota, sizing, spec, spice
 
 
 def build_parser():
@@ -22,6 +22,10 @@ def build_parser():
 
     benches = commands.add_parser("bench", help="benches of our own, run against the equation model")
     behavioural.add_arguments(benches)
+
+    amplifier = commands.add_parser("ota", help="operating point of cp_ota at corners of the locked limits, "
+                                              "with its gain by hand")
+    ota.add_arguments(amplifier)
     return parser
 
 
@@ -34,8 +38,10 @@ def main(argv=None):
             model.run(arguments)
         elif arguments.command == "bench":
             return behavioural.run(arguments)
+        elif arguments.command == "ota":
+            ota.run(arguments)
     except (sizing.SizingError, spec.SpecError, equations.ModelError, behavioural.BenchError, noise.NoiseError,
-            spice.SpiceError, kit.KitError) as error:
+            spice.SpiceError, kit.KitError, ota.OtaError) as error:
         print(f"figpump: {error}", file=sys.stderr)
         return 2
     except OSError as error:

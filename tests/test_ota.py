@@ -1,0 +1,186 @@
+import math
+from argparse import Namespace
+from dataclasses import replace
+
+import pytest
+
+from conftest import ROOT, bench_deck, near
+from figpump import kit, ota, sizing, spice
+
+QUANTITIES = dict(id=1e-6, vds=1.0, vgs=1.0, vdsat=0.2, vth=0.8, gm=2e-5, gds=1e-7, gmbs=4e-6, cgg=2e-14)
+
+
+@pytest.fixture(scope="module")
+def record():
+    return sizing.load(ROOT / "sizing/cp_integrator.toml")
+
+
+def printed(record, change=None, drop=None):
+    """The lines that the operating-point deck prints, one value per quantity of every set's first instance."""
+    lines = []
+    for _, _, instance, _ in ota.sets(record):
+        for quantity, value in QUANTITIES.items():
+            if (instance, quantity) == drop:
+                continue
+            word = change.get((instance, quantity), f"{value:g}") if change else f"{value:g}"
+            lines.append(f"{instance}.{quantity} = {word}")
+    return "\n".join(lines)
+
+
+def device(group, label, count, margin=0.3, **values):
+    numbers = dict(QUANTITIES) | values
+    numbers["vds"] = numbers["vdsat"] + margin
+    return ota.Device(group, label, f"x{group}_0", count, numbers)
+
+
+# PARSING
+def test_parse_reads_every_set(record):
+    devices = ota.parse(printed(record), record)
+    assert [device.name for device in devices][:5] == ["n_reference", "p_reference_feed", "p_reference", "tail", "input_p"]
+    assert devices[4].count == record.ota["input"].count
+    assert devices[4].margin == near(0.8)
+
+
+def test_missing_value_fails(record):
+    with pytest.raises(ota.OtaError, match="no gds for xtail_0"):
+        ota.parse(printed(record, drop=("xtail_0", "gds")), record)
+
+
+@pytest.mark.parametrize("word", ["", "nan", "1.0e-6x"])
+def test_garbled_value_fails(record, word):
+    with pytest.raises(ota.OtaError, match="xsink_p_0.vdsat"):
+        ota.parse(printed(record, change={("xsink_p_0", "vdsat"): word}), record)
+
+
+def test_device_without_current_fails(record):
+    with pytest.raises(ota.OtaError, match="xinput_n_0 carries no current"):
+        ota.parse(printed(record, change={("xinput_n_0", "id"): "0"}), record)
+
+
+def test_missing_corner_key_and_garbled_limits_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\n')
+    with pytest.raises(ota.OtaError, match="corner tt has no temp"):
+        ota.corners(path)
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = "3.3"\ntemp = 27\n')
+    with pytest.raises(ota.OtaError, match="must be numbers"):
+        ota.corners(path)
+    path.write_text("[[corner]\n")
+    with pytest.raises(ota.OtaError, match="not TOML"):
+        ota.corners(path)
+    with pytest.raises(ota.OtaError, match="no such limits file"):
+        ota.corners(tmp_path / "absent.toml")
+
+
+def test_locked_corners(root):
+    found = ota.corners(root / ota.LIMITS)
+    assert list(found) == ["tt", "ss_cold", "ss_hot", "ff_hot", "sf_cold", "fs_cold", "fs_hot"]
+    assert found["fs_cold"] == ota.Corner("fs_cold", "fs", 3.0, -40.0)
+
+
+def test_unknown_corner_fails(root):
+    arguments = Namespace(record=str(root / "sizing/cp_integrator.toml"), cells=str(root / "cells"),
+                          limits=str(root / ota.LIMITS), runs="unused", corners=["nokit_cold"])
+    with pytest.raises(ota.OtaError, match="no corner nokit_cold"):
+        ota.run(arguments, root)
+
+
+# THE LEAST MARGIN, IN BOTH ORDERS
+def test_least_margin_either_order():
+    wide, narrow = device("tail", "", 6, margin=0.40), device("sink", "p", 3, margin=0.15)
+    assert ota.least_margin([wide, narrow]) is narrow
+    assert ota.least_margin([narrow, wide]) is narrow
+    with pytest.raises(ota.OtaError):
+        ota.least_margin([])
+
+
+def test_margin_below_zero_is_kept_negative():
+    assert device("sink", "p", 3, margin=-0.02).margin == near(-0.02)
+
+
+# THE GAIN BY HAND
+def test_hand_gain_of_known_devices():
+    # each cascode: gm 20 uS, gmbs 0, gds 0.1 uS; below the NMOS cascode 10 Mohm, above the folding node 5 Mohm
+    cascode = dict(gm=2e-5, gmbs=0.0, gds=1e-7)
+    devices = [
+        device("input", "p", 2, gm=1e-5, gds=1e-7),           # 20 uS and 0.2 uS for the side
+        device("source", "p", 2, gds=1e-8),                   # 0.02 uS: r_fold = 1/(0.22 uS)
+        device("p_cascode", "p", 1, **cascode),
+        device("n_cascode", "p", 1, **cascode),
+        device("sink", "p", 1, gds=1e-7),
+    ]
+    figures = ota.hand(devices)
+    r_fold = 1 / 2.2e-7
+    r_n = 1e7 + 1e7 + 2e-5 * 1e7 * 1e7
+    r_p = 1e7 + r_fold + 2e-5 * 1e7 * r_fold
+    assert figures.gm == near(2e-5)
+    assert figures.r_n == near(r_n) and figures.r_p == near(r_p)
+    assert figures.gain == near(2e-5 * r_n * r_p / (r_n + r_p))
+    # the folding node: r_fold in parallel with (ro + R_N)/(1 + gm ro) of the PMOS cascode
+    into = (1e7 + r_n) / (1 + 2e-5 * 1e7)
+    assert figures.fold_gain == near(2e-5 * r_fold * into / (r_fold + into))
+
+
+def test_hand_gain_counts_the_set():
+    base = [device("input", "p", 2, gm=1e-5), device("source", "p", 6), device("p_cascode", "p", 1),
+            device("n_cascode", "p", 1), device("sink", "p", 3)]
+    doubled = [replace(base[0], count=4)] + base[1:]
+    assert ota.hand(doubled).gm == near(2 * ota.hand(base).gm)
+
+
+def test_hand_gain_needs_every_group():
+    with pytest.raises(ota.OtaError, match="no device of group sink"):
+        ota.hand([device("input", "p", 2), device("source", "p", 6), device("p_cascode", "p", 1),
+                  device("n_cascode", "p", 1)])
+
+
+# AGAINST THE SIMULATOR
+@pytest.fixture(scope="module")
+def tt_op(record, tmp_path_factory):
+    corner = ota.corners(ROOT / ota.LIMITS)["tt"]
+    return ota.operating_point(ROOT, record, ROOT / "cells", corner, tmp_path_factory.mktemp("ota_op"))
+
+
+@pytest.mark.ngspice
+def test_gain_by_hand_at_tt(root, tt_op, tmp_path):
+    """The ota bench's gain against gm (R_N || R_P) from the operating point, within 1 dB."""
+    bench = spice.run(bench_deck(root, "ota.sp", root / "cells/cp_ota.spice"), tmp_path, "ota", expect=["gain_db"])
+    assert abs(bench["gain_db"][0] - ota.hand(tt_op).gain_db) < 1.0
+
+
+@pytest.mark.ngspice
+def test_budgets_at_ss_hot(root, record, tmp_path):
+    """At least 10 uS of input gm and 1.3 uA of slew current per side (half the tail) at ss_hot."""
+    corner = ota.corners(root / ota.LIMITS)["ss_hot"]
+    devices = {device.name: device for device in ota.operating_point(root, record, root / "cells", corner, tmp_path)}
+    pair = devices["input_p"]
+    assert pair.values["gm"] * pair.count > 10e-6
+    assert devices["tail"].values["id"] * devices["tail"].count / 2 > 1.3e-6
+
+
+@pytest.mark.ngspice
+def test_loop_gain_at_dc_is_ota_gain_times_beta(root, record, cases, tmp_path):
+    """The loop bench's loop gain at 30 Hz against the ota bench's gain times the feedback factor of the cells.
+
+    Everything runs on the schematics at tt. The feedback factor is Ci over Ci, the series Cs1 and Cs2 (the
+    kit's MiM formula times the unit counts), the switches on the virtual ground (the switches bench's vg_ff) and
+    the OTA's input capacitance at 30 Hz (tests/cases/ota_input.sp). At DC the folding node's gain multiplies
+    the input pair's gate-drain capacitance, so that input capacitance is several times the 1 MHz figure.
+    """
+    cells = root / "cells"
+    switches = [cells / f"cp_switch_{name}.spice" for name in sizing.SWITCH_CLASSES]
+    gain = spice.run(bench_deck(root, "ota.sp", cells / "cp_ota.spice"), tmp_path / "ota", "ota",
+                     expect=["gain_db"])["gain_db"][0]
+    text = f"* ota input\n{spice.kit_models('tt')}\n.param vdd=3.3\n.include {cells / 'cp_ota.spice'}\n"
+    text += (cases / "ota_input.sp").read_text().split("\n", 1)[1]
+    c_in = spice.run(text, tmp_path / "input", "input", expect=["input_ff"])["input_ff"][0] * 1e-15
+    vg = spice.run(bench_deck(root, "switches.sp", switches), tmp_path / "switches", "switches",
+                   expect=["vg_ff"])["vg_ff"][0] * 1e-15
+    loop = spice.run(bench_deck(root, "loop.sp", [cells / "cp_ota.spice", cells / "cp_caparray.spice", *switches]),
+                     tmp_path / "loop", "loop", expect=["loop_db"])["loop_db"][0]
+
+    unit = kit.mim_unit(record.capacitor.unit_w_um, record.capacitor.unit_l_um)
+    ci, cs1, cs2 = (unit * count for count in (record.capacitor.ci_units, record.capacitor.cs1_units,
+                                               record.capacitor.cs2_units))
+    beta = ci / (ci + cs1 * cs2 / (cs1 + cs2) + vg + c_in)
+    assert abs(loop - (gain + 20 * math.log10(beta))) < 1.0

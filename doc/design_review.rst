@@ -22,8 +22,13 @@ taken into the plan, and what covers it in this repository today. Where nothing 
      - The loop bench composes the extracted cp_ota, cp_caparray and switch cells in the phase-2
        configuration, with a Tian probe at the OTA's own output port. Its DC loop gain is checked once against
        the OTA gain times the extracted feedback factor, within 1 dB.
-     - Not yet. The OTA and the loop bench do not exist (pending: figpump:netlist:transistor_level and the
-       phase_margin row).
+     - In part. The loop bench (benches/loop.sp) composes cp_ota, cp_caparray and the switch cells in phase
+       2 with a Tian probe at the OTA's output ports, and phase_margin runs on it at the seven corners, worst
+       86.4 deg at ff_hot (doc/ota_design.rst). tests/test_ota.py::test_loop_gain_at_dc_is_ota_gain_times_beta
+       holds its loop gain at 30 Hz to the ota bench's gain times the cells' feedback factor within 1 dB, on the
+       schematics at tt, where the factor counts the OTA's input capacitance at DC. tests/test_loop.py checks
+       the phase margin on a stand-in of known gain and two poles within 2 deg. cp_ota has no layout, so the
+       loop uses its schematic and the row stays pending (cp_integrator:spec:phase_margin).
    * - R2
      - The per-cycle output increment carries the virtual-ground noise of two cycles, so a white-noise
        reading of it is about 11 dB high.
@@ -34,8 +39,8 @@ taken into the plan, and what covers it in this repository today. Where nothing 
      - In part. The equation model's network noise and the behavioural bench's noise decks take the
        variance of that per-cycle increment. On a 32768-cycle behavioural run the in-band output spectrum
        agrees with it within its 31 % tolerance, and the output increment taken as white reads 11.7 dB high
-       (doc/behavioural_bench.rst). The gate and output capacitances of the extracted OTA wait for the OTA
-       (pending: figpump:netlist:transistor_level).
+       (doc/behavioural_bench.rst). The noise equivalent with the OTA's gate and output capacitances
+       waits for the noise bench (pending: the noise row).
    * - R3
      - With Cs2 shorted the input-path coefficient stays at 0.5, so a coefficient taken on the input path
        passes that fault.
@@ -66,7 +71,9 @@ taken into the plan, and what covers it in this repository today. Where nothing 
      - In part. The equation model's settling budget (doc/equation_model.rst) counts the gate, the kick at
        p2d, the wrong-way step and the slew, and tests/test_equations.py reproduces R5's figures with it. The
        switch on-resistance rows (switch_s1_ron to switch_s7_ron) are derived from the 476 ns windows and the
-       0.02 % target in doc/cell_limits.rst. The settle bench does not exist (pending: the settling row).
+       0.02 % target in doc/cell_limits.rst. cp_ota gives 20.0 uS and 1.49 uA per side at ss_hot
+       (tests/test_ota.py::test_budgets_at_ss_hot). The settle bench does not exist (pending: the settling
+       row).
    * - R6
      - The optimiser's corners were not the sign-off corners (ss_hot with nominal MiM, fs at 3.6 V).
      - major
@@ -77,7 +84,10 @@ taken into the plan, and what covers it in this repository today. Where nothing 
      - A PMOS input pair keeps only 0.14 to 0.30 V across its tail at 3.0 V and -40 C.
      - major
      - An NMOS input pair, and fs_cold among the locked corners.
-     - Not yet. The OTA does not exist (pending: figpump:netlist:transistor_level).
+     - cp_ota has an NMOS input pair. On its schematic the tail keeps 0.385 V across it at fs_cold and 0.475 V
+       at sf_cold, and every device keeps at least 0.157 V of vds - vdsat at all seven corners
+       (doc/ota_design.rst, from ``figpump ota``). fs_cold is a locked corner, and ota_gain and phase_margin
+       run there.
    * - R8
      - The virtual grounds and the CMFB node are held only by capacitors, so a transient bench starts from an
        undefined operating point.

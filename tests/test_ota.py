@@ -4,7 +4,7 @@ from dataclasses import replace
 
 import pytest
 
-from conftest import ROOT, bench_deck, near
+from conftest import ROOT, bench_deck, bench_with, near
 from figpump import kit, ota, sizing, spice
 
 QUANTITIES = dict(id=1e-6, vds=1.0, vgs=1.0, vdsat=0.2, vth=0.8, gm=2e-5, gds=1e-7, gmbs=4e-6, cgg=2e-14)
@@ -184,3 +184,22 @@ def test_loop_gain_at_dc_is_ota_gain_times_beta(root, record, cases, tmp_path):
                                                record.capacitor.cs2_units))
     beta = ci / (ci + cs1 * cs2 / (cs1 + cs2) + vg + c_in)
     assert abs(loop - (gain + 20 * math.log10(beta))) < 1.0
+
+
+# THE BENCH ON A KNOWN AMPLIFIER
+# gm 20 uS into 100 Mohm on each side, cload 100 fF: 66.02 dB and a unity-gain frequency of gm/(2 pi cload)
+@pytest.mark.ngspice
+def test_bench_on_known_amplifier(root, cases, tmp_path):
+    bench = spice.run(bench_with(root, "ota.sp", cases / "ota_known.spice"), tmp_path, "ota",
+                      expect=["gain_db", "ugf_mhz"])
+    assert bench["gain_db"][0] == pytest.approx(20 * math.log10(20e-6 * 100e6), abs=0.01)
+    # the pole is at 16 kHz, so above it the gain falls as gm/(2 pi f cload), within 1e-6 of it at unity
+    assert bench["ugf_mhz"][0] == pytest.approx(20e-6 / (2 * math.pi * 100e-15) / 1e6, rel=0.01)
+
+
+@pytest.mark.ngspice
+def test_bench_without_ota_fails(root, cases, tmp_path):
+    stand_in = tmp_path / "renamed.spice"
+    stand_in.write_text((cases / "ota_known.spice").read_text().replace("cp_ota", "cp_amplifier"))
+    with pytest.raises(spice.SpiceError, match="ngspice failed"):
+        spice.run(bench_with(root, "ota.sp", stand_in), tmp_path / "run", "ota", expect=["gain_db"])

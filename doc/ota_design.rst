@@ -1,0 +1,227 @@
+OTA design
+==========
+
+cp_ota is a fully differential folded cascode on nfet_g5v0d10v5 and pfet_g5v0d10v5 devices. An NMOS input
+pair folds into PMOS current sources, PMOS cascodes carry the folded current to the outputs, and NMOS cascodes
+over NMOS current sinks close each output branch. The sinks' gates are the common-mode control input cmfb,
+which the integrator's switched-capacitor CMFB will drive. A wide-swing cascode bias is made from the 1 uA
+that the block sinks at ibias. ``figpump netlist`` writes the cell from the ``[ota]`` tables of the sizing
+record, every device set as repeated kit instances.
+
+========= ========= ============================================================================
+Port      Direction Function
+========= ========= ============================================================================
+inp, inn  input     differential input; outp - outn = A (inp - inn)
+outp,     output    differential output
+outn
+cmfb      input     gate of the NMOS sinks; at the voltage of ibias each sink carries its nominal current
+ibias     input     1 uA sunk into the block; its voltage is the gate of every NMOS mirror, and the CMFB
+                    can take its bias from it
+vdd, vss  supply    3.0 to 3.6 V
+========= ========= ============================================================================
+
+Currents
+--------
+
+Every current is a count of the same mirror device, so the ratios hold at every corner. The NMOS unit is
+2/4 um and the PMOS unit 2/4 um, each carrying 0.5 uA. The diode at ibias is two NMOS units. The tail is six
+(3 uA), each folding source six PMOS units (3 uA), and each sink three NMOS units, which carry 1.5 uA when
+cmfb sits at the voltage of ibias. The bias branches draw 1 uA for the PMOS diode and 0.5 uA each for the two
+cascode gates. The block then draws 8 uA from vdd, and 9.0 uA with the 1 uA of ibias counted (the ota
+bench's supply_ua, 8.92 to 9.13 uA over the seven corners).
+
+The slew current per side is half the tail. A fully steered pair draws the whole tail from one folding node,
+so that side's cascode carries nothing and its sink pulls 1.5 uA from the output, while the other cascode
+passes its source's whole 3 uA, 1.5 uA more than its sink takes. The budget of the settling analysis asks for at
+least 1.3 uA per side and 10 uS of input gm at ss_hot. The design gives 1.49 uA and 20.0 uS there. Slew sets
+the current, so gm comes out at twice its budget. The loop's time constant at ss_hot is then about 1/(2 pi x
+9.1 MHz) = 17 ns against the 51 ns that the settling budget allows.
+
+Sizes
+-----
+
+================ ====== ============ ===== ================================================================
+Set              Device W/L (um)     Count gm/Id at tt (1/V) and the reason
+================ ====== ============ ===== ================================================================
+input            nfet   5/2          2     17.7, moderate inversion: the most gm for the slew current at a
+                                           gate capacitance of 40 fF per side
+tail             nfet   2/4          6     11.7, the NMOS unit
+source           pfet   2/4          6     8.1, the PMOS unit: strong inversion, so the sources add little
+                                           noise and match well
+p_cascode        pfet   4/1          1     13.6, low vdsat (0.14 V) and gm enough to keep the folding
+                                           node's pole far above the loop's unity-gain frequency
+n_cascode        nfet   4/1          1     16.9, the same
+sink             nfet   2/4          3     11.5, the NMOS unit
+n_reference      nfet   2/4          2     the NMOS unit, diode at ibias
+p_reference      pfet   2/4          2     the PMOS unit, diode that sets pbias
+p_reference_feed nfet   2/4          2     draws 1 uA through p_reference
+n_cascode_bias   nfet   0.42/8       1     3.9: a narrow long diode sits 0.35 V above the unit's gate,
+                                           which puts the sinks' drains at 0.32 V at tt
+n_cascode_feed   pfet   2/4          1     feeds n_cascode_bias 0.5 uA from pbias
+p_cascode_bias   pfet   0.42/8       1     2.4: the same for the PMOS cascodes, 0.47 V across the
+                                           sources at tt
+p_cascode_feed   nfet   2/4          1     draws 0.5 uA through p_cascode_bias
+================ ====== ============ ===== ================================================================
+
+An NMOS pair was chosen for the tail's headroom (design review R7). With the gates at vcm = 1.5 V and a 3.0 V
+supply, the tail keeps 0.385 V across it at fs_cold, its worst corner, and 0.475 V at sf_cold.
+
+The cascode gates come from single diodes, not from a stacked replica. A narrow 8 um diode at 0.5 uA is in
+strong inversion while the cascodes and mirrors are near moderate inversion, so its vgs exceeds theirs by
+about the drain voltage that the sinks and sources need. The margins below show that this holds at every
+corner, with the body effect of the cascodes included.
+
+Operating point
+---------------
+
+Figures from ``python -m figpump ota`` at commit 63e17fc, on the schematic in the ota bench's circuit (the
+bench's common-mode loop holding the outputs at vcm). One instance of each set, the p side of each pair.
+fs_hot is the corner of least gain.
+
+================ ===== ======= ===== ======= ========= ======= ===== ======= =========
+\                      tt                              fs_hot
+---------------- ----- ------------------------------- -------------------------------
+Set              Count Id (uA) gm/Id vds (V) vdsat (V) Id (uA) gm/Id vds (V) vdsat (V)
+================ ===== ======= ===== ======= ========= ======= ===== ======= =========
+n_reference      2     0.500   11.7  0.924   0.126     0.500   9.1   0.880   0.161
+p_reference_feed 2     0.509   11.7  2.090   0.126     0.509   9.1   1.998   0.161
+p_reference      2     0.509   8.1   1.210   0.218     0.509   7.1   1.002   0.261
+tail             6     0.495   11.7  0.602   0.126     0.494   9.1   0.529   0.161
+input            2     0.743   17.7  2.226   0.080     0.741   13.4  1.873   0.103
+source           6     0.499   8.1   0.472   0.218     0.503   7.1   0.598   0.261
+p_cascode        1     1.508   13.6  1.178   0.136     1.534   11.3  0.902   0.172
+n_cascode        1     1.508   16.9  1.335   0.082     1.534   13.0  1.116   0.108
+sink             3     0.503   11.5  0.315   0.128     0.511   9.0   0.384   0.164
+n_cascode_feed   1     0.517   8.0   2.030   0.218     0.516   7.1   1.671   0.261
+n_cascode_bias   1     0.517   3.9   1.270   0.378     0.516   3.1   1.329   0.470
+p_cascode_feed   1     0.506   11.7  1.594   0.126     0.505   9.1   1.383   0.161
+p_cascode_bias   1     0.506   2.4   1.705   0.641     0.505   2.0   1.616   0.765
+================ ===== ======= ===== ======= ========= ======= ===== ======= =========
+
+Saturation margin vds - vdsat (V) of every set at each corner, from the same run. fs_cold and sf_cold are
+the corners where the tail has least headroom. The sinks have the least margin at every corner, 0.157 V at
+fs_cold.
+
+================ ===== ======= ====== ====== ======= ======= ======
+Set              tt    ss_cold ss_hot ff_hot sf_cold fs_cold fs_hot
+================ ===== ======= ====== ====== ======= ======= ======
+n_reference      0.797 0.913   0.690  0.639  0.833   0.942   0.719
+p_reference_feed 1.964 1.559   1.709  2.400  1.521   1.686   1.837
+p_reference      0.991 1.152   0.861  0.782  1.192   1.031   0.741
+tail             0.475 0.306   0.391  0.665  0.372   0.283   0.368
+input            2.146 2.130   1.727  2.105  2.093   2.159   1.770
+source           0.254 0.212   0.348  0.307  0.185   0.213   0.337
+p_cascode        1.041 0.989   0.709  1.065  1.019   0.996   0.730
+n_cascode        1.253 1.152   0.981  1.328  1.172   1.174   1.008
+sink             0.186 0.178   0.246  0.205  0.161   0.157   0.220
+n_cascode_feed   1.811 1.473   1.410  2.153  1.614   1.465   1.410
+n_cascode_bias   0.892 1.013   0.833  0.736  0.890   1.042   0.859
+p_cascode_feed   1.467 1.128   1.061  1.824  1.122   1.271   1.222
+p_cascode_bias   1.065 1.206   0.966  0.877  1.236   1.097   0.851
+================ ===== ======= ====== ====== ======= ======= ======
+
+From the same figures, an output stays in saturation between the sink's drain plus the NMOS cascode's vdsat
+and the folding node less the PMOS cascode's vdsat. That is 0.52 to 2.21 V at ss_hot, the narrowest corner,
+or 0.98 V below and 0.71 V above vcm. No swing was simulated.
+
+Gain
+----
+
+The gain by hand is gm (R_N || R_P), with R_N = ro_c + ro_s + (gm_c + gmbs_c) ro_c ro_s for the NMOS cascode
+over the sinks and R_P the same for the PMOS cascode over the source and the input device in parallel. At tt
+it gives 26.28 uS x (2.131 || 1.359 Gohm) = 86.77 dB, against 86.70 dB from the ota bench (test
+tests/test_ota.py::test_gain_by_hand_at_tt, within 1 dB). The PMOS side sets the gain, because the sources
+are short PMOS devices in strong inversion and the input device's drain shares the folding node.
+
+The ota bench drives the inputs through 1 F from an AC source about vcm, returns each output to the opposite
+input through 1 Tohm (a servo corner of 1.6e-13 Hz), loads each output with cload, and holds the output common
+mode with an ideal loop that moves cmfb. It reads the gain at 1 Hz. Figures from ``signoff run`` at commit
+63e17fc, on the schematic:
+
+======= ============ ============= ============== ================
+Corner  gain_db (dB) ugf_mhz (MHz) supply_ua (uA) gain by hand (dB)
+======= ============ ============= ============== ================
+tt      86.70        40.8          9.03           86.77
+ss_cold 87.76        50.0          8.93           87.83
+ss_hot  83.37        31.0          9.05           83.44
+ff_hot  84.30        32.0          9.13           84.38
+sf_cold 86.71        50.7          8.92           86.79
+fs_cold 86.92        50.2          8.95           86.99
+fs_hot  82.74        30.9          9.07           82.81
+======= ============ ============= ============== ================
+
+ota_gain (at least 60 dB) is met at every corner on the schematic, worst 82.74 dB at fs_hot. The row stays
+pending until cp_ota is laid out, because signoff judges rows on the extracted cell.
+
+Loop in phase 2
+---------------
+
+The loop bench composes cp_ota, cp_caparray and the switch cells as in phase 2 (S5, S6 and S7 closed, S1 to
+S4 and the unselected S5 open, cload on each output), with a Tian probe at the OTA's own output ports (design
+review R1). Each side's Ci returns to the opposite input. The probe is driven in antiphase on the two sides,
+once with its voltage sources and once with its current sources, and Middlebrook's form of the result,
+T = (Tv Ti - 1)/(Tv + Ti + 2), gives the differential loop gain. A 1e12 H inductor across each Ci sets the
+virtual grounds at DC. A 1e14 ohm servo was tried first and let the virtual grounds fall by 1.4 V at fs_hot,
+where the open switches leak. The sweep starts at 10 Hz, above the inductor's resonance with Ci near 0.3 Hz.
+
+The DC loop gain is read at 30 Hz. Below a few hertz the simulator's gmin (1e-12 S across every junction of
+the open switches) shunts the virtual ground, and the loop's first pole is above 1 kHz. Figures from
+``signoff run`` at commit 63e17fc, with the schematic of cp_ota and the extracted array and switches:
+
+======= ============ ============= ============
+Corner  loop_db (dB) ugf_mhz (MHz) pm_deg (deg)
+======= ============ ============= ============
+tt      79.41        12.2          87.6
+ss_cold 80.93        14.9          91.3
+ss_hot  76.38        9.1           88.4
+ff_hot  76.63        9.9           86.4
+sf_cold 79.66        15.3          88.1
+fs_cold 79.72        15.1          89.3
+fs_hot  75.39        9.3           87.6
+======= ============ ============= ============
+
+phase_margin (at least 45 deg) is met at every corner, worst 86.4 deg at ff_hot. It stays pending for the
+same reason as ota_gain.
+
+At DC the loop gain is 7.3 dB below the OTA's gain, although the capacitors and switches alone give a
+feedback factor of 0.78 (-2.2 dB). The difference is the input pair's gate-drain overlap. At DC the folding node moves about 110
+times the input (the hand figure gm Z_fold, with Z_fold the source and input device in parallel with the PMOS
+cascode's source loaded by R_N), and that gain multiplies the overlap. The OTA's input capacitance is
+364 fF per side at 30 Hz and 49 fF at 1 MHz (tests/cases/ota_input.sp, tt). The feedback factor at DC is
+therefore 0.432, while near the loop's unity-gain frequency the folding node is held by the load and the
+factor returns to about 0.7. The overlap itself is not in the operating point's cgd, which reads under 1 aF.
+
+The check of tests/test_ota.py::test_loop_gain_at_dc_is_ota_gain_times_beta runs everything on the schematics
+at tt. It takes Ci, Cs1 and Cs2 from the kit's MiM formula, the switches on the virtual ground from the
+switches bench (vg_ff) and the OTA's input capacitance at 30 Hz, and predicts 79.41 dB against the loop
+bench's 79.41 dB (within 1 dB). The capacitors alone would predict 83.8 dB. The array's own parasitics and the
+middle node are left out of that prediction, which is why it runs on the schematic array.
+
+The phase margin itself is checked on a stand-in with ideal capacitors and switches and an amplifier of known
+gain and two known poles (tests/cases/loop_two_pole.spice, tests/test_loop.py). The bench reads 56.43 deg
+where the hand value is 56.43 deg, follows a second pole moved from 20 to 8 MHz by the same 17.6 deg, and
+reads 41.56 deg against 41.57 deg with a 20 kohm output resistance, the case that needs the current half of
+the probe.
+
+Planted fault
+-------------
+
+tests/faults/input_l_cut.patch makes the emitter draw the input pair at the kit's minimum L of 0.5 um, and the
+[[fault]] input_l_cut expects it to fail ota_gain. It does not. Measured with ``signoff sim ... ota
+--schematic`` on a patched copy, the gain falls by 9 to 12 dB, to 76.0 dB at tt and 70.7 dB at fs_hot, still
+above 60 dB. The PMOS side holds most of the output resistance, so a short input device lowers R_P but cannot
+take 23 dB off the gain. The design is not weakened to catch it. It is the listed miss figpump:miss:input_l_cut,
+and signoff cannot judge the fault at all until ota_gain is judged on a layout
+(cp_integrator:faults:input_l_cut).
+
+Not done
+--------
+
+- cp_ota has no layout, so every figure above is on its schematic.
+- The common-mode loop of both benches is ideal. The switched-capacitor CMFB and its loop come with the
+  integrator.
+- Mismatch, offset, noise, slew in a transient and the output swing were not simulated. The slew current
+  and the swing above come from the operating point.
+- The equation model's design point still takes 30 fF for the input pair's gate, where the cell has 49 fF per
+  side at 1 MHz. The loop bench counts the real figure. The settling bench of the integrator will measure its
+  effect.

@@ -90,6 +90,15 @@ default, prints a line as each run ends, and then each figure against the equati
 .venv/bin/python -m figpump bench behavioural    # exit 1 when a figure is outside its tolerance
 ```
 
+## OTA operating point
+
+`figpump ota` prints the operating point of every device set of cp_ota in the ota bench's circuit, with its
+vds - vdsat, and the gain by hand from gm and gds, at the corners named (all seven by default):
+
+```
+.venv/bin/python -m figpump ota fs_cold sf_cold
+```
+
 ## Tools
 
 The project needs `signoff` (the sign-off tool of this machine), Magic, netgen, KLayout and ngspice, with the
@@ -99,6 +108,8 @@ Makefile.
 
 ## Status
 
-The equation model and its behavioural bench exist, and of the circuit the five switch cells (`cp_switch_*`,
-one per position class) and the capacitor array (`cp_caparray`), with a passive bench that composes them.
+The equation model and its behavioural bench exist. Of the circuit, the five switch cells (`cp_switch_*`, one
+per position class) and the capacitor array (`cp_caparray`) are drawn, with a passive bench that composes
+them. The OTA (`cp_ota`, doc/ota_design.rst) exists as a schematic, with its gain bench and the loop bench
+that composes it with the array and switches in phase 2.
 Everything of the specification that is not built or not met is listed in `signoff/pending`.

@@ -110,6 +110,7 @@ def test_committed_cells_match_the_record(root, record):
         cell = netlist.switch_cell(name)
         assert (root / "cells" / f"{cell}.spice").read_text() == netlist.switch_spice(record, name)
     assert (root / "cells/cp_caparray.spice").read_text() == netlist.caparray_spice(record)
+    assert (root / "cells/cp_ota.spice").read_text() == netlist.ota_spice(record)
 
 
 def test_layout_parameters(record):
@@ -145,3 +146,42 @@ dummy_ring = 1
 """ + switches)
     with pytest.raises(sizing.SizingError, match=r"odd.toml: capacitor units 2, 2, 3 .*multiple of 2 cs1"):
         netlist.write(record_path, tmp_path / "cells", tmp_path / "sizing.tcl")
+
+
+# OTA
+def ota_devices(text):
+    return [line.split() for line in text.splitlines() if line.startswith("x")]
+
+
+def test_ota_repeats_each_set(record):
+    text = netlist.ota_spice(record)
+    assert text.splitlines()[2] == ".subckt cp_ota inp inn outp outn cmfb ibias vdd vss"
+    assert " m=" not in text and "mult" not in text
+    devices = ota_devices(text)
+    sides = {group: 2 if per_side else 1 for group, (_, per_side) in sizing.OTA_GROUPS.items()}
+    assert len(devices) == sum(sides[group] * size.count for group, size in record.ota.items())
+    # each set is repeated instances of one size
+    inputs = [device for device in devices if device[0].startswith("xinput_p_")]
+    assert [device[0] for device in inputs] == ["xinput_p_0", "xinput_p_1"]
+    assert {tuple(device[1:]) for device in inputs} == {
+        ("foldn", "inp", "tail", "vss", netlist.NFET, "w=5", "l=2")}
+
+
+def test_ota_connections(record):
+    devices = {device[0]: device[1:5] for device in ota_devices(netlist.ota_spice(record))}
+    # inp draws from the n side's folding node, so outp rises with it
+    assert devices["xinput_p_0"] == ["foldn", "inp", "tail", "vss"]
+    assert devices["xinput_n_0"] == ["foldp", "inn", "tail", "vss"]
+    assert devices["xp_cascode_p_0"] == ["outp", "vbp2", "foldp", "vdd"]
+    assert devices["xsink_n_2"] == ["sinkn", "cmfb", "vss", "vss"]
+    assert devices["xn_reference_1"] == ["ibias", "ibias", "vss", "vss"]
+    # every pfet body on vdd, every nfet body on vss
+    for device in ota_devices(netlist.ota_spice(record)):
+        assert device[4] == ("vdd" if device[5] == netlist.PFET else "vss")
+
+
+def test_ota_follows_the_record(record):
+    wider = dict(record.ota) | {"tail": sizing.DeviceGroup(w_um=3.0, l_um=5.0, count=8)}
+    text = netlist.ota_spice(replace(record, ota=wider))
+    tails = [device for device in ota_devices(text) if device[0].startswith("xtail_")]
+    assert len(tails) == 8 and {device[-2:] == ["w=3", "l=5"] for device in tails} == {True}

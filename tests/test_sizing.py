@@ -236,3 +236,53 @@ def test_folder_names_it(tmp_path):
 def test_case_record_loads(root):
     record = sizing.load(root / "tests/cases/sizing_7um.toml")
     assert record.capacitor.unit_w_um == 7.0 and record.switches["join"].pmos_w_um == 1.26
+
+
+# OTA GROUPS
+def test_project_record_has_every_ota_group(root):
+    record = sizing.load(root / "sizing/cp_integrator.toml")
+    assert list(record.ota) == list(sizing.OTA_GROUPS)
+    assert record.ota["input"] == sizing.DeviceGroup(w_um=5.0, l_um=2.0, count=2)
+
+
+@pytest.mark.parametrize("old, new, key, why", [
+    ("[ota.input]\nw_um = 5.0", "[ota.input]\nw_um = 0.41", "ota.input.w_um", "must be at least 0.42"),
+    ("[ota.tail]\nw_um = 2.0\nl_um = 4.0", "[ota.tail]\nw_um = 2.0\nl_um = 0.49", "ota.tail.l_um",
+     "must be at least 0.5"),
+    ("[ota.sink]\nw_um = 2.0\nl_um = 4.0\ncount = 3", "[ota.sink]\nw_um = 2.0\nl_um = 4.0\ncount = 0",
+     "ota.sink.count", "must be at least 1"),
+    ("[ota.source]\nw_um = 2.0\nl_um = 4.0\ncount = 6", "[ota.source]\nw_um = 2.0\nl_um = 4.0\ncount = 6.0",
+     "ota.source.count", "is not a whole number"),
+    ("[ota.n_cascode]\nw_um = 4.0\nl_um = 1.0\n", "[ota.n_cascode]\nw_um = 4.0\n", "ota.n_cascode.l_um",
+     "is missing"),
+])
+def test_bad_ota_value_names_key(tmp_path, old, new, key, why):
+    assert old in GOOD
+    with pytest.raises(sizing.SizingError, match=rf"record.toml: {key}.*{why}"):
+        sizing.load(write(tmp_path, GOOD.replace(old, new)))
+
+
+def test_smallest_ota_device_passes(tmp_path):
+    text = GOOD.replace("[ota.input]\nw_um = 5.0\nl_um = 2.0", "[ota.input]\nw_um = 0.42\nl_um = 0.5")
+    assert sizing.load(write(tmp_path, text)).ota["input"] == sizing.DeviceGroup(0.42, 0.5, 2)
+
+
+def test_missing_ota_group_names_it(tmp_path):
+    start = GOOD.index("[ota.p_cascode]")
+    text = GOOD[:start] + GOOD[GOOD.index("[ota.n_cascode]"):]
+    with pytest.raises(sizing.SizingError, match=r"record.toml: table \[ota.p_cascode\] is missing"):
+        sizing.load(write(tmp_path, text))
+
+
+def test_missing_ota_table_names_it(tmp_path):
+    text = GOOD.split("[ota.input]")[0]
+    with pytest.raises(sizing.SizingError, match=r"record.toml: table \[ota\] is missing"):
+        sizing.load(write(tmp_path, text))
+
+
+def test_unknown_ota_group_and_key_name_them(tmp_path):
+    with pytest.raises(sizing.SizingError,
+                       match=r"table \[ota.mirror\] is not a device group of the OTA \(groups: input, tail"):
+        sizing.load(write(tmp_path, GOOD + "\n[ota.mirror]\nw_um = 1.0\n"))
+    with pytest.raises(sizing.SizingError, match=r"record.toml: ota.tail.fingers is not a key of the sizing record"):
+        sizing.load(write(tmp_path, GOOD.replace("[ota.tail]\n", "[ota.tail]\nfingers = 2\n")))

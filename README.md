@@ -23,9 +23,9 @@ The first call of either builds `.venv` with the package versions pinned in `con
 that measured the figures in `doc/`. After a deliberate package change, `make constraints` writes the pins
 again from the venv, to be committed with the change.
 
-`make test` runs the behavioural bench once and prints the bench's figures at the end. Its tests took 126 s
-on eight cores in the CI run of commit 5c790d5, and 162 s on two cores at the same commit, most of it the
-bench's long noise run. For a quick loop while editing Python, the tests that run no ngspice took 14 s:
+`make test` runs the behavioural bench once and prints the bench's figures at the end. Its tests took 201 s
+in the CI run of commit 519fb62 with taskset holding it to two cores, most of it the bench's long noise run,
+and the whole of .ci/run took 285 s. For a quick loop while editing Python, the tests that run no ngspice took 14 s:
 
 ```
 make quick      # pytest -m 'not ngspice'

@@ -162,14 +162,19 @@ def ota_instance(group, label, index):
     return f"x{group}{'_' + label if label else ''}_{index}"
 
 
+def ota_device(group):
+    """Kit model and body net of a group of cp_ota."""
+    kind, _ = sizing_record.OTA_GROUPS[group]
+    return (NFET, "vss") if kind == "nfet" else (PFET, "vdd")
+
+
 def ota_spice(record):
     """The fully differential folded cascode: every group of the record as repeated kit instances."""
     lines = [_header(record),
              "* fully differential folded cascode; outp - outn = A (inp - inn); ibias sinks 1 uA and is the NMOS mirror gate",
              f".subckt cp_ota {' '.join(OTA_PORTS)}"]
     for group, label, drain, gate, source in ota_connections():
-        kind, _ = sizing_record.OTA_GROUPS[group]
-        model, body = (NFET, "vss") if kind == "nfet" else (PFET, "vdd")
+        model, body = ota_device(group)
         size = record.ota[group]
         for index in range(size.count):
             lines.append(f"{ota_instance(group, label, index)} {drain} {gate} {source} {body} {model} "

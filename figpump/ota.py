@@ -84,8 +84,7 @@ def sets(record):
 
 
 def _probe(group, instance):
-    kind, _ = sizing.OTA_GROUPS[group]
-    model = netlist.NFET if kind == "nfet" else netlist.PFET
+    model, _ = netlist.ota_device(group)
     return f"@m.xota.{instance}.m{model}"
 
 

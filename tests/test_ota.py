@@ -141,11 +141,16 @@ def tt_op(record, tmp_path_factory):
     return ota.operating_point(ROOT, record, ROOT / "cells", corner, tmp_path_factory.mktemp("ota_op"))
 
 
+@pytest.fixture(scope="module")
+def tt_gain(tmp_path_factory):
+    deck = bench_deck(ROOT, "ota.sp", ROOT / "cells/cp_ota.spice")
+    return spice.run(deck, tmp_path_factory.mktemp("ota"), "ota", expect=["gain_db"])["gain_db"][0]
+
+
 @pytest.mark.ngspice
-def test_gain_by_hand_at_tt(root, tt_op, tmp_path):
+def test_gain_by_hand_at_tt(tt_op, tt_gain):
     """The ota bench's gain against gm (R_N || R_P) from the operating point, within 1 dB."""
-    bench = spice.run(bench_deck(root, "ota.sp", root / "cells/cp_ota.spice"), tmp_path, "ota", expect=["gain_db"])
-    assert abs(bench["gain_db"][0] - ota.hand(tt_op).gain_db) < 1.0
+    assert abs(tt_gain - ota.hand(tt_op).gain_db) < 1.0
 
 
 @pytest.mark.ngspice
@@ -159,7 +164,7 @@ def test_budgets_at_ss_hot(root, record, tmp_path):
 
 
 @pytest.mark.ngspice
-def test_loop_gain_at_dc_is_ota_gain_times_beta(root, record, cases, tmp_path):
+def test_loop_gain_at_dc_is_ota_gain_times_beta(root, record, cases, tt_gain, tmp_path):
     """The loop bench's loop gain at 30 Hz against the ota bench's gain times the feedback factor of the cells.
 
     Everything runs on the schematics at tt. The feedback factor is Ci over Ci, the series Cs1 and Cs2 (the
@@ -169,8 +174,6 @@ def test_loop_gain_at_dc_is_ota_gain_times_beta(root, record, cases, tmp_path):
     """
     cells = root / "cells"
     switches = [cells / f"cp_switch_{name}.spice" for name in sizing.SWITCH_CLASSES]
-    gain = spice.run(bench_deck(root, "ota.sp", cells / "cp_ota.spice"), tmp_path / "ota", "ota",
-                     expect=["gain_db"])["gain_db"][0]
     text = f"* ota input\n{spice.kit_models('tt')}\n.param vdd=3.3\n.include {cells / 'cp_ota.spice'}\n"
     text += (cases / "ota_input.sp").read_text().split("\n", 1)[1]
     c_in = spice.run(text, tmp_path / "input", "input", expect=["input_ff"])["input_ff"][0] * 1e-15
@@ -183,7 +186,7 @@ def test_loop_gain_at_dc_is_ota_gain_times_beta(root, record, cases, tmp_path):
     ci, cs1, cs2 = (unit * count for count in (record.capacitor.ci_units, record.capacitor.cs1_units,
                                                record.capacitor.cs2_units))
     beta = ci / (ci + cs1 * cs2 / (cs1 + cs2) + vg + c_in)
-    assert abs(loop - (gain + 20 * math.log10(beta))) < 1.0
+    assert abs(loop - (tt_gain + 20 * math.log10(beta))) < 1.0
 
 
 # THE BENCH ON A KNOWN AMPLIFIER

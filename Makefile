@@ -8,7 +8,7 @@ CELLS_DIR ?= cells
 SWITCHES = cp_switch_sample cp_switch_middle cp_switch_join cp_switch_reference cp_switch_summing
 CELLS = $(SWITCHES) cp_caparray
 # cells with a schematic and no layout yet
-SCHEMATIC_ONLY = cp_ota
+SCHEMATIC_ONLY = cp_ota cp_inverter cp_nand cp_cmfb cp_integrator
 SCHEMATICS = $(CELLS:%=$(CELLS_DIR)/%.spice) $(SCHEMATIC_ONLY:%=$(CELLS_DIR)/%.spice)
 LAYOUTS = $(CELLS:%=$(BUILD)/gds/%.gds)
 CASE_RECORD = tests/cases/sizing_7um.toml

@@ -36,7 +36,7 @@ xs7_n s2bot_n itop_n vdd 0 vdd 0 cp_switch_summing
 * OTA
 * Ci of the p side runs from ibot_p (the output) to itop_p (the virtual ground), which returns to the
 * inverting input inn; the n side crosses over.
-xota itop_n itop_p otap otan cmfb ibias vdd 0 cp_ota
+xota itop_n itop_p otap otan cmfb cmref vcm ibias vdd 0 cp_ota
 clp ibot_p 0 {cload}
 cln ibot_n 0 {cload}
 
@@ -57,7 +57,7 @@ lservo_n ibot_n itop_n 1e12
 
 * COMMON-MODE LOOP
 * ideal, in the bench only, as in the ota bench
-ecm cmfb 0 vol='v(ibias) + 1000*((v(ibot_p) + v(ibot_n))/2 - v(vcm))'
+ecm cmfb 0 vol='v(cmref) + 1000*((v(ibot_p) + v(ibot_n))/2 - v(vcm))'
 
 .control
 set num_threads=1

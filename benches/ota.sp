@@ -8,7 +8,7 @@ vvcm vcm 0 {vcm}
 iibias vdd ibias 1u
 
 * OTA AND LOAD
-xota gp gn outp outn cmfb ibias vdd 0 cp_ota
+xota gp gn outp outn cmfb cmref vcm ibias vdd 0 cp_ota
 clp outp 0 {cload}
 cln outn 0 {cload}
 
@@ -24,8 +24,8 @@ vdrive_p drive_p vcm dc 0 ac 0.5
 vdrive_n drive_n vcm dc 0 ac 0.5 180
 
 * COMMON-MODE LOOP
-* ideal, in the bench only: it moves the sinks' gate from the ibias gate until the output common mode is vcm
-ecm cmfb 0 vol='v(ibias) + 1000*((v(outp) + v(outn))/2 - v(vcm))'
+* ideal, in the bench only: it moves the sinks' gate from cmref until the output common mode is vcm
+ecm cmfb 0 vol='v(cmref) + 1000*((v(outp) + v(outn))/2 - v(vcm))'
 
 .control
 set num_threads=1

@@ -13,8 +13,15 @@ CAPACITORS = ("i", "s1", "s2")
 CAPARRAY_PORTS = [f"{name}_{side}" for side in SIDES
                   for name in ("s1top", "s1bot", "s2top", "s2bot", "itop", "ibot")] + ["vss"]
 SWITCH_PORTS = ["a", "b", "ck", "ckb", "vdd", "vss"]
-# ibias is also the gate of the NMOS mirrors, so the CMFB can take its bias from it
-OTA_PORTS = ["inp", "inn", "outp", "outn", "cmfb", "ibias", "vdd", "vss"]
+# cmref is the gate of a replica sink, the level at which cmfb balances the output branches
+OTA_PORTS = ["inp", "inn", "outp", "outn", "cmfb", "cmref", "vcm", "ibias", "vdd", "vss"]
+INVERTER_PORTS = ["a", "y", "vdd", "vss"]
+NAND_PORTS = ["a", "b", "y", "vdd", "vss"]
+CMFB_PORTS = ["outp", "outn", "cmfb", "bias", "vcm", "p1", "p1b", "p2", "p2b", "rst", "rstb", "vdd", "vss"]
+INTEGRATOR_PORTS = ["inp", "inn", "refp", "refn", "d", "outp", "outn", "vcm", "ibias", "rst",
+                    "p1", "p1d", "p2", "p2d", "vdd", "vss"]
+# the switches of the CMFB and the resets of the virtual grounds are the smallest gate of the record
+SMALL_SWITCH = "middle"
 DUMMY = "dummy"
 
 
@@ -154,6 +161,12 @@ def ota_connections():
         ("n_cascode_bias", "", "vbn2", "vbn2", "vss"),
         ("p_cascode_feed", "", "vbp2", "ibias", "vss"),
         ("p_cascode_bias", "", "vbp2", "vbp2", "vdd"),
+        ("replica_tail", "", "replica_tail", "ibias", "vss"),
+        ("replica_input", "", "replica_fold", "vcm", "replica_tail"),
+        ("replica_source", "", "replica_fold", "pbias", "vdd"),
+        ("replica_p_cascode", "", "cmref", "vbp2", "replica_fold"),
+        ("replica_n_cascode", "", "cmref", "vbn2", "replica_sink"),
+        ("replica_sink", "", "replica_sink", "cmref", "vss"),
     ]
 
 
@@ -171,7 +184,7 @@ def ota_device(group):
 def ota_spice(record):
     """The fully differential folded cascode: every group of the record as repeated kit instances."""
     lines = [_header(record),
-             "* fully differential folded cascode; outp - outn = A (inp - inn); ibias sinks 1 uA and is the NMOS mirror gate",
+             "* fully differential folded cascode; outp - outn = A (inp - inn); ibias sinks 1 uA; cmfb balances at cmref",
              f".subckt cp_ota {' '.join(OTA_PORTS)}"]
     for group, label, drain, gate, source in ota_connections():
         model, body = ota_device(group)
@@ -180,6 +193,104 @@ def ota_spice(record):
             lines.append(f"{ota_instance(group, label, index)} {drain} {gate} {source} {body} {model} "
                          f"w={size.w_um:g} l={size.l_um:g}")
     lines += [".ends cp_ota", ""]
+    return "\n".join(lines)
+
+
+def inverter_spice(record):
+    gate = record.logic["inverter"]
+    return "\n".join([
+        _header(record),
+        f".subckt cp_inverter {' '.join(INVERTER_PORTS)}",
+        f"xn y a vss vss {NFET} w={gate.nmos_w_um:g} l={gate.nmos_l_um:g}",
+        f"xp y a vdd vdd {PFET} w={gate.pmos_w_um:g} l={gate.pmos_l_um:g}",
+        ".ends cp_inverter",
+        "",
+    ])
+
+
+def nand_spice(record):
+    gate = record.logic["nand"]
+    nmos, pmos = f"w={gate.nmos_w_um:g} l={gate.nmos_l_um:g}", f"w={gate.pmos_w_um:g} l={gate.pmos_l_um:g}"
+    return "\n".join([
+        _header(record),
+        f".subckt cp_nand {' '.join(NAND_PORTS)}",
+        f"xna y a stack vss {NFET} {nmos}",
+        f"xnb stack b vss vss {NFET} {nmos}",
+        f"xpa y a vdd vdd {PFET} {pmos}",
+        f"xpb y b vdd vdd {PFET} {pmos}",
+        ".ends cp_nand",
+        "",
+    ])
+
+
+def cmfb_spice(record):
+    """Switched-capacitor common-mode feedback: held capacitors from each output to cmfb, and refresh capacitors
+    charged to vcm - bias in phase 1 and laid across the held ones in phase 2. rst ties cmfb to bias.
+
+    Every top plate is on cmfb's side, so the bottom plates' substrate capacitance loads the outputs and vcm
+    and not the sinks' gates.
+    """
+    cmfb, small = record.cmfb, switch_cell(SMALL_SWITCH)
+    size = f"w={cmfb.unit_w_um:g} l={cmfb.unit_l_um:g}"
+    lines = [_header(record),
+             "* held capacitors hold outp/outn - cmfb; refresh capacitors carry vcm - bias into them in phase 2",
+             f".subckt cp_cmfb {' '.join(CMFB_PORTS)}"]
+    for side in SIDES:
+        lines += [f"xheld{side}_{index} cmfb out{side} {MIM} {size}" for index in range(cmfb.held_units)]
+        lines += [f"xrefresh{side}_{index} rtop_{side} rbot_{side} {MIM} {size}" for index in range(cmfb.refresh_units)]
+        lines += [f"xs_bias_{side} rtop_{side} bias p1 p1b vdd vss {small}",
+                  f"xs_vcm_{side} rbot_{side} vcm p1 p1b vdd vss {small}",
+                  f"xs_cmfb_{side} rtop_{side} cmfb p2 p2b vdd vss {small}",
+                  f"xs_out_{side} rbot_{side} out{side} p2 p2b vdd vss {small}"]
+    # Reset by an nfet alone, since no pfet conducts at cmfb's level near an nfet's vgs. The dummy, half the
+    # reset device with drain and source on cmfb, takes back the channel and overlap charge that the reset
+    # device leaves on cmfb when rst falls, which would otherwise shift the output common mode by mV.
+    nmos = record.switches[SMALL_SWITCH]
+    lines += [f"xreset cmfb rst bias vss {NFET} w={2 * nmos.nmos_w_um:g} l={nmos.nmos_l_um:g}",
+              f"xreset_dummy cmfb rstb cmfb vss {NFET} w={nmos.nmos_w_um:g} l={nmos.nmos_l_um:g}",
+              ".ends cp_cmfb", ""]
+    return "\n".join(lines)
+
+
+def integrator_spice(record):
+    """The CP integrator: per side the seven switches of Fig. 1 of the CP paper, with S5 doubled to choose the
+    reference by d, the array, cp_ota, cp_cmfb, the reset switches and the clock logic.
+
+    d high gives refp to the p side and refn to the n side, so the DAC subtracts a positive output; with inp -
+    inn = +vfs and d low, outp - outn steps by 2 k vfs. S1 to S7 have terminal a on the capacitor side.
+    """
+    reference, small = switch_cell("reference"), switch_cell(SMALL_SWITCH)
+    lines = [_header(record),
+             "* fully differential CP integrator; with inp - inn = vfs and d low, outp - outn steps by 2 k vfs",
+             f".subckt cp_integrator {' '.join(INTEGRATOR_PORTS)}",
+             "* CLOCK LOGIC"]
+    for signal in ("p1", "p1d", "p2", "p2d", "rst", "d"):
+        lines.append(f"xinv_{signal} {signal} {signal}b vdd vss cp_inverter")
+    lines += ["xnand_up p2d d s5_upb vdd vss cp_nand",
+              "xinv_up s5_upb s5_up vdd vss cp_inverter",
+              "xnand_down p2d db s5_downb vdd vss cp_nand",
+              "xinv_down s5_downb s5_down vdd vss cp_inverter",
+              "* ARRAY",
+              "xarray " + " ".join(f"s1top_{side} s1bot_{side} s2top_{side} s2bot_{side} vg_{side} out{side}"
+                                   for side in SIDES) + " vss cp_caparray"]
+    for side, other in (("p", "n"), ("n", "p")):
+        same, opposite = f"ref{side}", f"ref{other}"
+        lines += [f"* {'P' if side == 'p' else 'N'} SIDE",
+                  f"xs1_{side} s1bot_{side} in{side} p1d p1db vdd vss {switch_cell('sample')}",
+                  f"xs2_{side} s2top_{side} in{side} p1d p1db vdd vss {switch_cell('middle')}",
+                  f"xs3_{side} s1top_{side} vcm p1 p1b vdd vss {switch_cell('middle')}",
+                  f"xs4_{side} s2bot_{side} vcm p1 p1b vdd vss {switch_cell('sample')}",
+                  f"xs5_{same}_{side} s1bot_{side} {same} s5_up s5_upb vdd vss {reference}",
+                  f"xs5_{opposite}_{side} s1bot_{side} {opposite} s5_down s5_downb vdd vss {reference}",
+                  f"xs6_{side} s1top_{side} s2top_{side} p2 p2b vdd vss {switch_cell('join')}",
+                  f"xs7_{side} s2bot_{side} vg_{side} p2 p2b vdd vss {switch_cell('summing')}",
+                  f"xreset_ci_{side} vg_{side} out{side} rst rstb vdd vss {small}",
+                  f"xreset_vg_{side} vg_{side} vcm rst rstb vdd vss {small}"]
+    lines += ["* OTA AND COMMON-MODE FEEDBACK",
+              "* Ci of the p side runs from outp to vg_p, which returns to the inverting input inn",
+              "xota vg_n vg_p outp outn cmfb cmref vcm ibias vdd vss cp_ota",
+              "xcmfb outp outn cmfb cmref vcm p1 p1b p2 p2b rst rstb vdd vss cp_cmfb",
+              ".ends cp_integrator", ""]
     return "\n".join(lines)
 
 
@@ -231,6 +342,10 @@ def write(record_path, cells_folder="cells", parameters_path="build/sizing.tcl")
         (cells / f"{switch_cell(name)}.spice").write_text(switch_spice(record, name))
     (cells / "cp_caparray.spice").write_text(caparray_spice(record))
     (cells / "cp_ota.spice").write_text(ota_spice(record))
+    (cells / "cp_inverter.spice").write_text(inverter_spice(record))
+    (cells / "cp_nand.spice").write_text(nand_spice(record))
+    (cells / "cp_cmfb.spice").write_text(cmfb_spice(record))
+    (cells / "cp_integrator.spice").write_text(integrator_spice(record))
     parameters = Path(parameters_path)
     parameters.parent.mkdir(parents=True, exist_ok=True)
     parameters.write_text(layout_parameters(record))

@@ -60,7 +60,28 @@ OTA_GROUPS = {
     "n_cascode_feed": ("pfet", False),     # mirror that feeds it from pbias
     "p_cascode_bias": ("pfet", False),     # narrow long diode that sets the PMOS cascode gate
     "p_cascode_feed": ("nfet", False),     # mirror that draws its current from the ibias gate
+    "replica_tail": ("nfet", False),       # a third of one side of the output branch, as a replica whose sink
+    "replica_input": ("nfet", False),      # is a diode: its gate cmref is the sinks' gate at which the output
+    "replica_source": ("pfet", False),     # branches balance, the bias of the CMFB
+    "replica_p_cascode": ("pfet", False),
+    "replica_n_cascode": ("nfet", False),
+    "replica_sink": ("nfet", False),
 }
+
+
+# Logic gates of cp_integrator on g5v0d10v5 devices, sized as a transistor pair like a switch.
+LOGIC_CELLS = {
+    "inverter": "complements of the clocks, of rst and of d",
+    "nand": "p2d and d, or p2d and the complement of d, for the two S5 of a side",
+}
+
+
+@dataclass(frozen=True)
+class Cmfb:
+    unit_w_um: float     # MiM unit of the common-mode feedback
+    unit_l_um: float
+    held_units: int      # from each output to cmfb, always connected
+    refresh_units: int   # between vcm and the bias in phase 1, across the held ones in phase 2
 
 
 @dataclass(frozen=True)
@@ -69,6 +90,8 @@ class Sizing:
     capacitor: Capacitors
     switches: dict   # class name to Switch, in the order of SWITCH_CLASSES
     ota: dict        # group name to DeviceGroup, in the order of OTA_GROUPS
+    logic: dict      # gate name to Switch, in the order of LOGIC_CELLS
+    cmfb: Cmfb
 
 
 # SMALLEST SIZES THE KIT DRAWS
@@ -79,7 +102,7 @@ G5V_MIN_L_UM = 0.5
 
 
 def _known_keys(data, path):
-    tables = {"capacitor": Capacitors, "switch": None, "ota": None}
+    tables = {"capacitor": Capacitors, "switch": None, "ota": None, "logic": None, "cmfb": Cmfb}
     for name, value in data.items():
         if name not in tables:
             if isinstance(value, dict):
@@ -87,9 +110,12 @@ def _known_keys(data, path):
             raise SizingError(f"{path}: {name} is not a key of the sizing record")
         if not isinstance(value, dict):
             continue
-        if name in ("switch", "ota"):
-            known, kind, what, listed = ((SWITCH_CLASSES, Switch, "switch class", "classes") if name == "switch"
-                                         else (OTA_GROUPS, DeviceGroup, "device group of the OTA", "groups"))
+        if name in ("switch", "ota", "logic"):
+            known, kind, what, listed = {
+                "switch": (SWITCH_CLASSES, Switch, "switch class", "classes"),
+                "ota": (OTA_GROUPS, DeviceGroup, "device group of the OTA", "groups"),
+                "logic": (LOGIC_CELLS, Switch, "logic gate", "gates"),
+            }[name]
             for key, table in value.items():
                 if key not in known:
                     problem = (f"table [{name}.{key}] is not a {what}" if isinstance(table, dict)
@@ -166,17 +192,7 @@ def load(path):
         dummy_ring=_count(table, path, "capacitor", "dummy_ring", low=0),
     )
 
-    switch = _table(data, path, "switch")
-    switches = {}
-    for name in SWITCH_CLASSES:
-        section = f"switch.{name}"
-        table = _table(switch, path, name, section)
-        switches[name] = Switch(
-            nmos_w_um=_number(table, path, section, "nmos_w_um", G5V_MIN_W_UM),
-            nmos_l_um=_number(table, path, section, "nmos_l_um", G5V_MIN_L_UM),
-            pmos_w_um=_number(table, path, section, "pmos_w_um", G5V_MIN_W_UM),
-            pmos_l_um=_number(table, path, section, "pmos_l_um", G5V_MIN_L_UM),
-        )
+    switches = _pairs(data, path, "switch", SWITCH_CLASSES)
 
     ota = _table(data, path, "ota")
     groups = {}
@@ -188,4 +204,29 @@ def load(path):
             l_um=_number(table, path, section, "l_um", G5V_MIN_L_UM),
             count=_count(table, path, section, "count"),
         )
-    return Sizing(path, capacitor, switches, groups)
+
+    logic = _pairs(data, path, "logic", LOGIC_CELLS)
+    table = _table(data, path, "cmfb")
+    cmfb = Cmfb(
+        unit_w_um=_number(table, path, "cmfb", "unit_w_um", MIM_MIN_UM, MIM_MAX_UM),
+        unit_l_um=_number(table, path, "cmfb", "unit_l_um", MIM_MIN_UM, MIM_MAX_UM),
+        held_units=_count(table, path, "cmfb", "held_units"),
+        refresh_units=_count(table, path, "cmfb", "refresh_units"),
+    )
+    return Sizing(path, capacitor, switches, groups, logic, cmfb)
+
+
+def _pairs(data, path, name, known):
+    """Tables of an nfet and a pfet, one for each name of known."""
+    tables = _table(data, path, name)
+    pairs = {}
+    for key in known:
+        section = f"{name}.{key}"
+        table = _table(tables, path, key, section)
+        pairs[key] = Switch(
+            nmos_w_um=_number(table, path, section, "nmos_w_um", G5V_MIN_W_UM),
+            nmos_l_um=_number(table, path, section, "nmos_l_um", G5V_MIN_L_UM),
+            pmos_w_um=_number(table, path, section, "pmos_w_um", G5V_MIN_W_UM),
+            pmos_l_um=_number(table, path, section, "pmos_l_um", G5V_MIN_L_UM),
+        )
+    return pairs

@@ -34,8 +34,9 @@ x1 a b ck vdd vss ideal
 
 * OTA
 * cmfb is left open because the output common mode is the buffered mid-supply node.
-.subckt cp_ota inp inn outp outn cmfb ibias vdd vss a0=1000 p1=20k p2=20meg rout=1m
+.subckt cp_ota inp inn outp outn cmfb cmref vcm ibias vdd vss a0=1000 p1=20k p2=20meg rout=1m
 rbias ibias vss 100k
+rcmref cmref vss 100k
 rtop vdd mid 1meg
 rbottom mid vss 1meg
 ecm cm vss mid vss 1

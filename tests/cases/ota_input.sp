@@ -7,12 +7,12 @@
 vvdd vdd 0 {vdd}
 vvcm vcm 0 {vcm}
 iibias vdd ibias 1u
-xota gp gn outp outn cmfb ibias vdd 0 cp_ota
+xota gp gn outp outn cmfb cmref vcm ibias vdd 0 cp_ota
 clp outp 0 {cload}
 cln outn 0 {cload}
 vdrive_p gp vcm dc 0 ac 0.5
 vdrive_n gn vcm dc 0 ac 0.5 180
-ecm cmfb 0 vol='v(ibias) + 1000*((v(outp) + v(outn))/2 - v(vcm))'
+ecm cmfb 0 vol='v(cmref) + 1000*((v(outp) + v(outn))/2 - v(vcm))'
 .control
 set num_threads=1
 op

@@ -105,3 +105,54 @@ count = 1
 w_um = 2.0
 l_um = 4.0
 count = 1
+
+# A third of one output branch with its sink as a diode: its gate is cmref, the CMFB's bias
+[ota.replica_tail]
+w_um = 2.0
+l_um = 4.0
+count = 1
+
+[ota.replica_input]
+w_um = 3.4
+l_um = 2.0
+count = 1
+
+[ota.replica_source]
+w_um = 2.0
+l_um = 4.0
+count = 2
+
+[ota.replica_p_cascode]
+w_um = 1.33
+l_um = 1.0
+count = 1
+
+[ota.replica_n_cascode]
+w_um = 1.33
+l_um = 1.0
+count = 1
+
+[ota.replica_sink]
+w_um = 2.0
+l_um = 4.0
+count = 1
+
+# Clock inverters and the NAND gates that give S5 its phase by d; each drives a few femtofarads of switch gates
+[logic.inverter]
+nmos_w_um = 0.42
+nmos_l_um = 0.5
+pmos_w_um = 1.0
+pmos_l_um = 0.5
+
+[logic.nand]
+nmos_w_um = 0.84
+nmos_l_um = 0.5
+pmos_w_um = 1.0
+pmos_l_um = 0.5
+
+# Switched-capacitor CMFB: held capacitors from each output to cmfb, refresh capacitors recharged in phase 1
+[cmfb]
+unit_w_um = 4.5
+unit_l_um = 4.5
+held_units = 2
+refresh_units = 1

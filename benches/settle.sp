@@ -2,7 +2,7 @@
 .param vfs=0.8 vcm={vdd/2} cload=100f period={1/1.024meg} half={period/2}
 * two reset periods, then the measured one; extra lengthens its phase 2 in the second run
 .param measured={2*period} release={measured+200n} extra=0
-.csparam period={period} half={half} measured={measured} release={release}
+.csparam vfs={vfs} period={period} half={half} measured={measured} release={release}
 
 * SUPPLIES AND LEVELS
 vvdd vdd 0 {vdd}
@@ -84,13 +84,19 @@ set step = "$&step" step_start = "$&step_start" cm_mv = "$&cm_mv" idd_ua = "$&id
 let extra = 10u - (half - 10n)
 let long_end = measured + period - 5n + extra
 let long_stop = long_end + 2n
-set extra = "$&extra" long_end = "$&long_end" long_stop = "$&long_stop"
+let least = vfs/2
+set extra = "$&extra" long_end = "$&long_end" long_stop = "$&long_stop" least = "$&least"
 alterparam extra = $extra
 reset
 tran 0.5n $long_stop
 meas tran p_long find v(outp) at=$long_end
 meas tran n_long find v(outn) at=$long_end
 let settled = p_long - n_long - $step_start
+* a full-scale step is 2 k vfs, vfs at k = 0.5; under half of it the integrator has not integrated at all
+if abs(settled) < $least
+  echo "error: settle: the settled step is $&settled V, less than half of a full-scale step"
+  quit 1
+end
 let error_pct = 100*abs($step - settled)/abs(settled)
 
 echo "error_pct = $&error_pct"

@@ -1,3 +1,4 @@
+import itertools
 import re
 from collections import Counter
 from dataclasses import replace
@@ -111,6 +112,9 @@ def test_committed_cells_match_the_record(root, record):
         assert (root / "cells" / f"{cell}.spice").read_text() == netlist.switch_spice(record, name)
     assert (root / "cells/cp_caparray.spice").read_text() == netlist.caparray_spice(record)
     assert (root / "cells/cp_ota.spice").read_text() == netlist.ota_spice(record)
+    for cell, spice in [("cp_inverter", netlist.inverter_spice), ("cp_nand", netlist.nand_spice),
+                        ("cp_cmfb", netlist.cmfb_spice), ("cp_integrator", netlist.integrator_spice)]:
+        assert (root / "cells" / f"{cell}.spice").read_text() == spice(record)
 
 
 def test_layout_parameters(record):
@@ -155,7 +159,7 @@ def ota_devices(text):
 
 def test_ota_repeats_each_set(record):
     text = netlist.ota_spice(record)
-    assert text.splitlines()[2] == ".subckt cp_ota inp inn outp outn cmfb ibias vdd vss"
+    assert text.splitlines()[2] == ".subckt cp_ota inp inn outp outn cmfb cmref vcm ibias vdd vss"
     assert " m=" not in text and "mult" not in text
     devices = ota_devices(text)
     sides = {group: 2 if per_side else 1 for group, (_, per_side) in sizing.OTA_GROUPS.items()}
@@ -185,3 +189,118 @@ def test_ota_follows_the_record(record):
     text = netlist.ota_spice(replace(record, ota=wider))
     tails = [device for device in ota_devices(text) if device[0].startswith("xtail_")]
     assert len(tails) == 8 and {device[-2:] == ["w=3", "l=5"] for device in tails} == {True}
+
+
+# LOGIC GATES, CMFB AND THE TOP CELL
+# every size differs, so a swap of nfet and pfet, of w and l or of the two gates shows
+LOGIC = {"inverter": sizing.Switch(1.1, 0.6, 2.2, 0.7), "nand": sizing.Switch(1.3, 0.8, 2.4, 0.9)}
+
+
+def instances(text):
+    return {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith("x")}
+
+
+def test_inverter_schematic(record):
+    text = netlist.inverter_spice(replace(record, logic=LOGIC))
+    assert text.splitlines()[1] == ".subckt cp_inverter a y vdd vss"
+    assert instances(text) == {"xn": ["y", "a", "vss", "vss", netlist.NFET, "w=1.1", "l=0.6"],
+                               "xp": ["y", "a", "vdd", "vdd", netlist.PFET, "w=2.2", "l=0.7"]}
+    assert " m=" not in text
+
+
+def test_nand_schematic(record):
+    text = netlist.nand_spice(replace(record, logic=LOGIC))
+    assert text.splitlines()[1] == ".subckt cp_nand a b y vdd vss"
+    nmos, pmos = [netlist.NFET, "w=1.3", "l=0.8"], [netlist.PFET, "w=2.4", "l=0.9"]
+    # nfets in series from y to vss, pfets in parallel from y to vdd
+    assert instances(text) == {"xna": ["y", "a", "stack", "vss", *nmos], "xnb": ["stack", "b", "vss", "vss", *nmos],
+                               "xpa": ["y", "a", "vdd", "vdd", *pmos], "xpb": ["y", "b", "vdd", "vdd", *pmos]}
+    assert " m=" not in text
+
+
+def test_cmfb_schematic(record):
+    cmfb = sizing.Cmfb(unit_w_um=5.5, unit_l_um=6.5, held_units=3, refresh_units=2)
+    middle = dict(record.switches) | {"middle": sizing.Switch(0.6, 0.7, 0.8, 0.9)}
+    text = netlist.cmfb_spice(replace(record, cmfb=cmfb, switches=middle))
+    assert text.splitlines()[2] == ".subckt cp_cmfb outp outn cmfb bias vcm p1 p1b p2 p2b rst rstb vdd vss"
+    assert " m=" not in text
+    devices = instances(text)
+
+    # top plate first: every one on cmfb or on a refresh top
+    units = [device for device in devices.values() if device[2] == netlist.MIM]
+    assert Counter(tuple(device[:2]) for device in units) == {
+        ("cmfb", "outp"): 3, ("cmfb", "outn"): 3, ("rtop_p", "rbot_p"): 2, ("rtop_n", "rbot_n"): 2}
+    assert {tuple(device[3:]) for device in units} == {("w=5.5", "l=6.5")}
+
+    # vcm - bias onto the refresh units in phase 1, across cmfb and their own output in phase 2
+    expected = []
+    for side in netlist.SIDES:
+        expected += [f"rtop_{side} bias p1 p1b", f"rbot_{side} vcm p1 p1b",
+                     f"rtop_{side} cmfb p2 p2b", f"rbot_{side} out{side} p2 p2b"]
+    switches = [" ".join(device) for device in devices.values() if device[-1].startswith("cp_switch_")]
+    assert Counter(switches) == Counter(f"{nets} vdd vss cp_switch_middle" for nets in expected)
+
+    # reset nfet from cmfb to bias on rst, and its half-size dummy shorted on cmfb on rstb
+    resets = {name: device for name, device in devices.items() if device[-3] == netlist.NFET}
+    assert resets == {"xreset": ["cmfb", "rst", "bias", "vss", netlist.NFET, "w=1.2", "l=0.7"],
+                      "xreset_dummy": ["cmfb", "rstb", "cmfb", "vss", netlist.NFET, "w=0.6", "l=0.7"]}
+    assert len(units) + len(switches) + len(resets) == len(devices)
+
+
+def test_integrator_switches(record):
+    text = netlist.integrator_spice(record)
+    assert text.splitlines()[2] == (".subckt cp_integrator inp inn refp refn d outp outn vcm ibias rst "
+                                    "p1 p1d p2 p2d vdd vss")
+    expected = []
+    for side, same, opposite in [("p", "refp", "refn"), ("n", "refn", "refp")]:
+        expected += [f"{a} {b} {clock} {clock}b vdd vss cp_switch_{cell}" for a, b, clock, cell in [
+            (f"s1bot_{side}", f"in{side}", "p1d", "sample"),        # S1
+            (f"s2top_{side}", f"in{side}", "p1d", "middle"),        # S2
+            (f"s1top_{side}", "vcm", "p1", "middle"),               # S3
+            (f"s2bot_{side}", "vcm", "p1", "sample"),               # S4
+            (f"s1bot_{side}", same, "s5_up", "reference"),          # S5
+            (f"s1bot_{side}", opposite, "s5_down", "reference"),
+            (f"s1top_{side}", f"s2top_{side}", "p2", "join"),       # S6
+            (f"s2bot_{side}", f"vg_{side}", "p2", "summing"),       # S7
+            (f"vg_{side}", f"out{side}", "rst", "middle"),          # reset
+            (f"vg_{side}", "vcm", "rst", "middle"),
+        ]]
+    found = [" ".join(device) for device in instances(text).values() if device[-1].startswith("cp_switch_")]
+    assert Counter(found) == Counter(expected)
+
+
+def test_integrator_clock_logic(record):
+    devices = instances(netlist.integrator_spice(record)).values()
+    gates = [device[:-3] for device in devices if device[-1] in ("cp_inverter", "cp_nand")]
+    assert {tuple(device[-3:-1]) for device in devices if device[-1] in ("cp_inverter", "cp_nand")} == {
+        ("vdd", "vss")}
+    switches = [device for device in devices if device[-1].startswith("cp_switch_")]
+    inputs = ["p1", "p1d", "p2", "p2d", "rst", "d"]
+    outputs = [gate[-1] for gate in gates]
+    assert len(set(outputs)) == len(outputs) and not set(outputs) & set(inputs)
+
+    # an inverter is a nand of one input; as many passes as gates settle any order
+    for levels in itertools.product([False, True], repeat=len(inputs)):
+        nets = dict(zip(inputs, levels))
+        for _ in gates:
+            for *gate_inputs, output in gates:
+                if all(net in nets for net in gate_inputs):
+                    nets[output] = not all(nets[net] for net in gate_inputs)
+        assert all(nets[f"{signal}b"] == (not nets[signal]) for signal in inputs)
+        assert nets["s5_up"] == (nets["p2d"] and nets["d"])
+        assert nets["s5_down"] == (nets["p2d"] and not nets["d"])
+        assert all(nets[switch[3]] == (not nets[switch[2]]) for switch in switches)
+
+
+def test_integrator_ota_cmfb_and_array(record):
+    cells = {device[-1]: device[:-1] for device in instances(netlist.integrator_spice(record)).values()}
+    ota = dict(zip(netlist.OTA_PORTS, cells["cp_ota"], strict=True))
+    cmfb = dict(zip(netlist.CMFB_PORTS, cells["cp_cmfb"], strict=True))
+    array = dict(zip(netlist.CAPARRAY_PORTS, cells["cp_caparray"], strict=True))
+
+    # Ci of the p side runs from outp to vg_p, so vg_p is the inverting input
+    assert ota == {port: port for port in netlist.OTA_PORTS} | {"inp": "vg_n", "inn": "vg_p"}
+    assert cmfb == {port: port for port in netlist.CMFB_PORTS} | {"bias": "cmref"}
+    assert array == ({port: port for port in netlist.CAPARRAY_PORTS}
+                     | {f"itop_{side}": f"vg_{side}" for side in netlist.SIDES}
+                     | {f"ibot_{side}": f"out{side}" for side in netlist.SIDES})

@@ -105,6 +105,54 @@ count = 1
 w_um = 2.0
 l_um = 4.0
 count = 1
+
+[ota.replica_tail]
+w_um = 2.0
+l_um = 4.0
+count = 1
+
+[ota.replica_input]
+w_um = 3.4
+l_um = 2.0
+count = 1
+
+[ota.replica_source]
+w_um = 2.0
+l_um = 4.0
+count = 2
+
+[ota.replica_p_cascode]
+w_um = 1.33
+l_um = 1.0
+count = 1
+
+[ota.replica_n_cascode]
+w_um = 1.33
+l_um = 1.0
+count = 1
+
+[ota.replica_sink]
+w_um = 2.0
+l_um = 4.0
+count = 1
+
+[logic.inverter]
+nmos_w_um = 0.42
+nmos_l_um = 0.5
+pmos_w_um = 1.0
+pmos_l_um = 0.5
+
+[logic.nand]
+nmos_w_um = 0.84
+nmos_l_um = 0.5
+pmos_w_um = 1.0
+pmos_l_um = 0.5
+
+[cmfb]
+unit_w_um = 4.5
+unit_l_um = 4.5
+held_units = 2
+refresh_units = 1
 """
 
 
@@ -286,3 +334,63 @@ def test_unknown_ota_group_and_key_name_them(tmp_path):
         sizing.load(write(tmp_path, GOOD + "\n[ota.mirror]\nw_um = 1.0\n"))
     with pytest.raises(sizing.SizingError, match=r"record.toml: ota.tail.fingers is not a key of the sizing record"):
         sizing.load(write(tmp_path, GOOD.replace("[ota.tail]\n", "[ota.tail]\nfingers = 2\n")))
+
+
+# LOGIC GATES AND CMFB
+def test_project_record_has_every_logic_gate_and_replica_group(root):
+    record = sizing.load(root / "sizing/cp_integrator.toml")
+    assert list(record.logic) == list(sizing.LOGIC_CELLS) == ["inverter", "nand"]
+    replicas = ["tail", "input", "source", "p_cascode", "n_cascode", "sink"]
+    assert [group for group in record.ota if group.startswith("replica_")] == [f"replica_{name}" for name in replicas]
+
+
+@pytest.mark.parametrize("start, end, table", [
+    ("[logic.inverter]", "[cmfb]", "logic"),
+    ("[logic.nand]", "[cmfb]", "logic.nand"),
+    ("[cmfb]", None, "cmfb"),
+])
+def test_missing_logic_or_cmfb_table_names_it(tmp_path, start, end, table):
+    text = GOOD[:GOOD.index(start)] + (GOOD[GOOD.index(end):] if end else "")
+    with pytest.raises(sizing.SizingError, match=rf"record.toml: table \[{table}\] is missing"):
+        sizing.load(write(tmp_path, text))
+
+
+def test_unknown_logic_gate_and_key_name_them(tmp_path):
+    with pytest.raises(sizing.SizingError, match=r"table \[logic.nor\] is not a logic gate \(gates: inverter, nand\)"):
+        sizing.load(write(tmp_path, GOOD + "\n[logic.nor]\nnmos_w_um = 1.0\n"))
+    with pytest.raises(sizing.SizingError,
+                       match=r"record.toml: logic.inverter.fingers is not a key of the sizing record"):
+        sizing.load(write(tmp_path, GOOD.replace("[logic.inverter]\n", "[logic.inverter]\nfingers = 2\n")))
+    with pytest.raises(sizing.SizingError, match=r"record.toml: cmfb.phases is not a key of the sizing record"):
+        sizing.load(write(tmp_path, GOOD.replace("[cmfb]\n", "[cmfb]\nphases = 2\n")))
+
+
+@pytest.mark.parametrize("old, new, key, why", [
+    ("[logic.inverter]\nnmos_w_um = 0.42", "[logic.inverter]\nnmos_w_um = 0.41", "logic.inverter.nmos_w_um",
+     "must be at least 0.42"),
+    ("[logic.nand]\nnmos_w_um = 0.84\nnmos_l_um = 0.5", "[logic.nand]\nnmos_w_um = 0.84\nnmos_l_um = 0.49",
+     "logic.nand.nmos_l_um", "must be at least 0.5"),
+    ("unit_w_um = 4.5", "unit_w_um = 1.99", "cmfb.unit_w_um", "must be between 2 and 30"),
+    ("unit_w_um = 4.5", "unit_w_um = 30.01", "cmfb.unit_w_um", "must be between 2 and 30"),
+    ("held_units = 2", "held_units = 0", "cmfb.held_units", "must be at least 1"),
+    ("refresh_units = 1", "refresh_units = 1.5", "cmfb.refresh_units", "is not a whole number"),
+    ("held_units = 2\n", "", "cmfb.held_units", "is missing"),
+])
+def test_bad_logic_or_cmfb_value_names_key(tmp_path, old, new, key, why):
+    assert old in GOOD
+    with pytest.raises(sizing.SizingError, match=rf"record.toml: {key}.*{why}"):
+        sizing.load(write(tmp_path, GOOD.replace(old, new)))
+
+
+def test_smallest_logic_gate_and_cmfb_pass(tmp_path):
+    text = GOOD
+    for old, new in [
+        ("[logic.nand]\nnmos_w_um = 0.84\nnmos_l_um = 0.5\npmos_w_um = 1.0",
+         "[logic.nand]\nnmos_w_um = 0.42\nnmos_l_um = 0.5\npmos_w_um = 0.42"),
+        ("unit_w_um = 4.5\nunit_l_um = 4.5\nheld_units = 2", "unit_w_um = 2.0\nunit_l_um = 30.0\nheld_units = 1"),
+    ]:
+        assert old in text
+        text = text.replace(old, new)
+    record = sizing.load(write(tmp_path, text))
+    assert record.logic["nand"] == sizing.Switch(0.42, 0.5, 0.42, 0.5)
+    assert record.cmfb == sizing.Cmfb(unit_w_um=2.0, unit_l_um=30.0, held_units=1, refresh_units=1)

@@ -72,8 +72,13 @@ taken into the plan, and what covers it in this repository today. Where nothing 
        p2d, the wrong-way step and the slew, and tests/test_equations.py reproduces R5's figures with it. The
        switch on-resistance rows (switch_s1_ron to switch_s7_ron) are derived from the 476 ns windows and the
        0.02 % target in doc/cell_limits.rst. cp_ota gives 20.0 uS and 1.49 uA per side at ss_hot
-       (tests/test_ota.py::test_budgets_at_ss_hot). The settle bench does not exist (pending: the settling
-       row).
+       (tests/test_ota.py::test_budgets_at_ss_hot). benches/settle.sp times the window from the rising edge
+       of p2d to the falling edge of p2 on cp_integrator's schematic, with the input pair, the kick and the
+       CMFB's load in the circuit: 0.0125 % at worst (sf_cold) against the 0.1 % row, within the 0.02 %
+       target, most of it the droop of the 10 us reference run (doc/integrator_design.rst, signoff run of
+       commit 3c50664). tests/test_settle.py checks the window on a single-pole stand-in within 10 % of the
+       error by hand. cp_integrator has no layout, so the row stays pending
+       (cp_integrator:spec:settling).
    * - R6
      - The optimiser's corners were not the sign-off corners (ss_hot with nominal MiM, fs at 3.6 V).
      - major
@@ -94,8 +99,12 @@ taken into the plan, and what covers it in this repository today. Where nothing 
      - major
      - A reset input, an operating point taken with it asserted, a fixed count of reset periods, and a run
        that fails when the output common mode is more than 5 mV off at the first measured edge.
-     - Not yet. The integrator and its transient benches do not exist (pending:
-       figpump:netlist:transistor_level).
+     - cp_integrator has rst (doc/integrator_design.rst). The settle bench takes its operating point with rst
+       and phase 1 asserted, holds rst for two periods and releases it 200 ns into the measured phase 1, and
+       fails with a one-line error when the output common mode is more than 5 mV from vcm at the first
+       measured edge. On the schematic it reads -0.91 to 1.59 mV over the seven corners (signoff run of
+       commit 3c50664). tests/test_settle.py plants 4, 4.5 and -4.5 mV on a stand-in, which pass, and 5.5, 10
+       and -10 mV, which fail.
    * - R9
      - The static phase-2 .noise check cannot see switch noise, so a factor-2 error there moves it by only
        0.2 dB.

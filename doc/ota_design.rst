@@ -4,8 +4,8 @@ OTA design
 cp_ota is a fully differential folded cascode on nfet_g5v0d10v5 and pfet_g5v0d10v5 devices. An NMOS input
 pair folds into PMOS current sources, PMOS cascodes carry the folded current to the outputs, and NMOS cascodes
 over NMOS current sinks close each output branch. The sinks' gates are the common-mode control input cmfb,
-which the integrator's switched-capacitor CMFB will drive. A wide-swing cascode bias is made from the 1 uA
-that the block sinks at ibias. ``figpump netlist`` writes the cell from the ``[ota]`` tables of the sizing
+which the integrator's switched-capacitor CMFB drives. A wide-swing cascode bias is made from the 1 uA
+that the block sinks at ibias, and a replica branch gives the CMFB its bias, cmref. ``figpump netlist`` writes the cell from the ``[ota]`` tables of the sizing
 record, every device set as repeated kit instances.
 
 ========= ========= ============================================================================
@@ -14,9 +14,10 @@ Port      Direction Function
 inp, inn  input     differential input; outp - outn = A (inp - inn)
 outp,     output    differential output
 outn
-cmfb      input     gate of the NMOS sinks; at the voltage of ibias each sink carries its nominal current
-ibias     input     1 uA sunk into the block; its voltage is the gate of every NMOS mirror, and the CMFB
-                    can take its bias from it
+cmfb      input     gate of the NMOS sinks; at the voltage of cmref the output branches balance
+cmref     output    gate of the replica's sink, the bias of the CMFB
+vcm       input     common-mode reference, the gate of the replica's input device
+ibias     input     1 uA sunk into the block; its voltage is the gate of every NMOS mirror
 vdd, vss  supply    3.0 to 3.6 V
 ========= ========= ============================================================================
 
@@ -26,9 +27,9 @@ Currents
 Every current is a count of the same mirror device, so the ratios hold at every corner. The NMOS unit is
 2/4 um and the PMOS unit 2/4 um, each carrying 0.5 uA. The diode at ibias is two NMOS units. The tail is six
 (3 uA), each folding source six PMOS units (3 uA), and each sink three NMOS units, which carry 1.5 uA when
-cmfb sits at the voltage of ibias. The bias branches draw 1 uA for the PMOS diode and 0.5 uA each for the two
-cascode gates. The block then draws 8 uA from vdd, and 9.0 uA with the 1 uA of ibias counted (the ota
-bench's supply_ua, 8.92 to 9.13 uA over the seven corners).
+cmfb sits near the voltage of ibias. The bias branches draw 1 uA for the PMOS diode and 0.5 uA each for the two
+cascode gates, and the replica 1 uA. The block then draws 9 uA from vdd, and 10.0 uA with the 1 uA of ibias
+counted (the ota bench's supply_ua, 9.91 to 10.14 uA over the seven corners).
 
 The slew current per side is half the tail. A fully steered pair draws the whole tail from one folding node,
 so that side's cascode carries nothing and its sink pulls 1.5 uA from the output, while the other cascode
@@ -37,31 +38,54 @@ least 1.3 uA per side and 10 uS of input gm at ss_hot. The design gives 1.49 uA 
 the current, so gm comes out at twice its budget. The loop's time constant at ss_hot is then about 1/(2 pi x
 9.1 MHz) = 17 ns against the 51 ns that the settling budget allows.
 
+Common-mode reference
+---------------------
+
+A switched-capacitor CMFB holds each output at vcm plus the difference between cmfb and the bias its refresh
+capacitors are charged to. Referred to ibias, that difference is the error of every mirror at once: the
+sinks run at 0.3 V of vds against the 0.9 V of the diode at ibias, the tail at 0.6 V, and the diode's feed of
+the PMOS bias at 2.1 V. With the ota bench's ideal common-mode loop referred to ibias (its gain raised to 1e5
+in a scratch copy of the bench, on the cells of commit 88ac54d), cmfb balanced 1.6 to 5.0 mV above ibias over
+the seven corners, 5.0 mV at fs_hot, which would use the whole of the 5 mV that the settle bench allows.
+
+The replica is a third of one output branch: one tail unit, an input device at vcm, two source units, the
+two cascodes at a third of their width, and one sink unit whose gate is tied to the NMOS cascode's drain. Its
+sink carries exactly what a real sink must carry to balance a source against half the tail, with every
+device at the vds of its counterpart, so its gate cmref is the balance point of cmfb. The ota bench's loop is
+referred to cmref, and its output_cm_mv times its gain of 1000 is cmfb - cmref: -0.25 to -0.54 mV over the
+seven corners (signoff run of commit 3c50664). The replica costs 1 uA.
+
 Sizes
 -----
 
-================ ====== ============ ===== ================================================================
-Set              Device W/L (um)     Count gm/Id at tt (1/V) and the reason
-================ ====== ============ ===== ================================================================
-input            nfet   5/2          2     17.7, moderate inversion: the most gm for the slew current at a
-                                           gate capacitance of 40 fF per side
-tail             nfet   2/4          6     11.7, the NMOS unit
-source           pfet   2/4          6     8.1, the PMOS unit: strong inversion, so the sources add little
-                                           noise and match well
-p_cascode        pfet   4/1          1     13.6, low vdsat (0.14 V) and gm enough to keep the folding
-                                           node's pole far above the loop's unity-gain frequency
-n_cascode        nfet   4/1          1     16.9, the same
-sink             nfet   2/4          3     11.5, the NMOS unit
-n_reference      nfet   2/4          2     the NMOS unit, diode at ibias
-p_reference      pfet   2/4          2     the PMOS unit, diode that sets pbias
-p_reference_feed nfet   2/4          2     draws 1 uA through p_reference
-n_cascode_bias   nfet   0.42/8       1     3.9: a narrow long diode sits 0.35 V above the unit's gate,
-                                           which puts the sinks' drains at 0.32 V at tt
-n_cascode_feed   pfet   2/4          1     feeds n_cascode_bias 0.5 uA from pbias
-p_cascode_bias   pfet   0.42/8       1     2.4: the same for the PMOS cascodes, 0.47 V across the
-                                           sources at tt
-p_cascode_feed   nfet   2/4          1     draws 0.5 uA through p_cascode_bias
-================ ====== ============ ===== ================================================================
+================= ====== ============ ===== ================================================================
+Set               Device W/L (um)     Count gm/Id at tt (1/V) and the reason
+================= ====== ============ ===== ================================================================
+input             nfet   5/2          2     17.7, moderate inversion: the most gm for the slew current at a
+                                            gate capacitance of 40 fF per side
+tail              nfet   2/4          6     11.7, the NMOS unit
+source            pfet   2/4          6     8.1, the PMOS unit: strong inversion, so the sources add little
+                                            noise and match well
+p_cascode         pfet   4/1          1     13.6, low vdsat (0.14 V) and gm enough to keep the folding
+                                            node's pole far above the loop's unity-gain frequency
+n_cascode         nfet   4/1          1     16.9, the same
+sink              nfet   2/4          3     11.5, the NMOS unit
+n_reference       nfet   2/4          2     the NMOS unit, diode at ibias
+p_reference       pfet   2/4          2     the PMOS unit, diode that sets pbias
+p_reference_feed  nfet   2/4          2     draws 1 uA through p_reference
+n_cascode_bias    nfet   0.42/8       1     3.9: a narrow long diode sits 0.35 V above the unit's gate,
+                                            which puts the sinks' drains at 0.32 V at tt
+n_cascode_feed    pfet   2/4          1     feeds n_cascode_bias 0.5 uA from pbias
+p_cascode_bias    pfet   0.42/8       1     2.4: the same for the PMOS cascodes, 0.47 V across the
+                                            sources at tt
+p_cascode_feed    nfet   2/4          1     draws 0.5 uA through p_cascode_bias
+replica_tail      nfet   2/4          1     the NMOS unit, a third of a side's tail
+replica_input     nfet   3.4/2        1     at 0.5 uA, the input pair's current density
+replica_source    pfet   2/4          2     the PMOS unit, a third of a side's source
+replica_p_cascode pfet   1.33/1       1     a third of the PMOS cascode
+replica_n_cascode nfet   1.33/1       1     a third of the NMOS cascode
+replica_sink      nfet   2/4          1     the NMOS unit, its gate on the cascode's drain: cmref
+================= ====== ============ ===== ================================================================
 
 An NMOS pair was chosen for the tail's headroom (design review R7). With the gates at vcm = 1.5 V and a 3.0 V
 supply, the tail keeps 0.385 V across it at fs_cold, its worst corner, and 0.475 V at sf_cold.
@@ -98,27 +122,34 @@ p_cascode_feed   1     0.506   11.7  1.594   0.126     0.505   9.1   1.383   0.1
 p_cascode_bias   1     0.506   2.4   1.705   0.641     0.505   2.0   1.616   0.765
 ================ ===== ======= ===== ======= ========= ======= ===== ======= =========
 
-Saturation margin vds - vdsat (V) of every set at each corner, from the same run. fs_cold and sf_cold are
-the corners where the tail has least headroom. The sinks have the least margin at every corner, 0.157 V at
-fs_cold.
+Saturation margin vds - vdsat (V) of every set at each corner, from the same run and, for the replica, from
+``python -m figpump ota`` at commit 3c50664, where the other sets read the same. fs_cold and sf_cold are the
+corners where the tail has least headroom. The sinks have the least margin of the main branches at every
+corner, 0.157 V at fs_cold, and the replica's sink 0.141 V there.
 
-================ ===== ======= ====== ====== ======= ======= ======
-Set              tt    ss_cold ss_hot ff_hot sf_cold fs_cold fs_hot
-================ ===== ======= ====== ====== ======= ======= ======
-n_reference      0.797 0.913   0.690  0.639  0.833   0.942   0.719
-p_reference_feed 1.964 1.559   1.709  2.400  1.521   1.686   1.837
-p_reference      0.991 1.152   0.861  0.782  1.192   1.031   0.741
-tail             0.475 0.306   0.391  0.665  0.372   0.283   0.368
-input            2.146 2.130   1.727  2.105  2.093   2.159   1.770
-source           0.254 0.212   0.348  0.307  0.185   0.213   0.337
-p_cascode        1.041 0.989   0.709  1.065  1.019   0.996   0.730
-n_cascode        1.253 1.152   0.981  1.328  1.172   1.174   1.008
-sink             0.186 0.178   0.246  0.205  0.161   0.157   0.220
-n_cascode_feed   1.811 1.473   1.410  2.153  1.614   1.465   1.410
-n_cascode_bias   0.892 1.013   0.833  0.736  0.890   1.042   0.859
-p_cascode_feed   1.467 1.128   1.061  1.824  1.122   1.271   1.222
-p_cascode_bias   1.065 1.206   0.966  0.877  1.236   1.097   0.851
-================ ===== ======= ====== ====== ======= ======= ======
+================= ===== ======= ====== ====== ======= ======= ======
+Set               tt    ss_cold ss_hot ff_hot sf_cold fs_cold fs_hot
+================= ===== ======= ====== ====== ======= ======= ======
+n_reference       0.797 0.913   0.690  0.639  0.833   0.942   0.719
+p_reference_feed  1.964 1.559   1.709  2.400  1.521   1.686   1.837
+p_reference       0.991 1.152   0.861  0.782  1.192   1.031   0.741
+tail              0.475 0.306   0.391  0.665  0.372   0.283   0.368
+input             2.146 2.130   1.727  2.105  2.093   2.159   1.770
+source            0.254 0.212   0.348  0.307  0.185   0.213   0.337
+p_cascode         1.041 0.989   0.709  1.065  1.019   0.996   0.730
+n_cascode         1.253 1.152   0.981  1.328  1.172   1.174   1.008
+sink              0.186 0.178   0.246  0.205  0.161   0.157   0.220
+n_cascode_feed    1.811 1.473   1.410  2.153  1.614   1.465   1.410
+n_cascode_bias    0.892 1.013   0.833  0.736  0.890   1.042   0.859
+p_cascode_feed    1.467 1.128   1.061  1.824  1.122   1.271   1.222
+p_cascode_bias    1.065 1.206   0.966  0.877  1.236   1.097   0.851
+replica_tail      0.477 0.307   0.392  0.668  0.375   0.284   0.368
+replica_input     2.109 2.096   1.691  2.063  2.059   2.123   1.731
+replica_source    0.290 0.245   0.385  0.347  0.217   0.249   0.377
+replica_p_cascode 1.727 1.435   1.313  2.024  1.548   1.410   1.303
+replica_n_cascode 0.538 0.681   0.348  0.335  0.608   0.737   0.409
+replica_sink      0.178 0.166   0.233  0.200  0.160   0.141   0.204
+================= ===== ======= ====== ====== ======= ======= ======
 
 From the same figures, an output stays in saturation between the sink's drain plus the NMOS cascode's vdsat
 and the folding node less the PMOS cascode's vdsat. That is 0.52 to 2.21 V at ss_hot, the narrowest corner,
@@ -135,19 +166,19 @@ are short PMOS devices in strong inversion and the input device's drain shares t
 
 The ota bench drives the inputs through 1 F from an AC source about vcm, returns each output to the opposite
 input through 1 Tohm (a servo corner of 1.6e-13 Hz), loads each output with cload, and holds the output common
-mode with an ideal loop that moves cmfb. It reads the gain at 1 Hz. Figures from ``signoff run`` at commit
-63e17fc, on the schematic:
+mode with an ideal loop that moves cmfb about cmref. It reads the gain at 1 Hz. Figures from ``signoff run``
+at commit 3c50664, on the schematic, with the gain by hand from ``python -m figpump ota`` at the same commit:
 
 ======= ============ ============= ============== ================
 Corner  gain_db (dB) ugf_mhz (MHz) supply_ua (uA) gain by hand (dB)
 ======= ============ ============= ============== ================
-tt      86.70        40.8          9.03           86.77
-ss_cold 87.76        50.0          8.93           87.83
-ss_hot  83.37        31.0          9.05           83.44
-ff_hot  84.30        32.0          9.13           84.38
-sf_cold 86.71        50.7          8.92           86.79
-fs_cold 86.92        50.2          8.95           86.99
-fs_hot  82.74        30.9          9.07           82.81
+tt      86.70        40.8          10.03          86.77
+ss_cold 87.78        50.3          9.91           87.86
+ss_hot  83.37        31.0          10.05          83.44
+ff_hot  84.30        32.0          10.14          84.38
+sf_cold 86.74        50.9          9.91           86.82
+fs_cold 86.92        50.2          9.94           86.99
+fs_hot  82.74        30.9          10.08          82.81
 ======= ============ ============= ============== ================
 
 ota_gain (at least 60 dB) is met at every corner on the schematic, worst 82.74 dB at fs_hot. The row stays
@@ -218,10 +249,10 @@ Not done
 --------
 
 - cp_ota has no layout, so every figure above is on its schematic.
-- The common-mode loop of both benches is ideal. The switched-capacitor CMFB and its loop come with the
-  integrator.
-- Mismatch, offset, noise, slew in a transient and the output swing were not simulated. The slew current
-  and the swing above come from the operating point.
+- The common-mode loop of the ota and loop benches is ideal. The switched-capacitor CMFB runs in the
+  integrator and its settle bench (doc/integrator_design.rst).
+- Mismatch and offset were not simulated, so the replica's match to the sinks is known only at the corners.
+- Noise and the output swing were not simulated. The swing above comes from the operating point. Slew in a
+  transient is seen only through the settle bench's step.
 - The equation model's design point still takes 30 fF for the input pair's gate, where the cell has 49 fF per
-  side at 1 MHz. The loop bench counts the real figure. The settling bench of the integrator will measure its
-  effect.
+  side at 1 MHz. The loop bench and the settle bench count the real figure.

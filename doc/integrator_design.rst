@@ -1,0 +1,191 @@
+Integrator design
+=================
+
+cp_integrator is the fully differential CP integrator of Fig. 1 of "Analysis of Thermal Noise and the Effect
+of Parasitics in the Charge-Pump Integrator", built from the cells of the sizing record: cp_caparray, the
+five switch classes, cp_ota, the switched-capacitor CMFB cp_cmfb, and the logic gates cp_inverter and cp_nand.
+Each side samples its input on Cs1 and Cs2 in phase 1 and stacks them onto Ci in phase 2, with the reference
+at the bottom of the stack. ``figpump netlist`` writes every cell, the top cell included, and every element is
+a kit device. The cell has no layout yet, so its rows run on the schematic.
+
+========== ========= ==========================================================================
+Port       Direction Function
+========== ========= ==========================================================================
+inp, inn   input     differential input, common mode at vcm
+refp, refn input     DAC levels, vcm + vfs and vcm - vfs
+d          input     DAC bit, held through phase 2; high gives refp to the p side, so the DAC
+                     subtracts a positive output
+outp, outn output    integrator output; inp - inn = +vfs with d low steps outp - outn by 2 k vfs
+vcm        input     common-mode reference
+ibias      input     1 uA sunk into the block
+rst        input     reset, high: shorts each Ci, ties the virtual grounds to vcm and cmfb to cmref
+p1, p1d    input     phase 1 and its delayed copy
+p2, p2d    input     phase 2 and its delayed copy
+vdd, vss   supply    3.0 to 3.6 V
+========== ========= ==========================================================================
+
+All logic inputs swing from vss to vdd.
+
+Clocks
+------
+
+The bench drives the four clock lines with 1 ns edges. Within one period of 976.56 ns (fs = 1.024 MHz) the
+edges are:
+
+======== ============== ================
+Clock    Rises at       Falls at
+======== ============== ================
+p1       5 ns           half - 5 ns
+p1d      7 ns           half - 3 ns
+p2       half + 5 ns    period - 5 ns
+p2d      half + 7 ns    period - 3 ns
+======== ============== ================
+
+Here half is 488.28 ns. S3 and S4 open on p1, 2 ns before S1 and S2 open on p1d, so the charge that they
+inject does not depend on the input. S6 and S7 close on p2 and join the stack to the virtual ground before
+S5 brings the reference on p2d. The settling window runs from the rising edge of p2d to the falling edge of
+p2, half - 12 ns = 476.3 ns, which is the window of the settling budget in doc/cell_limits.rst.
+
+The complements are made inside by inverters. S5 needs p2d and d together: a NAND of p2d and d, and another
+of p2d and the complement of d, each followed by an inverter, give the two pairs s5_up and s5_down and their
+complements. On the p side s5_up closes the switch to refp and s5_down the one to refn, and the n side is the
+other way round. The gates drive a few femtofarads of switch gate each, so the inverter is 0.42/0.5 um nfet
+and 1.0/0.5 um pfet and the NAND has 0.84/0.5 um nfets in series.
+
+Switches
+--------
+
+Each side has the seven switches of the plan, S5 twice, and two reset switches. Terminal a is on the
+capacitor side.
+
+========= ========= ========================================== =========
+Switch    Clock     Connects                                   Class
+========= ========= ========================================== =========
+S1        p1d       input to the bottom of Cs1                 sample
+S2        p1d       input to the top of Cs2                    middle
+S3        p1        top of Cs1 to vcm                          middle
+S4        p1        bottom of Cs2 to vcm                       sample
+S5 (two)  p2d and d bottom of Cs1 to refp or refn              reference
+S6        p2        top of Cs1 to top of Cs2                   join
+S7        p2        bottom of Cs2 to the virtual ground        summing
+reset     rst       virtual ground to the output (across Ci)   middle
+reset     rst       virtual ground to vcm                      middle
+========= ========= ========================================== =========
+
+The two reset switches put their open capacitance at a, about 0.95 fF each at vdd/2 (the middle class's
+middle_coff_a_ff), on the virtual ground. The 1.9 fF come out of the 5 fF that doc/cell_limits.rst leaves to
+the virtual ground's wiring.
+
+Reset
+-----
+
+rst gives every node that only capacitors hold a DC path: the virtual grounds go to vcm, each Ci is shorted,
+so the outputs sit at vcm too, and cmfb goes to cmref. With the clocks in phase 1 every middle node and
+bottom plate is driven as well, so the operating point is defined. A bench takes the operating point with rst
+high and p1 and p1d high.
+
+Common-mode feedback
+--------------------
+
+cp_cmfb is the usual switched-capacitor loop. Two held units run from each output to cmfb, the gate of the
+OTA's sinks. One refresh unit per side is charged to vcm - cmref in phase 1 and laid across the held units
+in phase 2, so over the cycles the held units come to vcm - cmref and the output common mode to vcm plus
+cmfb - cmref. The units are 4.5 x 4.5 um MiM, 43.2 fF at the nominal corner, so each output carries 86.5 fF of
+held capacitance in phase 1 and 130 fF in phase 2 besides cload. Every top plate faces cmfb, so the bottom
+plates' substrate capacitance loads the outputs and vcm and not the sinks' gates. The eight refresh switches
+are the middle class on p1 and p2.
+
+The bias is cmref, the gate of the replica of doc/ota_design.rst, and not ibias. Referred to ibias, cmfb has
+to sit 1.6 to 5.0 mV above its bias before the output branches balance, and the output common mode with it.
+Referred to cmref the offset is 0.25 to 0.54 mV.
+
+cmfb is reset by an nfet alone, 0.84/0.5 um, because at cmfb's level of about 0.9 V no pfet conducts. A dummy
+nfet of half its width, with drain and source on cmfb and its gate on the complement of rst, takes back the
+channel and overlap charge that the reset nfet leaves on cmfb when rst falls. The sinks' gates and the held
+units hold that charge, and the loop can move cmfb back to its balance only by moving the outputs, so a
+femtocoulomb on cmfb is about 6 mV of output common mode. With a middle-class transmission gate in place of the
+nfet and its dummy, the settle bench read 2.4 mV at tt and 4.1 mV at ff_hot at its first measured edge. With
+the nfet and dummy it reads 0.5 and 1.6 mV.
+
+The release of rst must also come well after the last clock edge. When rst fell 5 ns after the falling edge
+of p2, the refresh switches' charge was still on cmfb and the output common mode stood 14 mV off at tt
+through the next phase 1 (a scratch run on the schematic, with the replica and a transmission gate as the
+CMFB's reset). The settle bench
+therefore releases rst 200 ns into phase 1.
+
+Settle bench
+------------
+
+benches/settle.sp holds rst for two periods from the operating point and releases it 200 ns into the third
+period, whose phase 2 is measured. The input sits at vcm +/- vfs/2 and d is low, so the step is the full-scale
+step of the specification, 2 k vfs = 0.8 V differential with k = 0.5. The bench reads the differential output
+1 ns before p2 rises, which is the first measured edge, and at the falling edge of p2. A second run, the same
+in every point but with a phase 2 of 10 us, gives the settled value, and error_pct is the difference of the two
+end values over the settled step. idd_ua is the mean current from vdd over one period from the release of
+rst, the bias current included, since the bench's 1 uA source draws it from vdd.
+
+The run fails with a one-line error when the output common mode is more than 5 mV from vcm at the first
+measured edge, or when the settled step is under half of a full-scale step, as when the integrator does not
+integrate at all.
+
+Both runs take a time step of 0.5 ns. The error is a difference of two runs that differ only in one phase,
+and with 0.1, 0.2 or 0.5 ns in both it reads 0.01120 to 0.01121 % at tt, while 0.1 ns in one and 0.5 ns in
+the other read 0.044 %. The 0.5 ns step takes about 17 s per corner on one core.
+
+The settled run is not flat. At tt its output moves by less than 5 uV from 476 ns to 1 us into phase 2, and
+then falls by about 9 uV per microsecond to the end of the 10 us (a scratch run of the bench's deck). The
+droop was not traced further; the slow part of the finite gain's settling would look like this. It gives
+83 uV of the 89 uV that error_pct reads at tt, so the figure overstates the settling error in the window by
+about 0.01 % and stays on the safe side.
+
+Figures
+-------
+
+From ``signoff run`` at commit 3c50664, on the schematic of cp_integrator, with cload = 100 fF and
+vfs = 0.8 V:
+
+======= ============= =========== =========== ===============================
+Corner  error_pct (%) idd_ua (uA) step_v (V)  output_cm_mv (mV), first edge
+======= ============= =========== =========== ===============================
+tt      0.0112        10.18       0.7941      0.51
+ss_cold 0.0109        10.02       0.7954      -0.57
+ss_hot  0.0047        10.17       0.7950      -0.27
+ff_hot  0.0119        10.37       0.7932      1.59
+sf_cold 0.0125        10.04       0.7948      0.21
+fs_cold 0.0118        10.05       0.7944      -0.91
+fs_hot  0.0040        10.21       0.7942      -0.55
+======= ============= =========== =========== ===============================
+
+settling (at most 0.1 %) is met at every corner, worst 0.0125 % at sf_cold. supply_current (at most 25 uA) is
+met at every corner, worst 10.37 uA at ff_hot, of which 10.14 uA is the OTA with its bias and replica (the ota
+bench's supply_ua there) and the rest the clock logic and the switches. Both rows stay pending because
+signoff judges them on the extracted cell and cp_integrator has no layout.
+
+A settled step of 0.793 to 0.795 V is what a coefficient of 0.496 to 0.497 gives. The coefficient itself is
+measured by the coef bench, which does not exist yet.
+
+Checks
+------
+
+- tests/test_settle.py runs the bench on a stand-in (tests/cases/settle_single_pole.spice) whose output
+  charges towards 0.8 V through one time constant while p2d is high. The bench reads 0.06625 % against
+  100 exp(-475.8 ns/65 ns) = 0.06624 % by hand, and follows the stand-in at 130 ns within 10 % as well.
+  idd_ua reads the stand-in's 7 uA plus the 1 uA of bias.
+- The common-mode guard passes at 4, 4.5 and -4.5 mV and fails at 5.5, 10 and -10 mV, with a non-zero exit.
+- A stand-in clocked on p1d in place of p2d charges before the first measured edge, so the bench sees no step
+  and fails on its settled-step check.
+- tests/test_netlist.py checks the emitted cells by position: each switch on its nets, clock and class, the
+  clock logic over all 64 combinations of its inputs, the OTA's crossed inputs, and the CMFB's plates and
+  switches.
+
+Not done
+--------
+
+- No layout of cp_integrator, cp_cmfb, cp_inverter and cp_nand, so settling and supply current are on the
+  schematic, without the wiring between the cells.
+- The reset and CMFB switches take the middle class, the smallest gate of the record, and have no rows of
+  their own.
+- Mismatch was not simulated. The output common mode was measured only at the first measured edge. Over one
+  cycle it moves by a few millivolts with the refresh switches' charge, and its value after many cycles was
+  not simulated.
+- The coefficient, the noise and the Monte Carlo rows wait for their benches.

@@ -111,5 +111,7 @@ Makefile.
 The equation model and its behavioural bench exist. Of the circuit, the five switch cells (`cp_switch_*`, one
 per position class) and the capacitor array (`cp_caparray`) are drawn, with a passive bench that composes
 them. The OTA (`cp_ota`, doc/ota_design.rst) exists as a schematic, with its gain bench and the loop bench
-that composes it with the array and switches in phase 2.
+that composes it with the array and switches in phase 2. The integrator (`cp_integrator`,
+doc/integrator_design.rst) exists as a schematic with its clock logic, reset and switched-capacitor CMFB, and
+the settle bench measures its settling error and supply current on it.
 Everything of the specification that is not built or not met is listed in `signoff/pending`.

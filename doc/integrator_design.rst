@@ -189,8 +189,7 @@ Not done
 - The output common mode is held to 5 mV only at the first measured edge. Over the cycles the charge that the
   refresh switches leave on cmfb moves it further. A scratch run at tt with the input at vcm and d
   alternating each period read 14.6 mV three periods after the release of rst and 20.7 to 20.8 mV from nine
-  periods on, and the same
-  run with three refresh units in place of one read 16 mV. That is 3 % of the 0.71 V that the output has
-  above vcm at ss_hot, which the design can take, but it is not the 5 mV that the settle bench allows, and a
-  bench that measures after many cycles will see it.
+  periods on, and the same run with three refresh units in place of one read 16 mV. That is 3 % of the
+  0.71 V that the output has above vcm at ss_hot, which the design can take, but it is not the 5 mV that the
+  settle bench allows, and a bench that measures after many cycles will see it.
 - The coefficient, the noise and the Monte Carlo rows wait for their benches.

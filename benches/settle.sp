@@ -44,6 +44,11 @@ xdut inp inn refp refn d outp outn vcm ibias rst p1 p1d p2 p2d vdd 0 cp_integrat
 clp outp 0 {cload}
 cln outn 0 {cload}
 
+* The simulator's default gmin of 1e-12 S on every junction of the open switches leaks pA into the middle
+* nodes, and the 10 us run drooped by 9 uV/us on it, more than the window's own error at every corner. The
+* error itself is a few microvolts, below what the default reltol of 1e-3 resolves.
+.option gmin=1e-15 reltol=1e-5
+
 .control
 set num_threads=1
 let start = measured + half + 4n
@@ -76,8 +81,10 @@ let idd_ua = -1e6*idd
 meas tran p_end find v(outp) at=$end
 meas tran n_end find v(outn) at=$end
 let step = p_end - n_end - step_start
-* the next run starts a new plot, so what it needs of this one is kept as strings
-set step = "$&step" step_start = "$&step_start" cm_mv = "$&cm_mv" idd_ua = "$&idd_ua"
+* The next run starts a new plot, so what it needs of this one is kept as strings. A string holds six
+* digits, so the step is kept as its distance from vfs, which leaves nanovolts.
+let short = step - vfs
+set short = "$&short" step_start = "$&step_start" cm_mv = "$&cm_mv" idd_ua = "$&idd_ua"
 
 * SETTLED VALUE
 * the same step with a 10 us phase 2
@@ -85,7 +92,7 @@ let extra = 10u - (half - 10n)
 let long_end = measured + period - 5n + extra
 let long_stop = long_end + 2n
 let least = vfs/2
-set extra = "$&extra" long_end = "$&long_end" long_stop = "$&long_stop" least = "$&least"
+set extra = "$&extra" long_end = "$&long_end" long_stop = "$&long_stop" least = "$&least" full = "$&vfs"
 alterparam extra = $extra
 reset
 tran 0.5n $long_stop
@@ -97,7 +104,7 @@ if abs(settled) < $least
   echo "error: settle: the settled step is $&settled V, less than half of a full-scale step"
   quit 1
 end
-let error_pct = 100*abs($step - settled)/abs(settled)
+let error_pct = 100*abs($short - (settled - $full))/abs(settled)
 
 echo "error_pct = $&error_pct"
 echo "idd_ua = $idd_ua"

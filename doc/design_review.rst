@@ -1,8 +1,9 @@
 Design review
 =============
 
-The first review of the plan raised eleven findings (R1 to R11), and a second round on the switches and the
-middle node five more (R12 to R16). Each row gives the case that fails without the fix, its severity, the fix
+The first review of the plan raised eleven findings (R1 to R11), a second round on the switches and the
+middle node five more (R12 to R16), and a third round on the integrator's clock logic, reset and CMFB eight
+more (R18 to R25, below the first table). Each row gives the case that fails without the fix, its severity, the fix
 taken into the plan, and what covers it in this repository today. Where nothing covers it yet, the row of
 ``signoff/pending`` that keeps it open is named.
 
@@ -74,9 +75,8 @@ taken into the plan, and what covers it in this repository today. Where nothing 
        0.02 % target in doc/cell_limits.rst. cp_ota gives 20.0 uS and 1.49 uA per side at ss_hot
        (tests/test_ota.py::test_budgets_at_ss_hot). benches/settle.sp times the window from the rising edge
        of p2d to the falling edge of p2 on cp_integrator's schematic, with the input pair, the kick and the
-       CMFB's load in the circuit: 0.0125 % at worst (sf_cold) against the 0.1 % row, within the 0.02 %
-       target, most of it the droop of the 10 us reference run (doc/integrator_design.rst, signoff run of
-       commit 3c50664). tests/test_settle.py checks the window on a single-pole stand-in within 10 % of the
+       CMFB's load in the circuit: 0.00038 % at worst (fs_cold) against the 0.1 % row, at the resolution of
+       the simulation (doc/integrator_design.rst, signoff run of commit d4f63d7). tests/test_settle.py checks the window on a single-pole stand-in within 10 % of the
        error by hand. cp_integrator has no layout, so the row stays pending
        (cp_integrator:spec:settling).
    * - R6
@@ -102,8 +102,8 @@ taken into the plan, and what covers it in this repository today. Where nothing 
      - cp_integrator has rst (doc/integrator_design.rst). The settle bench takes its operating point with rst
        and phase 1 asserted, holds rst for two periods and releases it 200 ns into the measured phase 1, and
        fails with a one-line error when the output common mode is more than 5 mV from vcm at the first
-       measured edge. On the schematic it reads -0.91 to 1.59 mV over the seven corners (signoff run of
-       commit 3c50664). tests/test_settle.py plants 4, 4.5 and -4.5 mV on a stand-in, which pass, and 5.5, 10
+       measured edge. On the schematic it reads -1.02 to 1.27 mV over the seven corners (signoff run of
+       commit d4f63d7). With mismatch it does not hold (R18). tests/test_settle.py plants 4, 4.5 and -4.5 mV on a stand-in, which pass, and 5.5, 10
        and -10 mV, which fail.
    * - R9
      - The static phase-2 .noise check cannot see switch noise, so a factor-2 error there moves it by only
@@ -191,5 +191,89 @@ taken into the plan, and what covers it in this repository today. Where nothing 
      - minor
      - The time constant is taken from the window minus the slew.
      - In part. The phase-2 Ron rows (switch_s5_ron, switch_s6_ron, switch_s7_ron) share the switch tenth of
-       the 51 ns time constant (doc/cell_limits.rst). The settle bench does not exist (pending: the settling
-       row).
+       the 51 ns time constant (doc/cell_limits.rst). The settle bench measures the whole window on the
+       schematic, within 0.00038 % at every corner (doc/integrator_design.rst), so the slew leaves the
+       linear part enough time. cp_integrator has no layout (pending: cp_integrator:spec:settling).
+
+Third round: the integrator's clock logic, reset and CMFB
+---------------------------------------------------------
+
+The integrator added clock logic, a reset, a switched-capacitor CMFB and, in cp_ota, a replica branch that
+gives the CMFB its bias (doc/integrator_design.rst, doc/ota_design.rst). One reviewer who had no part in it
+read the plan with this amendment and the requirements, and ran four small decks of its own on the kit's
+models: the leak of an open switch, the CMFB with an ideal common-mode transconductor for 30 periods, the S5
+logic at three corners, and 40 mismatch samples of an nfet pair. The amendment it read ended before the
+figures, which is why R19 asks for them. The settle bench's droop (R20) was then confirmed and removed, and
+R18 was confirmed with 10 mismatch samples of the settle bench at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The replica is one unit of each device, so its random offset goes straight into the output common mode.
+       By hand on the kit's mismatch coefficients, sigma is 3 to 8 mV, and the 5 mV guard would stop many of
+       the 40 samples of the coefficient's Monte Carlo.
+     - major
+     - A guard on the common mode's settling, not its absolute value, with a bound from the output swing; or
+       a larger replica.
+     - Open. ``signoff sim signoff/cp_integrator.toml settle --corner tt --samples 10`` at commit d4f63d7
+       read 13.3, -9.9, -9.8, -11.7 and 10.4 mV at the first measured edge in five samples, which the guard
+       stopped, and 3.0, 0.1, -2.1, 1.4 and 0.2 mV in the other five. The settle rows have no samples, so
+       this stops nothing yet. It must be settled before the Monte Carlo of the coefficient (pending:
+       cp_integrator:spec:coefficient_mc).
+   * - R19
+     - The CMFB puts 130 fF (151 fF at high MiM) on each output in phase 2, up to 43 % of the plan's CL/beta,
+       and no worst-corner settling figure was given.
+     - major
+     - Give the settling error and current at the worst corner; shrink the CMFB's units if short.
+     - The settle bench runs at all seven corners with the CMFB in the circuit: worst 0.00038 % and 10.39 uA
+       (doc/integrator_design.rst, signoff run of commit d4f63d7). The units were left as they are.
+   * - R20
+     - The droop of the 10 us run is the simulator's gmin across the open switches' junctions, about 9 uV
+       per microsecond, not the finite gain, and it can hide up to 0.01 % of real error.
+     - minor
+     - gmin of 1e-15 in both runs.
+     - benches/settle.sp sets gmin = 1e-15 and reltol = 1e-5. The long run is then flat within 2 uV at tt,
+       and error_pct fell from 0.004 to 0.0125 % to 0 to 0.00038 %.
+   * - R21
+     - The guard is read before the CMFB's first refresh, so it sees the reset's injection and not whether the
+       loop has settled.
+     - minor
+     - Release rst some periods before the measured cycle.
+     - Open. A scratch run at tt with the input at vcm and d alternating shows the phase-1 common mode
+       rising to 20.8 mV over nine periods and 7.1 mV in late phase 2 (doc/integrator_design.rst, Not done),
+       so a release ten periods earlier would stop the bench at tt. Left with R18.
+   * - R22
+     - The bench starts from a zero output, so the refresh capacitor's kick when it joins an output at
+       vod/2, about 17 fC per side at vod = 0.8 V, is never exercised.
+     - minor
+     - A step that starts from a large output.
+     - Open. No bench steps from a large output yet (pending: cp_integrator:spec:settling).
+   * - R23
+     - With the clock table's edges, t = 0 falls in the gap before phase 1, so no switch is closed at the
+       operating point.
+     - minor
+     - Start the bench in phase 1.
+     - The settle bench already starts p1 and p1d high at t = 0. doc/integrator_design.rst now says so.
+   * - R24
+     - The replica's cascodes have their drains at cmref, 0.6 to 0.9 V below the outputs, and S5's gate
+       lines carry 10 to 25 fF, not a few femtofarads.
+     - minor
+     - Correct the text.
+     - doc/ota_design.rst and doc/integrator_design.rst corrected. The measured -0.25 to -0.54 mV of
+       cmfb - cmref includes the cascodes' difference.
+   * - R25
+     - The loop bench reads the phase margin without the CMFB's load, and no bench probes the common-mode
+       loop.
+     - minor
+     - Add cp_cmfb to the loop bench and a common-mode probe.
+     - Open (pending: cp_integrator:spec:phase_margin). The settle bench, with cp_cmfb in the circuit,
+       settles within 3 uV at every corner, which a poorly damped loop would not, but neither loop has a
+       margin figure with the CMFB's load.
+

@@ -49,8 +49,8 @@ p2, half - 12 ns = 476.3 ns, which is the window of the settling budget in doc/c
 The complements are made inside by inverters. S5 needs p2d and d together: a NAND of p2d and d, and another
 of p2d and the complement of d, each followed by an inverter, give the two pairs s5_up and s5_down and their
 complements. On the p side s5_up closes the switch to refp and s5_down the one to refn, and the n side is the
-other way round. The gates drive a few femtofarads of switch gate each, so the inverter is 0.42/0.5 um nfet
-and 1.0/0.5 um pfet and the NAND has 0.84/0.5 um nfets in series.
+other way round. Each gate drives up to about 20 fF of switch gate, so the inverter is 0.42/0.5 um nfet and
+1.0/0.5 um pfet and the NAND has 0.84/0.5 um nfets in series.
 
 Switches
 --------
@@ -81,8 +81,8 @@ Reset
 
 rst gives every node that only capacitors hold a DC path: the virtual grounds go to vcm, each Ci is shorted,
 so the outputs sit at vcm too, and cmfb goes to cmref. With the clocks in phase 1 every middle node and
-bottom plate is driven as well, so the operating point is defined. A bench takes the operating point with rst
-high and p1 and p1d high.
+bottom plate is driven as well, so the operating point is defined. The settle bench starts p1 and p1d high at
+t = 0, not in the gap before the first rising edge, so its operating point is taken with rst high in phase 1.
 
 Common-mode feedback
 --------------------
@@ -105,7 +105,7 @@ channel and overlap charge that the reset nfet leaves on cmfb when rst falls. Th
 units hold that charge, and the loop can move cmfb back to its balance only by moving the outputs, so a
 femtocoulomb on cmfb is about 6 mV of output common mode. With a middle-class transmission gate in place of the
 nfet and its dummy, the settle bench read 2.4 mV at tt and 4.1 mV at ff_hot at its first measured edge. With
-the nfet and dummy it reads 0.5 and 1.6 mV.
+the nfet and dummy it read 0.5 and 1.6 mV in the same bench, and reads 0.3 and 1.3 mV in its final form.
 
 The release of rst must also come well after the last clock edge. When rst fell 5 ns after the falling edge
 of p2, the refresh switches' charge was still on cmfb and the output common mode stood 14 mV off at tt
@@ -128,40 +128,45 @@ The run fails with a one-line error when the output common mode is more than 5 m
 measured edge, or when the settled step is under half of a full-scale step, as when the integrator does not
 integrate at all.
 
-Both runs take a time step of 0.5 ns. The error is a difference of two runs that differ only in one phase,
-and with 0.1, 0.2 or 0.5 ns in both it reads 0.01120 to 0.01121 % at tt, while 0.1 ns in one and 0.5 ns in
-the other read 0.044 %. The 0.5 ns step takes about 17 s per corner on one core.
+Both runs take the same time step of 0.5 ns, gmin of 1e-15 S and reltol of 1e-5, and a corner takes about
+21 s on one core. With the simulator's default gmin of 1e-12 S on every junction, the open switches leak
+picoamperes into the middle nodes, and the 10 us run drooped by about 9 uV per microsecond (design review
+R20). error_pct then read 0.004 to 0.0125 % over the corners, nearly all of it droop, which adds to the
+window's error at some corners and cancels it at others. With gmin at 1e-15 S the long run stays within 2 uV
+of its value at 476 ns for the whole 10 us at tt.
 
-The settled run is not flat. At tt its output moves by less than 5 uV from 476 ns to 1 us into phase 2, and
-then falls by about 9 uV per microsecond to the end of the 10 us (a scratch run of the bench's deck). The
-droop was not traced further; the slow part of the finite gain's settling would look like this. It gives
-83 uV of the 89 uV that error_pct reads at tt, so the figure overstates the settling error in the window by
-about 0.01 % and stays on the safe side.
+The window's own error is then a few microvolts, at the resolution of the simulation. At the default reltol of
+1e-3 it read 0.00025 to 0.0064 % over the corners, and at fs_hot it moved from 0.0064 to 0.00025 % when the
+step went from 0.5 to 0.1 ns in both runs. At reltol 1e-5 it reads 0 to 3 uV, and at tt the same 1 uV for steps
+of 0.2, 0.5 and 1 ns. Either way the row is met by more than a factor of 15, and at reltol 1e-5 by a factor
+of 250. A step of 0.1 ns in one run and 0.5 ns in the other read 0.044 % in an earlier form of the bench, so
+both runs must take the same step.
 
 Figures
 -------
 
-From ``signoff run`` at commit 3c50664, on the schematic of cp_integrator, with cload = 100 fF and
+From ``signoff run`` at commit d4f63d7, on the schematic of cp_integrator, with cload = 100 fF and
 vfs = 0.8 V:
 
 ======= ============= =========== =========== ===============================
 Corner  error_pct (%) idd_ua (uA) step_v (V)  output_cm_mv (mV), first edge
 ======= ============= =========== =========== ===============================
-tt      0.0112        10.18       0.7941      0.51
-ss_cold 0.0109        10.02       0.7954      -0.57
-ss_hot  0.0047        10.17       0.7950      -0.27
-ff_hot  0.0119        10.37       0.7932      1.59
-sf_cold 0.0125        10.04       0.7948      0.21
-fs_cold 0.0118        10.05       0.7944      -0.91
-fs_hot  0.0040        10.21       0.7942      -0.55
+tt      0.00013       10.20       0.7945      0.27
+ss_cold 0.00038       10.03       0.7956      -0.63
+ss_hot  0.00013       10.18       0.7952      -0.38
+ff_hot  0.00025       10.39       0.7935      1.27
+sf_cold 0.00038       10.04       0.7951      0.21
+fs_cold 0.00038       10.07       0.7947      -1.02
+fs_hot  0.00000       10.22       0.7944      -0.59
 ======= ============= =========== =========== ===============================
 
-settling (at most 0.1 %) is met at every corner, worst 0.0125 % at sf_cold. supply_current (at most 25 uA) is
-met at every corner, worst 10.37 uA at ff_hot, of which 10.14 uA is the OTA with its bias and replica (the ota
-bench's supply_ua there) and the rest the clock logic and the switches. Both rows stay pending because
-signoff judges them on the extracted cell and cp_integrator has no layout.
+settling (at most 0.1 %) is met at every corner, worst 0.00038 % (3 uV) at fs_cold, at the resolution of the
+simulation. supply_current (at most 25 uA) is met at every corner, worst 10.39 uA at ff_hot, of which 10.14 uA
+is the OTA with its bias and replica (the ota bench's supply_ua there) and the rest the clock logic and the
+switches. Both rows stay pending because signoff judges them on the extracted cell and cp_integrator has no
+layout.
 
-A settled step of 0.793 to 0.795 V is what a coefficient of 0.496 to 0.497 gives. The coefficient itself is
+A settled step of 0.794 to 0.796 V is what a coefficient of 0.496 to 0.497 gives. The coefficient itself is
 measured by the coef bench, which does not exist yet.
 
 Checks

@@ -50,8 +50,10 @@ the seven corners, 5.0 mV at fs_hot, which would use the whole of the 5 mV that 
 
 The replica is a third of one output branch: one tail unit, an input device at vcm, two source units, the
 two cascodes at a third of their width, and one sink unit whose gate is tied to the NMOS cascode's drain. Its
-sink carries exactly what a real sink must carry to balance a source against half the tail, with every
-device at the vds of its counterpart, so its gate cmref is the balance point of cmfb. The ota bench's loop is
+sink carries what a real sink must carry to balance a source against half the tail, with the tail, input,
+source and sink units at the vds of their counterparts, so its gate cmref is the balance point of cmfb. The
+cascodes' drains sit at cmref, 0.6 to 0.9 V below the outputs, which their output resistance makes a small
+error. The ota bench's loop is
 referred to cmref, and its output_cm_mv times its gain of 1000 is cmfb - cmref: -0.25 to -0.54 mV over the
 seven corners (signoff run of commit 3c50664). The replica costs 1 uA.
 

@@ -192,20 +192,9 @@ def load(path):
         dummy_ring=_count(table, path, "capacitor", "dummy_ring", low=0),
     )
 
-    switches = _pairs(data, path, "switch", SWITCH_CLASSES)
-
-    ota = _table(data, path, "ota")
-    groups = {}
-    for name in OTA_GROUPS:
-        section = f"ota.{name}"
-        table = _table(ota, path, name, section)
-        groups[name] = DeviceGroup(
-            w_um=_number(table, path, section, "w_um", G5V_MIN_W_UM),
-            l_um=_number(table, path, section, "l_um", G5V_MIN_L_UM),
-            count=_count(table, path, section, "count"),
-        )
-
-    logic = _pairs(data, path, "logic", LOGIC_CELLS)
+    switches = _tables(data, path, "switch", SWITCH_CLASSES, _pair)
+    groups = _tables(data, path, "ota", OTA_GROUPS, _group)
+    logic = _tables(data, path, "logic", LOGIC_CELLS, _pair)
     table = _table(data, path, "cmfb")
     cmfb = Cmfb(
         unit_w_um=_number(table, path, "cmfb", "unit_w_um", MIM_MIN_UM, MIM_MAX_UM),
@@ -216,17 +205,24 @@ def load(path):
     return Sizing(path, capacitor, switches, groups, logic, cmfb)
 
 
-def _pairs(data, path, name, known):
-    """Tables of an nfet and a pfet, one for each name of known."""
+def _tables(data, path, name, known, read):
+    """One table for each name of known under [name], each read by read(table, path, section)."""
     tables = _table(data, path, name)
-    pairs = {}
-    for key in known:
-        section = f"{name}.{key}"
-        table = _table(tables, path, key, section)
-        pairs[key] = Switch(
-            nmos_w_um=_number(table, path, section, "nmos_w_um", G5V_MIN_W_UM),
-            nmos_l_um=_number(table, path, section, "nmos_l_um", G5V_MIN_L_UM),
-            pmos_w_um=_number(table, path, section, "pmos_w_um", G5V_MIN_W_UM),
-            pmos_l_um=_number(table, path, section, "pmos_l_um", G5V_MIN_L_UM),
-        )
-    return pairs
+    return {key: read(_table(tables, path, key, f"{name}.{key}"), path, f"{name}.{key}") for key in known}
+
+
+def _pair(table, path, section):
+    return Switch(
+        nmos_w_um=_number(table, path, section, "nmos_w_um", G5V_MIN_W_UM),
+        nmos_l_um=_number(table, path, section, "nmos_l_um", G5V_MIN_L_UM),
+        pmos_w_um=_number(table, path, section, "pmos_w_um", G5V_MIN_W_UM),
+        pmos_l_um=_number(table, path, section, "pmos_l_um", G5V_MIN_L_UM),
+    )
+
+
+def _group(table, path, section):
+    return DeviceGroup(
+        w_um=_number(table, path, section, "w_um", G5V_MIN_W_UM),
+        l_um=_number(table, path, section, "l_um", G5V_MIN_L_UM),
+        count=_count(table, path, section, "count"),
+    )

@@ -18,7 +18,8 @@ iibias vdd ibias 1u
 * CLOCKS
 * Each period starts in the gap before phase 1: p1 rises at 5 ns, p1d 2 ns later, both fall before half, p2
 * rises 5 ns after half and p2d 2 ns later, and both fall before the period ends. The window from the rising
-* edge of p2d to the falling edge of p2 is half - 12 ns, 476.3 ns.
+* edge of p2d to the falling edge of p2 is half - 12 ns, 476.3 ns. The first period starts in phase 1 instead,
+* so that the operating point has every phase-1 switch closed.
 vp1 p1 0 pwl(0 {vdd} {half-5n} {vdd} {half-4n} 0
 + {period+5n} 0 {period+6n} {vdd} {period+half-5n} {vdd} {period+half-4n} 0
 + {measured+5n} 0 {measured+6n} {vdd} {measured+half-5n} {vdd} {measured+half-4n} 0
@@ -55,8 +56,8 @@ let start = measured + half + 4n
 let end = measured + period - 5n
 let stop = release + period + 1n
 set start = "$&start" end = "$&end" stop = "$&stop"
-* Both runs take the same step: the error is a difference of two runs, and a step of 0.1 to 0.5 ns in both
-* gives it within 0.1 % of itself, while 0.1 ns in one run and 0.5 ns in the other moved it fourfold.
+* Both runs take the same step, because the error is a difference of two runs: with the default gmin and
+* reltol, 0.1 ns in one run and 0.5 ns in the other read four times what equal steps read.
 tran 0.5n $stop
 
 * FIRST MEASURED EDGE

@@ -79,7 +79,8 @@ def array_exits(capacitor):
     metal2 track right under it, so that the track of a middle terminal sees its own capacitor's bottom plate
     and not the substrate. The two middle terminals share the gap between their rows, each on the side of its
     own row, so that S6 can join them where they leave; being one node in phase 2, they cost nothing side by
-    side. Ci takes the gap under its lower half, towards the OTA.
+    side. Their bottom plates do, so a metal2 line of vss runs between them, under a metal3 strip of vss that
+    each gap between two capacitors of a side carries. Ci takes the gap under its lower half, towards the OTA.
     """
     rows = array_rows(capacitor)
     columns = capacitor.cs1_units
@@ -94,17 +95,17 @@ def array_exits(capacitor):
 def array_joins(capacitor):
     """How the halves of Ci above and below the split capacitors meet, as (net, layer, column, rows).
 
-    The top plates meet on a metal4 strap over the middle column of dummies, each side on its own half of it,
-    and the bottom plates on metal2 under the inner column of their side, where the bottom plates of Cs1 and
-    Cs2 lie between it and every top plate. Neither passes a middle terminal of the other side.
+    Both joins run along the middle column of dummies, each side on its own half of it: the top plates on a
+    metal4 strap over it, and the bottom plates on metal2 under it, where the dummies' metal3 lies between
+    the output and every other net. The output then faces no bottom plate of Cs2, which sits on the virtual
+    ground in phase 2 (doc/cell_limits.rst, Couplings outside the middle node).
     """
     rows = array_rows(capacitor)
-    columns = capacitor.cs1_units
     ci_rows = [index + 1 for index, name in enumerate(rows) if name == "i"]
-    middle = columns + 1
+    middle = capacitor.cs1_units + 1
     joins = []
-    for side, inner in (("p", columns), ("n", columns + 2)):
-        joins += [(f"itop_{side}", "m4", middle, *ci_rows), (f"ibot_{side}", "m2", inner, *ci_rows)]
+    for side in SIDES:
+        joins += [(f"itop_{side}", "m4", middle, *ci_rows), (f"ibot_{side}", "m2", middle, *ci_rows)]
     return joins
 
 

@@ -14,9 +14,12 @@ set contact_inset 0.2    ;# capm beyond the top-plate via3 field
 set pad_inset 0.195      ;# capm beyond the metal4 pad
 set unit_gap 1.6         ;# capm to capm, so another net's metal3 stays 1.34 from a capm (capm.11)
 set exit_gap 2.4         ;# a row gap that carries one exit
-set pair_gap 3.6         ;# a row gap that carries the exits of the rows on both sides of it
-set pair_offset 0.9      ;# each of those exits off the gap's centre
-set pair_shield 1.4      ;# their metal2
+set shield_gap 3.2       ;# a row gap between two capacitors of a side, whose vss strip stays 1.34 from both
+set shield_strip 0.5     ;# that strip, metal3
+set pair_gap 4.4         ;# a row gap that carries the exits of the rows on both sides of it, and a strip
+set pair_offset 1.35     ;# each of those exits off the gap's centre
+set pair_shield 1.3      ;# their metal2
+set pair_line 0.28       ;# metal2 of vss between them, wide enough for its via2 to the strip
 set wire 0.4
 set exit_wire 0.3        ;# metal4 exit of a top plate, at the width rule
 set shield 2.0           ;# metal2 exit of a bottom plate, under its top plate's exit
@@ -94,11 +97,18 @@ foreach place $exits {
         lappend used_gaps [expr {$where eq "above" ? $q - 1 : $q}]
     }
 }
+# a gap between two capacitors of a side holds a strip of vss, so that no bottom plate faces another capacitor's
+# plate: column 1 is the first unit of the p half, and the ring's rows take no strip
 set y 0.0
 for {set q [expr {$rows - 1}]} {$q >= 0} {incr q -1} {
     set row_y($q) $y
     set users [llength [lsearch -all $used_gaps [expr {$q - 1}]]]
-    set row_gap($q) [lindex [list $unit_gap $exit_gap $pair_gap] $users]  ;# above row q
+    set shielded($q) [expr {$q >= 2 && $q <= $rows - 2
+                           && [lindex $pattern [expr {$q - 1}] 1] ne [lindex $pattern $q 1]}]
+    if {$shielded($q) && $users == 1} {
+        error "the gap above row $q carries one exit and lies between two capacitors, which the strip cannot share"
+    }
+    set row_gap($q) [lindex [list [expr {$shielded($q) ? $shield_gap : $unit_gap}] $exit_gap $pair_gap] $users]
     set gap_users($q) $users
     set y [expr {$y + $unit_l + $row_gap($q)}]
 }
@@ -317,8 +327,9 @@ foreach place $exits {
 }
 
 # JOINS OF THE HALVES OF CI
-# top plates on a metal4 strap over the middle column of dummies, each side on its own half of it; bottom
-# plates on metal2 under the inner column of the side, below the bottom plates of Cs1 and Cs2
+# both over and under the middle column of dummies, each side on its own half of it: the top plates on a metal4
+# strap, the bottom plates on metal2 under the dummies' metal3, which keeps the output off the bottom plates of
+# Cs1 and Cs2
 foreach join $joins {
     set net [lindex $join 0]
     set layer [lindex $join 1]
@@ -347,12 +358,18 @@ foreach join $joins {
         rect m4 [expr {$x - $strap / 2}] [expr {[lindex $ys 0] - $strap / 2}] \
             [expr {$x + $strap / 2}] [expr {[lindex $ys end] + $strap / 2}]
     } elseif {$layer eq "m2"} {
-        set x [expr {($x0 + $x1) / 2}]
-        set via_x [expr {$direction < 0 ? $x0 - $unit_gap / 2 : $x1 + $unit_gap / 2}]
+        if {[group_at [lindex $join_rows 0] $a] ne "dummy"} {
+            error "join of $net: column $a is not the middle column of dummies"
+        }
+        set x [expr {$direction < 0 ? $x0 + $strap_in + $strap / 2 : $x1 - $strap_in - $strap / 2}]
+        # each half leaves through the via between the two units of its row nearest the middle
+        set unit_a [expr {$a + int($direction)}]
+        set via_x [expr {$direction < 0 ? $column_x($unit_a) - $unit_gap / 2
+                                        : $column_x($unit_a) + $unit_w + $unit_gap / 2}]
         foreach q $join_rows {
-            set group [group_at $q $a]
-            if {[bottom_net $group] ne $net || [group_at $q [expr {$a + int($direction)}]] ne $group} {
-                error "join of $net: the units at row $q next to column $a are not both on $net"
+            set group [group_at $q $unit_a]
+            if {[bottom_net $group] ne $net || [group_at $q [expr {$unit_a + int($direction)}]] ne $group} {
+                error "join of $net: the units at row $q next to column $unit_a are not both on $net"
             }
             set y [expr {$row_y($q) + $join_high * $unit_l}]
             square via2 $via_x $y 0.28
@@ -366,6 +383,25 @@ foreach join $joins {
     } else {
         error "join of $net: unknown layer $layer"
     }
+}
+
+# SHIELDS
+# each strip runs the width of the array and meets the middle column's metal3; in the gap that carries two
+# exits, a metal2 line of vss between their bottom plates reaches as far as they do, one for each half
+set mid [expr {$columns / 2}]
+set line_reach [expr {$pin_reach + $bottom_reach + $wire / 2}]
+for {set q 0} {$q < $rows} {incr q} {
+    if {!$shielded($q)} continue
+    set y [expr {$row_y($q) + $unit_l + $row_gap($q) / 2}]
+    rect m3 [expr {$array_left - 0.5}] [expr {$y - $shield_strip / 2}] [expr {$array_right + 0.5}] \
+        [expr {$y + $shield_strip / 2}]
+    if {$gap_users($q) != 2} continue
+    rect m2 [expr {$array_left - $line_reach}] [expr {$y - $pair_line / 2}] [expr {$column_x($mid) - $unit_gap}] \
+        [expr {$y + $pair_line / 2}]
+    rect m2 [expr {$column_x($mid) + $unit_w + $unit_gap}] [expr {$y - $pair_line / 2}] \
+        [expr {$array_right + $line_reach}] [expr {$y + $pair_line / 2}]
+    square via2 [expr {$array_left - 0.25}] $y 0.28
+    square via2 [expr {$array_right + 0.25}] $y 0.28
 }
 
 # PORTS

@@ -123,7 +123,7 @@ def test_layout_parameters(record):
     assert "set sizing(middle.nmos_w) 0.42\n" in text and "set sizing(reference.pmos_w) 4\n" in text
     assert "set sizing(pattern) {{dummy dummy" in text
     assert "set sizing(exits) {{s1_p 2 1 below}" in text
-    assert "set sizing(joins) {{itop_p m4 3 1 4} {ibot_p m2 2 1 4}" in text
+    assert "set sizing(joins) {{itop_p m4 3 1 4} {ibot_p m2 3 1 4} {itop_n m4 3 1 4} {ibot_n m2 3 1 4}}" in text
 
 
 def test_cli_reports_bad_record(tmp_path, capsys):

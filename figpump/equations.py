@@ -55,6 +55,54 @@ def full_scale_coefficient(c, ci, ca, cb):
     return c / _value("Ci", ci) * (alpha1 + alpha2) / 2
 
 
+# COUPLINGS OF THE ARRAY
+# step of each net of the p side from the end of phase 1 to the end of phase 2 on the full-scale step, in vfs;
+# the n side steps the other way (doc/cell_limits.rst, Weights of the couplings)
+ARRAY_STEP = {"s1bot": -1.5, "s1top": -0.5, "s2top": -1.0, "s2bot": 0.0, "itop": 0.0, "ibot": 0.5}
+# share of a charge on the net that reaches Ci in phase 2: all of it on the virtual ground (s2bot joins itop),
+# half on the floating middle node, none on a driven net
+ARRAY_SHARE = {"s1bot": 0.0, "s1top": 0.5, "s2top": 0.5, "s2bot": 1.0, "itop": 1.0, "ibot": 0.0}
+OWN_CAPACITOR = {"s1top": "s1bot", "s1bot": "s1top", "s2top": "s2bot", "s2bot": "s2top", "itop": "ibot",
+                 "ibot": "itop"}
+
+
+def _array_net(name):
+    if name == "vss":
+        return None, None
+    kind, _, side = name.partition("_")
+    if kind not in ARRAY_STEP or side not in ("p", "n"):
+        raise ModelError(f"{name!r} is not a net of cp_caparray")
+    return kind, side
+
+
+def coupling_weight(a, b):
+    """Change of the differential full-scale k, relative to k, per Cp/C of one coupling Cp between two nets of
+    cp_caparray (its port names, vss for the substrate), with C = Cs1 = Cs2.
+
+    In phase 2 each plate of the coupling holds Cp times the step across it more charge than in phase 1. The
+    node of that plate gives the charge up: into Ci from the virtual ground, half into Ci from the middle node,
+    and from the source on a driven net. A charge that reaches the p side's Ci raises its output step, which is
+    C/Ci times vfs, and one on the n side lowers the n side's. The mirror image of a coupling, on the other
+    side, changes k by as much again.
+    """
+    (kind_a, side_a), (kind_b, side_b) = _array_net(a), _array_net(b)
+    if side_a is not None and side_a == side_b and OWN_CAPACITOR[kind_a] == kind_b:
+        raise ModelError(f"{a} and {b} are the plates of one capacitor, which counts in its value")
+    if a == b:
+        raise ModelError(f"{a} is coupled to itself")
+
+    def step(kind, side):
+        return 0.0 if kind is None else ARRAY_STEP[kind] * (1 if side == "p" else -1)
+
+    change = 0.0
+    for (kind, side), (other_kind, other_side) in (((kind_a, side_a), (kind_b, side_b)),
+                                                   ((kind_b, side_b), (kind_a, side_a))):
+        if kind is not None:
+            charge = step(kind, side) - step(other_kind, other_side)
+            change += ARRAY_SHARE[kind] * charge * (1 if side == "p" else -1)
+    return change / 2
+
+
 # PHASE-2 LOADING
 @dataclass(frozen=True)
 class Loads:

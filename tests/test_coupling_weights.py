@@ -1,8 +1,10 @@
-"""The weights of the middle-node figures against the behavioural integrator with real couplings.
+"""The weights of the array's couplings against the behavioural integrator with real couplings.
 
-Each case adds one coupling from a middle terminal, and its mirror image on the other side, to the behavioural
-CP integrator, and compares the change of the full-scale coefficient with the weights of doc/cell_limits.rst.
-The weights here are the analysis's, before returned charge is counted as 0.
+Each case adds one coupling of the array, and its mirror image on the other side, to the behavioural CP
+integrator, and compares the change of the full-scale coefficient with the weights of doc/cell_limits.rst.
+The couplings from a middle terminal are weighed by the table of that doc, with the analysis's weights before
+returned charge is counted as 0. The couplings outside the middle node are weighed by
+equations.coupling_weight, which the first tests below hold to the same table.
 """
 
 from concurrent.futures import ThreadPoolExecutor
@@ -10,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from figpump import behavioural
+from figpump import equations as eq
 from conftest import CASES as CASE_FOLDER, require_tool
 
 FRACTION = 0.01      # each coupling is this share of Cs1
@@ -52,6 +55,13 @@ CASES = [(terminal, net) for terminal in ("s1top_p", "s2top_p")
          for net in ("0", "ibot_p", "itop_p", "s2bot_p" if terminal == "s1top_p" else "s1bot_p", "s1bot_n",
                      "s1top_n", "s2top_n", "s2bot_n", "itop_n", "ibot_n")]
 
+# every pair of the nets outside the middle node, on one side and across the two, and to the substrate; Ci's
+# own plates are its value and are left out
+STACK = ("s1bot", "s2bot", "itop", "ibot")
+OUTER = ([(f"{a}_p", f"{b}_p") for index, a in enumerate(STACK) for b in STACK[index + 1:] if {a, b} != {"itop", "ibot"}]
+         + [(f"{a}_p", f"{b}_n") for index, a in enumerate(STACK) for b in STACK[index:]]
+         + [(f"{a}_p", "0") for a in STACK])
+
 
 def couplings_of(terminal, net):
     pairs = [(terminal, net)]
@@ -73,7 +83,7 @@ def measured(tmp_path_factory):
     require_tool("ngspice")
     case = behavioural.load_cases()["pole_cp"]
     folder = tmp_path_factory.mktemp("coupling")
-    jobs = {"none": []} | {f"{terminal}-{net}": couplings_of(terminal, net) for terminal, net in CASES}
+    jobs = {"none": []} | {f"{a}-{b}": couplings_of(a, b) for a, b in CASES + OUTER}
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(coefficient, case, folder / name, pairs) for name, pairs in jobs.items()}
     return {name: future.result() for name, future in futures.items()}
@@ -99,3 +109,49 @@ def test_prediction_by_hand():
     assert predicted(couplings_of("s2top_p", "s1bot_n")) == pytest.approx(-2.5 * 0.01 / 2)
     # s1top_p to s1top_n is its own mirror and counts on both sides: 2 Cp/(4C) each
     assert predicted(couplings_of("s1top_p", "s1top_n")) == pytest.approx(-(2 + 2) * 0.01 / 4 / 2)
+
+
+def weight_of(pairs):
+    """Relative change of k from equations.coupling_weight, the substrate named 0 as in the deck."""
+    return sum(eq.coupling_weight("vss" if a == "0" else a, "vss" if b == "0" else b) * FRACTION
+               for a, b in pairs)
+
+
+@pytest.mark.parametrize("terminal, net", CASES)
+def test_formula_gives_the_middle_node_table(terminal, net):
+    pairs = couplings_of(terminal, net)
+    assert weight_of(pairs) == pytest.approx(predicted(pairs), abs=1e-12)
+
+
+def test_outer_weights_by_hand():
+    # a coupling and its mirror image, as the fraction of Cs1 that k changes by per unit of Cp/Cs1
+    pair = {("s1bot_p", "s2bot_p"): 1.5, ("s1bot_p", "itop_p"): 1.5, ("s2bot_p", "ibot_p"): -0.5,
+            ("s1bot_p", "s2bot_n"): -1.5, ("s1bot_p", "itop_n"): -1.5, ("s2bot_p", "ibot_n"): 0.5,
+            ("itop_p", "ibot_n"): 0.5, ("s1bot_p", "ibot_p"): 0.0, ("s2bot_p", "itop_n"): 0.0,
+            ("ibot_p", "ibot_n"): 0.0, ("s2bot_p", "vss"): 0.0, ("s1bot_p", "vss"): 0.0}
+    for (a, b), weight in pair.items():
+        assert 2 * eq.coupling_weight(a, b) == pytest.approx(weight), (a, b)
+        # the two ends in either order, and the mirror image, give the same
+        assert eq.coupling_weight(b, a) == pytest.approx(eq.coupling_weight(a, b))
+        assert eq.coupling_weight(mirror(a) if a != "vss" else a, mirror(b) if b != "vss" else b) == \
+            pytest.approx(eq.coupling_weight(a, b))
+
+
+@pytest.mark.parametrize("a, b, why", [("itop_p", "ibot_p", "plates of one capacitor"),
+                                        ("s1top_n", "s1bot_n", "plates of one capacitor"),
+                                        ("s3bot_p", "vss", "not a net of cp_caparray"),
+                                        ("s1bot_x", "vss", "not a net of cp_caparray"),
+                                        ("", "vss", "not a net of cp_caparray"),
+                                        ("ibot_p", "ibot_p", "coupled to itself")])
+def test_outer_weight_refuses_a_wrong_pair(a, b, why):
+    with pytest.raises(eq.ModelError, match=why):
+        eq.coupling_weight(a, b)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("a, b", OUTER)
+def test_outer_weight(measured, a, b):
+    pairs = couplings_of(a, b)
+    change = measured[f"{a}-{b}"] / measured["none"] - 1
+    expected = weight_of(pairs)
+    assert change == pytest.approx(expected, abs=TOLERANCE * abs(expected) + FLOOR * FRACTION), (pairs, change)

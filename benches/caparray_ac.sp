@@ -90,6 +90,39 @@ foreach side p n
   echo "mids2_unweighted_pct = $&plain"
   echo "mids2_parasitic_pct = $&weighted"
   alter @vs2top_{$side}[acmag] = 0
+
+  * COUPLINGS OUTSIDE THE MIDDLE NODE
+  * Only a coupling between a net that steps and is driven (s1bot, ibot) and a net on a virtual ground in phase
+  * 2 (s2bot, itop) moves k; doc/cell_limits.rst derives each weight as the change of k per Cp/Cs1 of the
+  * coupling and its mirror image. Ci's own plates are left out. Every such coupling has one end on s1bot or
+  * ibot, so driving these two of each side reads each coupling once. The row takes the weights' magnitudes,
+  * so that couplings of opposite sign never cancel; the signed sum is printed beside it.
+  alter @vs1bot_{$side}[acmag] = 1
+  ac lin 1 1meg 1meg
+  foreach port s2bot_{$side} itop_{$side} s2bot_{$other} itop_{$other}
+    let r_{$port} = imag(i(v{$port}))/(2*pi*1e-9)
+    let coupling = 100*r_{$port}/$cs1
+    echo "s1bot_{$side}_to_{$port}_pct = $&coupling"
+  end
+  let bound = 1.5*(r_s2bot_{$side} + r_itop_{$side} + r_s2bot_{$other} + r_itop_{$other})
+  let signed = 1.5*(r_s2bot_{$side} + r_itop_{$side} - r_s2bot_{$other} - r_itop_{$other})
+  set bound = $&bound
+  set signed = $&signed
+  alter @vs1bot_{$side}[acmag] = 0
+  alter @vibot_{$side}[acmag] = 1
+  ac lin 1 1meg 1meg
+  foreach port s2bot_{$side} s2bot_{$other} itop_{$other}
+    let r_{$port} = imag(i(v{$port}))/(2*pi*1e-9)
+    let coupling = 100*r_{$port}/$cs1
+    echo "ibot_{$side}_to_{$port}_pct = $&coupling"
+  end
+  let bound = $bound + 0.5*(r_s2bot_{$side} + r_s2bot_{$other} + r_itop_{$other})
+  let signed = $signed + 0.5*(-r_s2bot_{$side} + r_s2bot_{$other} + r_itop_{$other})
+  let bound = 100*bound/$cs1
+  let signed = 100*signed/$cs1
+  echo "outer_coupling_pct = $&bound"
+  echo "outer_coupling_signed_pct = $&signed"
+  alter @vibot_{$side}[acmag] = 0
 end
 .endc
 .end

@@ -34,7 +34,8 @@ The coefficient row allows 0.5 +/- 5 %. We share it as follows.
 ========================================= ======
 Cause                                     Share
 ========================================= ======
-Ci/(Cs1 + Cs2) from layout and wiring     0.5 %
+layout and wiring: Ci/(Cs1 + Cs2), and    0.5 %
+the couplings outside the middle node
 random capacitor mismatch, 3 sigma        0.5 %
 finite OTA gain, 1/(A beta) at 60 dB      0.2 %
 charge injection                          0.5 %
@@ -125,6 +126,58 @@ The Ci plate on the virtual ground sees the terminal's phase-1 step too. In a ru
 comes back one cycle later, so it is a feedthrough rather than a change of the coefficient, but a one-cycle
 step bench does see it. Those couplings are counted at the phase-2 weight above.
 
+Couplings outside the middle node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The weights above follow from one charge rule, which also weighs every other coupling of the array. Between
+the end of phase 1 and the end of phase 2, each plate of a coupling Cp gains q = Cp (dV_own - dV_other), the
+change of the voltage across it, with the steps of the table above. The plate's node gives that charge up:
+
+- on the virtual ground (itop, and s2bot, which S7 joins to it in phase 2) all of q goes into Ci;
+- on the floating middle node, q moves the node by -q/(2C), and Cs2 passes q/2 into Ci;
+- on a driven net (s1bot, ibot, vss) the source supplies q, and none of it reaches Ci.
+
+Charge into the p side's Ci adds to its output step of C/Ci vfs, and charge into the n side's Ci adds to its
+step of -C/Ci vfs, so it lowers the differential step. Summed over the two plates of one coupling,
+
+   dk/k = (sum over its plates on p of s q  -  sum over its plates on n of s q) / (2C vfs)
+
+where s is the share above (1, 1/2 or 0). The coupling's mirror image on the other side changes k by as much
+again. ``coupling_weight`` in figpump/equations.py holds the rule. It gives every weight of the middle-node
+table, which tests/test_coupling_weights.py checks for all twenty couplings of that table.
+
+Outside the middle node, only a coupling between a driven net that steps (s1bot by -1.5 vfs, ibot by +0.5 vfs)
+and a net of a virtual ground (s2bot or itop, of either side) moves k. Two nets of the virtual grounds both
+stand still, and a driven net passes nothing into Ci. As the change of k per Cp/C of a coupling and its mirror
+image:
+
+=========================================== ======= ====================================================
+Coupling                                    Weight  What it does
+=========================================== ======= ====================================================
+s1bot to its own side's s2bot or itop       +1.5    the reference plate's step enters its own integrator
+s1bot to the other side's s2bot or itop     -1.5    the same step, into the other integrator
+ibot to its own side's s2bot                -0.5    the output step fed back in phase 2, like more Ci
+ibot to the other side's s2bot or itop      +0.5    the output step, into the other integrator
+ibot to its own side's itop                 \-      that is Ci, and counts in Ci/(Cs1 + Cs2)
+every other pair, vss included              0
+=========================================== ======= ====================================================
+
+tests/test_coupling_weights.py puts each of the nineteen pairs of these nets (on one side, across the sides,
+and to vss), at 1 % of Cs1 with its mirror image, into the behavioural CP integrator. The seven that move k
+agree with the table within 0.003 % of k, 0.5 % of their weight, and the twelve others move it by at most
+0.0014 %. The test allows 5 % of the weight plus 2 % of the coupling's share.
+
+These couplings go both ways, so the array's figure (row caparray_outer_coupling, below) sums their weights as
+magnitudes, each side's couplings from its s1bot and ibot over its own Cs1. Every coupling that moves k has
+one end on an s1bot or an ibot, so each is read once. With the mirror image counted in each weight, either
+side's figure is the whole array's when the halves are mirror images, and a limit on each side bounds the
+mean of the two otherwise. The bench prints the signed sum beside it. Magnitudes, because the first array's
+two couplings, +1.40 % and -0.45 %, netted to 0.95 % only by chance. Edge couplings grow with a unit's
+perimeter and the capacitors with its area, so a smaller unit would not keep them in the same proportion.
+The optimiser's k on the schematic does not see them at all. The other figure offered for the row, k with
+ideal switches against Cs1/Ci, nets the signs too and adds the middle node's loss, which has rows of its
+own.
+
 Capacitor array
 ~~~~~~~~~~~~~~~
 
@@ -137,7 +190,9 @@ Each figure is the weighted sum of the couplings from that terminal, over Cs1, w
 to the cell's edge on the switch side included. The bench also prints the plain sum and every single coupling
 for the datasheet.
 
-The ratio Ci/(Cs1 + Cs2) sets k directly, so its 0.5 % share gives 0.995 to 1.005 (row caparray_ratio).
+The 0.5 % share of layout and wiring is split in half. The ratio Ci/(Cs1 + Cs2) sets k directly, so its
+0.25 % gives 0.9975 to 1.0025 (row caparray_ratio). The couplings outside the middle node take the other
+0.25 %: their weighted sum, as magnitudes over Cs1, must be at most 0.25 % (row caparray_outer_coupling).
 
 A mismatch delta between Cs1 and Cs2 only changes the series capacitance Cs1 Cs2/(Cs1 + Cs2), by delta^2/4,
 because the stack passes the same charge through both. A 0.05 % share allows delta = 4.5 %, and the row
@@ -287,6 +342,11 @@ transmission gate's Ron, where neither device is fully on.
 Rows replaced
 ~~~~~~~~~~~~~
 
+The ratio's row first held the whole 0.5 % of layout and wiring (0.995 to 1.005), on the view that Ci/(Cs1 +
+Cs2) was all that layout and wiring change. The couplings outside the middle node are layout and wiring too,
+so caparray_ratio narrows to 0.9975 to 1.0025 in the same change that adds caparray_outer_coupling at 0.25 %.
+The share stays 0.5 %.
+
 The rows of the division by position replace the three rows of the first division in the same change:
 switch_middle_off_capacitance and switch_join_capacitance replace tgate_off_capacitance and
 tgate_on_capacitance, and switch_s1_ron to switch_s7_ron replace tgate_ron. The shares are those of the first
@@ -313,16 +373,51 @@ at tt, with ideal capacitors of the extracted array's values, the loss is compar
 switch bench (Ca = Coff_a of S3 plus Con - Coff_b of S6, Cb = Coff_a of S2 plus Coff_b of S6). At tt
 (commit 5d1c589) the switches lose 1.190 % on the bench against 1.184 % predicted.
 
-The same comparison on the whole extracted array and switches at tt misses, and stands as a listed miss
-(tests/test_passive.py, test_whole_loss_on_extracted_cells). The bench reads k = 0.4986, a loss of 0.29 %,
-where the formula with the array's weighted middle-node figures predicts 0.4921, 1.60 %. The bench at tt with
-the extracted array of commit 5d1c589 and the ideal 10 kohm switches of the stand-in
-(tests/cases/passive_known.spice) reads k = 0.5045, 0.88 % above Cs1/Ci, although its middle node alone would
-lower k by 0.38 %. Two couplings of the array act outside the middle node. The 1.73 fF between the bottom
-plates of Cs1 and Cs2 passes the reference plate's 1.5 vfs step into the virtual ground in phase 2, which adds
-about 1.4 % to k, and the 1.66 fF from the output plate of Ci to the bottom of Cs2 joins Ci through S7, which
-takes about 0.45 %. No row of the array holds either, and together they exceed the 0.5 % share of Ci/(Cs1 +
-Cs2) from layout and wiring.
+The same comparison on the whole extracted array and switches takes the loss formula with the switches' Ca
+and Cb, and multiplies its k by one plus the sum of every coupling of the array at its weight, middle node and
+outside it alike, with the analysis's signs (tests/test_passive.py, test_whole_loss_on_extracted_cells). It is
+a prediction, so no coupling is counted 0 here. The test allows a third of the predicted loss.
+
+On the array of commit 162b9f4 the middle-node formula predicted a loss of 1.60 % at tt, and the bench read
+0.29 % (k = 0.4986). Two couplings of the array acted outside the middle node: 1.73 fF between the bottom
+plates of Cs1 and Cs2, which passes the reference plate's 1.5 vfs step into the virtual ground in phase 2
+(+1.40 % of k), and 1.66 fF from the output plate of Ci to the bottom of Cs2 (-0.45 %). The extended formula
+gives 0.31 % on that array, but its outer figure was 1.905 % at tt (2.19 % at ff_hot), far over the 0.25 %.
+
+Array changes
+~~~~~~~~~~~~~
+
+Each attempt was drawn by a variant of layout/cp_caparray.tcl, extracted by Magic with the commands of
+signoff's extraction, and weighed with the table above at tt (Cs1 = 185.66 fF).
+
+=================================================== ========= =============================================
+Array                                               Outer, tt What is left
+=================================================== ========= =============================================
+commit 162b9f4                                      1.905 %   s1bot to s2bot 1.73 fF, ibot to s2bot 1.66 fF
+1. Ci's output join under the middle column of      1.109 %   s1bot to s2bot 1.31 fF, from the two metal2
+   dummies; a metal3 strip of vss in each gap                 exits of the bottom plates 0.4 um apart
+   between two capacitors of a side, the gaps
+   beside Ci widened to 3.2 um
+2. as 1, with a metal2 line of vss between those    0.047 %   s1bot to itop 0.04 fF, ibot to s2bot 0.05 fF
+   exits, which narrow from 1.4 to 1.3 um
+3. as 2, with the shared gap at 4.4 um, not 3.6 um  0.047 %   the same, with 7.38 fF from s2bot to vss
+                                                              against 8.73 fF
+=================================================== ========= =============================================
+
+The third is the array now (commit 15a138c). Runs of parts of it show what each part does: the output's join
+moved alone, 1.434 % (Ci's lower row still faced Cs2 across 1.6 um, 0.82 fF); the 4.4 um gap without the
+metal2 line, 0.484 %; the gaps beside Ci at 3.2 or 4.8 um without their strips, 0.145 % and 0.103 %.
+
+What it costs, at tt: the middle-node figures rose from 0.588 % and 0.572 % to 0.705 % and 0.701 % (0.810 % and
+0.805 % at ff_hot, against 2 % and 1 %), because the wider gaps put more of the exits over open substrate.
+s2bot to vss rose from 4.55 to 7.38 fF and itop to vss from 8.68 to 9.89 fF, both on the virtual ground in
+phase 2. With 4 fF more of virtual-ground wiring, ``figpump model design --cwire 24`` needs 9.57 uS of gm against
+9.47 uS. Ci's output gains 5.9 fF to vss, from its join under the dummies' metal3. The array grows from 3190 to
+3433 um2.
+
+On the array now the bench reads a loss of 1.468 % at tt (k = 0.49267), where the extended formula predicts
+1.474 %. At the seven corners the two agree within 0.017 % of loss, the largest at fs_cold (1.455 % against
+1.472 %), with the predictions taken from the benches' logs of a signoff run on the work tree of this change.
 
 Earlier records
 ---------------

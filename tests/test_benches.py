@@ -7,6 +7,7 @@ import re
 
 import pytest
 
+from figpump import equations as eq
 from figpump import spice
 from conftest import bench_with, require_tool
 
@@ -76,6 +77,39 @@ def test_middle_node_weights(weighted):
     assert weighted["cs1_ff"] == pytest.approx([180, 182], rel=1e-5)
     assert weighted["mids1_parasitic_pct"] == pytest.approx([100 * S1TOP_P / 180, 100 * S1TOP_N / 182], rel=1e-5)
     assert weighted["mids2_parasitic_pct"] == pytest.approx([100 * S2TOP_P / 180, 100 * S2TOP_N / 182], rel=1e-5)
+
+
+# The outer figure by hand, in fF: weight 1.5 on the side's s2bot and itop from its s1bot, -1.5 to the other
+# side's, -0.5 from its ibot to its s2bot, 0.5 to the other side's s2bot and itop; the row takes magnitudes
+OUTER_P = 1.5 * (0.4 + 0.1 + 0.07 + 0.03) + 0.5 * (0.3 + 0.08 + 0.09)
+OUTER_N = 1.5 * (0.2 + 0.05 + 0.02 + 0.04) + 0.5 * (0.6 + 0.05 + 0.06)
+OUTER_SIGNED_P = 1.5 * (0.4 + 0.1 - 0.07 - 0.03) + 0.5 * (-0.3 + 0.08 + 0.09)
+OUTER_SIGNED_N = 1.5 * (0.2 + 0.05 - 0.02 - 0.04) + 0.5 * (-0.6 + 0.05 + 0.06)
+
+
+def test_outer_sums_by_hand():
+    assert (OUTER_P, OUTER_N, OUTER_SIGNED_P, OUTER_SIGNED_N) == pytest.approx((1.135, 0.82, 0.535, 0.04))
+    # the same weights as the charge model's: a coupling and its mirror image count twice one coupling
+    pairs = [("s1bot_p", "s2bot_p", 0.4), ("s1bot_p", "itop_p", 0.1), ("s1bot_p", "s2bot_n", 0.07),
+             ("s1bot_p", "itop_n", 0.03), ("s2bot_p", "ibot_p", 0.3), ("ibot_p", "s2bot_n", 0.08),
+             ("ibot_p", "itop_n", 0.09)]
+    assert sum(2 * eq.coupling_weight(a, b) * value for a, b, value in pairs) == pytest.approx(OUTER_SIGNED_P)
+
+
+@pytest.fixture
+def outer(root, cases, tmp_path):
+    require_tool("ngspice")
+    deck = bench_with(root, "caparray_ac.sp", cases / "caparray_outer.spice")
+    return spice.run(deck, tmp_path, "caparray", expect=["outer_coupling_pct", "outer_coupling_signed_pct"])
+
+
+@pytest.mark.ngspice
+def test_outer_couplings(outer):
+    # each side over its own Cs1, 180 fF on p and 182 fF on n, p the worse
+    assert outer["outer_coupling_pct"] == pytest.approx([100 * OUTER_P / 180, 100 * OUTER_N / 182], rel=1e-5)
+    assert outer["outer_coupling_signed_pct"] == pytest.approx(
+        [100 * OUTER_SIGNED_P / 180, 100 * OUTER_SIGNED_N / 182], rel=1e-5)
+    assert outer["s1bot_n_to_itop_p_pct"] == pytest.approx([100 * 0.04 / 182], rel=1e-5)
 
 
 @pytest.mark.ngspice

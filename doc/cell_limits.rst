@@ -417,7 +417,7 @@ phase 2. With 4 fF more of virtual-ground wiring, ``figpump model design --cwire
 
 On the array now the bench reads a loss of 1.468 % at tt (k = 0.49267), where the extended formula predicts
 1.474 %. At the seven corners the two agree within 0.017 % of loss, the largest at fs_cold (1.455 % against
-1.472 %), with the predictions taken from the benches' logs of a signoff run on the work tree of this change.
+1.472 %), with the predictions taken from the benches' logs of the signoff run of commit 8ba467b.
 
 Earlier records
 ---------------

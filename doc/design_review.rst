@@ -2,8 +2,8 @@ Design review
 =============
 
 The first review of the plan raised eleven findings (R1 to R11), a second round on the switches and the
-middle node five more (R12 to R16), and a third round on the integrator's clock logic, reset and CMFB eight
-more (R18 to R25, below the first table). Each row gives the case that fails without the fix, its severity, the fix
+middle node five more (R12 to R16), a third round on the integrator's clock logic, reset and CMFB eight
+more (R18 to R25, below the first table), and the review of the built cells one on the array (R26, last). Each row gives the case that fails without the fix, its severity, the fix
 taken into the plan, and what covers it in this repository today. Where nothing covers it yet, the row of
 ``signoff/pending`` that keeps it open is named.
 
@@ -157,9 +157,7 @@ taken into the plan, and what covers it in this repository today. Where nothing 
        (tests/cases/caparray_weighted.spice). tests/test_coupling_weights.py checks each weight against the
        change of k in the behavioural integrator with that coupling, within 5 % (all agree within 2 %).
        benches/passive.sp on the extracted array and switches is met at the seven corners (row
-       passive_coefficient). On the extracted cells at tt it misses the middle-node formula, because two
-       couplings of the array act outside the middle node (pending:
-       figpump:miss:whole_loss_on_extracted_cells).
+       passive_coefficient). The couplings outside the middle node are R26.
    * - R14
      - s1top and s2top are one node only through S6, outside the array, so joining them inside would short
        the input to vcm, and the route out to the switches was left out of the array's figure.
@@ -169,7 +167,7 @@ taken into the plan, and what covers it in this repository today. Where nothing 
      - The array generator (layout/cp_caparray.tcl, figpump/netlist.py) draws mirror halves with a column of
        dummies between them. Each capacitor leaves on its side's outer edge, s1top and s2top side by side
        between their rows where S6 can join them, and the route to the cell's edge is in the extracted
-       figure. Both middle-node rows are met at the seven corners (0.68 % and 0.66 % at ff_hot,
+       figure. Both middle-node rows are met at the seven corners (0.81 % and 0.80 % at ff_hot,
        doc/cell_results.rst). tests/test_netlist.py checks the centroids,
        the mirror and the exits. Placing S2, S3 and S6 at those exits waits for the integrator's layout
        (pending: figpump:layout:integrator).
@@ -277,3 +275,34 @@ R18 was confirmed with 10 mismatch samples of the settle bench at tt.
        settles within 3 uV at every corner, which a poorly damped loop would not, but neither loop has a
        margin figure with the CMFB's load.
 
+Review of the built cells: the array's couplings
+------------------------------------------------
+
+The review of the switch cells, the array and the passive bench took the passive bench's miss of the loss
+formula to its cause. Its other findings were about the tools, not the design, and are not rows here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - The passive bench on the extracted array and switches read k = 0.4986 at tt where the middle-node loss
+       formula gave 0.4921. The array's 1.73 fF between the bottom plates of Cs1 and Cs2 (+1.40 % of k) and
+       1.66 fF from Ci's output plate to the bottom of Cs2 (-0.45 %) act outside the middle node, no row held
+       them, and they netted to 0.95 %, over the 0.5 % share of layout and wiring, only by chance.
+     - major
+     - Weigh every coupling of the array by one charge rule, give the couplings outside the middle node a row
+       at half the share of layout and wiring (the ratio's row keeps the other half), and change the array
+       until the row is met.
+     - The row caparray_outer_coupling (0.25 %) is met at the seven corners, 0.054 % at ff_hot against
+       1.905 % at tt before, after vss strips between the capacitors of a side, a metal2 line of vss between
+       the bottom-plate exits of Cs1 and Cs2, and Ci's output join under the middle column
+       (doc/cell_limits.rst, Couplings outside the middle node and Array changes). tests/test_coupling_weights.py
+       checks each weight against the behavioural integrator, tests/test_benches.py the bench's figure on a
+       stand-in, and tests/test_passive.py (test_whole_loss_on_extracted_cells) the bench against the formula
+       extended by every coupling: 1.468 % against 1.474 % of loss at tt.

@@ -214,7 +214,8 @@ fs_hot  75.39        9.3           87.6
 ======= ============ ============= ============
 
 phase_margin (at least 45 deg) is met at every corner, worst 86.4 deg at ff_hot. It stays pending for the
-same reason as ota_gain.
+same reason as ota_gain. The signoff run of commit 8ba467b, after the array was drawn again with vss strips
+(commit 15a138c), reads 86.48 deg at ff_hot and 87.59 to 91.17 deg at the other corners.
 
 At DC the loop gain is 7.3 dB below the OTA's gain, although the capacitors and switches alone give a
 feedback factor of 0.78 (-2.2 dB). The difference is the input pair's gate-drain overlap. At DC the folding node moves about 110

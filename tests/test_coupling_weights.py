@@ -97,10 +97,12 @@ def test_bare_coefficient(measured):
 @pytest.mark.ngspice
 @pytest.mark.parametrize("terminal, net", CASES)
 def test_weight(measured, terminal, net):
-    pairs = couplings_of(terminal, net)
-    change = measured[f"{terminal}-{net}"] / measured["none"] - 1
-    expected = predicted(pairs)
-    assert change == pytest.approx(expected, abs=TOLERANCE * abs(expected) + FLOOR * FRACTION), (pairs, change)
+    check_change(measured, terminal, net, predicted(couplings_of(terminal, net)))
+
+
+def check_change(measured, a, b, expected):
+    change = measured[f"{a}-{b}"] / measured["none"] - 1
+    assert change == pytest.approx(expected, abs=TOLERANCE * abs(expected) + FLOOR * FRACTION), (a, b, change)
 
 
 def test_prediction_by_hand():
@@ -151,7 +153,4 @@ def test_outer_weight_refuses_a_wrong_pair(a, b, why):
 @pytest.mark.ngspice
 @pytest.mark.parametrize("a, b", OUTER)
 def test_outer_weight(measured, a, b):
-    pairs = couplings_of(a, b)
-    change = measured[f"{a}-{b}"] / measured["none"] - 1
-    expected = weight_of(pairs)
-    assert change == pytest.approx(expected, abs=TOLERANCE * abs(expected) + FLOOR * FRACTION), (pairs, change)
+    check_change(measured, a, b, weight_of(couplings_of(a, b)))

@@ -84,6 +84,25 @@ proc group_at {q a} {
     return [lindex $pattern $q $a]
 }
 
+# each exit names a unit of its own capacitor with another inside it, towards the middle, and a gap beside
+# its row; the row gaps below are sized by the exits, so they are checked first
+set seen {}
+foreach place $exits {
+    lassign $place group q a where
+    if {[lsearch $seen $group] >= 0} {error "sizing(exits) has $group twice"}
+    lappend seen $group
+    if {[group_at $q $a] ne $group} {
+        error "exit of $group: the unit at row $q column $a is [group_at $q $a]"
+    }
+    set inward [expr {[string index $group end] eq "p" ? 1 : -1}]
+    if {[group_at $q [expr {$a + $inward}]] ne $group} {
+        error "exit of $group: the unit at row $q column $a has no unit of its own capacitor inside it"
+    }
+    if {$where ne "above" && $where ne "below"} {
+        error "exit of $group: a capacitor leaves above or below its row, not $where"
+    }
+}
+
 for {set a 0} {$a < $columns} {incr a} {
     set column_x($a) [expr {$a * ($unit_w + $unit_gap)}]
 }
@@ -267,24 +286,11 @@ proc edge_x {direction distance} {
     return [expr {$direction < 0 ? $array_left - $distance : $array_right + $distance}]
 }
 
-set seen {}
-foreach place $exits {
-    set group [lindex $place 0]
-    if {[lsearch $seen $group] >= 0} {error "sizing(exits) has $group twice"}
-    lappend seen $group
-}
-
 foreach place $exits {
     lassign $place group q a where
     set top [top_net $group]
     set bottom [bottom_net $group]
     set direction [outward $group]
-    if {[group_at $q $a] ne $group} {
-        error "exit of $group: the unit at row $q column $a is [group_at $q $a]"
-    }
-    if {[group_at $q [expr {$a - int($direction)}]] ne $group} {
-        error "exit of $group: the unit at row $q column $a has no unit of its own capacitor inside it"
-    }
     lassign [unit_place $q $a] x0 y0 x1 y1
     set outer_x [expr {$direction < 0 ? $x0 : $x1}]
     set end [edge_x $direction $pin_reach]
@@ -297,8 +303,6 @@ foreach place $exits {
         set gap [expr {$q + 1}]
         set sense -1.0
         set edge_y $y0
-    } else {
-        error "exit of $group: a capacitor leaves above or below its row, not $where"
     }
     set y [expr {$edge_y + $sense * $row_gap($gap) / 2}]
     set width $shield

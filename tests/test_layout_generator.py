@@ -43,3 +43,12 @@ def test_missing_exits_fail(root, pdk_root, tmp_path, parameters):
     written, log = generate(root, pdk_root, tmp_path / "cut", cut + "\n")
     assert not written
     assert 'can\'t read "sizing(exits)"' in log
+
+
+def test_exit_through_a_shielded_gap_fails(root, pdk_root, tmp_path, parameters):
+    # Ci leaving above its lower row would share the gap next to Cs2 with that gap's vss strip
+    garbled = parameters.replace("{i_p 4 1 below}", "{i_p 4 1 above}")
+    assert garbled != parameters
+    written, log = generate(root, pdk_root, tmp_path / "shielded", garbled)
+    assert not written
+    assert "the gap above row 4 carries one exit and lies between two capacitors" in log

@@ -164,7 +164,7 @@ every other pair, vss included              0
 
 tests/test_coupling_weights.py puts each of the nineteen pairs of these nets (on one side, across the sides,
 and to vss), at 1 % of Cs1 with its mirror image, into the behavioural CP integrator. The seven that move k
-agree with the table within 0.003 % of k, 0.5 % of their weight, and the twelve others move it by at most
+agree with the table within 0.003 % of k, 0.6 % of their weight, and the twelve others move it by at most
 0.0014 %. The test allows 5 % of the weight plus 2 % of the coupling's share.
 
 These couplings go both ways, so the array's figure (row caparray_outer_coupling, below) sums their weights as
@@ -362,9 +362,9 @@ phases at 1.024 MHz. A gain of 10^6 across each Ci stands in for the OTA and a s
 first phase 1. Both are bench-only elements. The p side samples vdd/2 + vfs/2 and takes vdd/2 - vfs in phase
 2, and the n side mirrors it. The bench prints k = differential output step/(2 vfs) from the release of the
 reset to 1 ns before p2 falls, and k_p and k_n of each side. Row passive_coefficient holds k to the
-coefficient's limits, 0.475 to 0.525, at every corner. The two sides differ by about 2 % at tt (k_p 0.507, k_n
-0.490), which is the common-mode part of the charge that the switches inject, and the differential k cancels
-it.
+coefficient's limits, 0.475 to 0.525, at every corner. The two sides differ by 0.0175 at tt (k_p 0.501, k_n
+0.484 in the signoff run of commit 8ba467b), which is the common-mode part of the charge that the switches
+inject, and the differential k cancels it.
 
 tests/test_passive.py compares the bench with the loss formula. On stand-ins with Cs1 = Cs2 = 100 fF, Ci =
 200 fF and ideal switches, Ca = Cb = 10 fF on each side give a loss of 6.82 %, where Cb counted once would

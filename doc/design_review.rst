@@ -299,8 +299,8 @@ formula to its cause. Its other findings were about the tools, not the design, a
      - Weigh every coupling of the array by one charge rule, give the couplings outside the middle node a row
        at half the share of layout and wiring (the ratio's row keeps the other half), and change the array
        until the row is met.
-     - The row caparray_outer_coupling (0.25 %) is met at the seven corners, 0.054 % at ff_hot against
-       1.905 % at tt before, after vss strips between the capacitors of a side, a metal2 line of vss between
+     - The row caparray_outer_coupling (0.25 %) is met at the seven corners, 0.047 % at tt and 0.054 % at
+       ff_hot against 1.905 % and 2.19 % before, after vss strips between the capacitors of a side, a metal2 line of vss between
        the bottom-plate exits of Cs1 and Cs2, and Ci's output join under the middle column
        (doc/cell_limits.rst, Couplings outside the middle node and Array changes). tests/test_coupling_weights.py
        checks each weight against the behavioural integrator, tests/test_benches.py the bench's figure on a

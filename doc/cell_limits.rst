@@ -415,6 +415,13 @@ phase 2. With 4 fF more of virtual-ground wiring, ``figpump model design --cwire
 9.47 uS. Ci's output gains 5.9 fF to vss, from its join under the dummies' metal3. The array grows from 3190 to
 3433 um2.
 
+No row holds the array's part of the virtual-ground capacitance. The 5 fF that the virtual-ground budget
+leaves to the wiring (Virtual-ground capacitance, above) is less than itop's 9.89 fF to vss alone, which was
+8.68 fF before this change. At the high MiM corner, with S7 and S4 (10.84 fF) and itop's 9.89 fF as the
+wiring and s2bot's 7.38 fF as a 4.2 % plate, ``figpump model design --cs1 202.9 --ci 405.8 --cwire 20.7
+--plate 4.2`` needs 10.18 uS, against the plan's 10 uS at ss_hot. The OTA gives 19.96 uS there (``figpump ota
+ss_hot``).
+
 On the array now the bench reads a loss of 1.468 % at tt (k = 0.49267), where the extended formula predicts
 1.474 %. At the seven corners the two agree within 0.017 % of loss, the largest at fs_cold (1.455 % against
 1.472 %), with the predictions taken from the benches' logs of the signoff run of commit 8ba467b.

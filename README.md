@@ -23,10 +23,10 @@ The first call of either builds `.venv` with the package versions pinned in `con
 that measured the figures in `doc/`. After a deliberate package change, `make constraints` writes the pins
 again from the venv, to be committed with the change.
 
-`make test` runs the behavioural bench once and prints the bench's figures at the end. Its tests took 201 s
-in the CI run of commit 32a0ea7 on a clean clone with taskset holding it to two cores, most of it the
-bench's long noise run, and the whole of .ci/run took 396 s. For a quick loop while editing Python, the tests
-that run no ngspice took 14 s:
+`make test` runs the behavioural bench once and prints the bench's figures at the end. Its tests took 214 s
+in the CI run of commit b04965b on a clean clone with taskset holding it to two cores, most of it the
+bench's long noise run, and the whole of .ci/run took 447 s. For a quick loop while editing Python, the tests
+that run no ngspice took 14 s on two cores at commit a52026f:
 
 ```
 make quick      # pytest -m 'not ngspice'
@@ -56,7 +56,7 @@ signoff sim signoff/cp_integrator.toml switches --corner ss_cold
 
 which prints the bench's figures and the rows they meet or miss, and leaves its table in
 `build/signoff/cp_integrator.sim.switches/spec/`. Cells without a layout (cp_ota, cp_integrator) run on their
-schematics. The settle bench takes about 17 s at one corner. It exits 1 and ends with "Not a sign-off." when a row
+schematics. The settle bench took 20 s at tt on one core at commit a52026f. It exits 1 and ends with "Not a sign-off." when a row
 misses. `signoff extract signoff/cp_integrator.toml CELL` writes one cell's extracted netlist to
 `build/extracted/`. The corners are those of `signoff/cp_integrator.limits.toml`:
 

@@ -376,7 +376,8 @@ switch bench (Ca = Coff_a of S3 plus Con - Coff_b of S6, Cb = Coff_a of S2 plus 
 The same comparison on the whole extracted array and switches takes the loss formula with the switches' Ca
 and Cb, and multiplies its k by one plus the sum of every coupling of the array at its weight, middle node and
 outside it alike, with the analysis's signs (tests/test_passive.py, test_whole_loss_on_extracted_cells). It is
-a prediction, so no coupling is counted 0 here. The test allows a third of the predicted loss.
+a prediction, so no coupling is counted 0 here. The test allows a tenth of the predicted loss, as the
+comparison of the switches alone does.
 
 On the array of commit 162b9f4 the middle-node formula predicted a loss of 1.60 % at tt, and the bench read
 0.29 % (k = 0.4986). Two couplings of the array acted outside the middle node: 1.73 fF between the bottom

@@ -75,6 +75,12 @@ def _array_net(name):
     return kind, side
 
 
+def same_capacitor(a, b):
+    """True when nets a and b of cp_caparray are the two plates of one capacitor."""
+    (kind_a, side_a), (kind_b, side_b) = _array_net(a), _array_net(b)
+    return side_a is not None and side_a == side_b and OWN_CAPACITOR[kind_a] == kind_b
+
+
 def coupling_weight(a, b):
     """Change of the differential full-scale k, relative to k, per Cp/C of one coupling Cp between two nets of
     cp_caparray (its port names, vss for the substrate), with C = Cs1 = Cs2.
@@ -86,7 +92,7 @@ def coupling_weight(a, b):
     side, changes k by as much again.
     """
     (kind_a, side_a), (kind_b, side_b) = _array_net(a), _array_net(b)
-    if side_a is not None and side_a == side_b and OWN_CAPACITOR[kind_a] == kind_b:
+    if same_capacitor(a, b):
         raise ModelError(f"{a} and {b} are the plates of one capacitor, which counts in its value")
     if a == b:
         raise ModelError(f"{a} is coupled to itself")

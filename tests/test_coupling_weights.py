@@ -154,3 +154,8 @@ def test_outer_weight_refuses_a_wrong_pair(a, b, why):
 @pytest.mark.parametrize("a, b", OUTER)
 def test_outer_weight(measured, a, b):
     check_change(measured, a, b, weight_of(couplings_of(a, b)))
+
+
+def test_same_capacitor():
+    assert eq.same_capacitor("s2top_n", "s2bot_n") and eq.same_capacitor("ibot_p", "itop_p")
+    assert not eq.same_capacitor("s2top_p", "s2bot_n") and not eq.same_capacitor("itop_p", "vss")

@@ -127,14 +127,8 @@ def array_couplings(path):
 def coupling_change(couplings, c_ff):
     """Relative change of k from the array's couplings, each with its weight from equations.coupling_weight;
     the plates of one capacitor count in its value and are left out."""
-    change = 0.0
-    for a, b, value in couplings:
-        try:
-            change += eq.coupling_weight(a, b) * value / (c_ff * FF)
-        except eq.ModelError as error:
-            if "plates of one capacitor" not in str(error):
-                raise
-    return change
+    return sum(eq.coupling_weight(a, b) * value / (c_ff * FF) for a, b, value in couplings
+               if not eq.same_capacitor(a, b))
 
 
 def test_whole_loss_on_extracted_cells(extracted_tt):
@@ -148,4 +142,4 @@ def test_whole_loss_on_extracted_cells(extracted_tt):
     predicted_k = eq.full_scale_coefficient(c * FF, ci * FF, ca * FF, cb * FF) * (
         1 + coupling_change(array_couplings(array), c))
     predicted = loss(predicted_k, c, ci)
-    assert loss(bench["k"][0], c, ci) == pytest.approx(predicted, rel=1 / 3)
+    assert loss(bench["k"][0], c, ci) == pytest.approx(predicted, rel=0.1)

@@ -342,13 +342,14 @@ foreach join $joins {
     set direction [outward $net]
     set x0 $column_x($a)
     set x1 [expr {$x0 + $unit_w}]
+    if {[group_at [lindex $join_rows 0] $a] ne "dummy"} {
+        error "join of $net: column $a is not the middle column of dummies"
+    }
+    # both joins run on the side's own half of the middle column, the units of the side next to it
+    set x [expr {$direction < 0 ? $x0 + $strap_in + $strap / 2 : $x1 - $strap_in - $strap / 2}]
+    set unit_a [expr {$a + int($direction)}]
     set ys {}
     if {$layer eq "m4"} {
-        if {[group_at [lindex $join_rows 0] $a] ne "dummy"} {
-            error "join of $net: column $a is not the middle column of dummies"
-        }
-        set x [expr {$direction < 0 ? $x0 + $strap_in + $strap / 2 : $x1 - $strap_in - $strap / 2}]
-        set unit_a [expr {$a + int($direction)}]
         set pad_x [expr {$direction < 0 ? $column_x($unit_a) + $unit_w - 1.0 : $column_x($unit_a) + 1.0}]
         foreach q $join_rows {
             if {[top_net [group_at $q $unit_a]] ne $net} {
@@ -362,12 +363,7 @@ foreach join $joins {
         rect m4 [expr {$x - $strap / 2}] [expr {[lindex $ys 0] - $strap / 2}] \
             [expr {$x + $strap / 2}] [expr {[lindex $ys end] + $strap / 2}]
     } elseif {$layer eq "m2"} {
-        if {[group_at [lindex $join_rows 0] $a] ne "dummy"} {
-            error "join of $net: column $a is not the middle column of dummies"
-        }
-        set x [expr {$direction < 0 ? $x0 + $strap_in + $strap / 2 : $x1 - $strap_in - $strap / 2}]
         # each half leaves through the via between the two units of its row nearest the middle
-        set unit_a [expr {$a + int($direction)}]
         set via_x [expr {$direction < 0 ? $column_x($unit_a) - $unit_gap / 2
                                         : $column_x($unit_a) + $unit_w + $unit_gap / 2}]
         foreach q $join_rows {

@@ -12,11 +12,14 @@ from figpump import spice
 from conftest import bench_with, require_tool
 
 
+def caparray_on(root, stand_in, folder, expect):
+    require_tool("ngspice")
+    return spice.run(bench_with(root, "caparray_ac.sp", stand_in), folder, "caparray", expect=expect)
+
+
 @pytest.fixture
 def caparray(root, cases, tmp_path):
-    require_tool("ngspice")
-    deck = bench_with(root, "caparray_ac.sp", cases / "caparray_known.spice")
-    return spice.run(deck, tmp_path, "caparray", expect=["ratio", "mids1_parasitic_pct"])
+    return caparray_on(root, cases / "caparray_known.spice", tmp_path, ["ratio", "mids1_parasitic_pct"])
 
 
 @pytest.mark.ngspice
@@ -51,9 +54,8 @@ def test_caparray_middle_parasitics(caparray):
 
 @pytest.fixture
 def weighted(root, cases, tmp_path):
-    require_tool("ngspice")
-    deck = bench_with(root, "caparray_ac.sp", cases / "caparray_weighted.spice")
-    return spice.run(deck, tmp_path, "caparray", expect=["mids1_parasitic_pct", "mids2_parasitic_pct"])
+    return caparray_on(root, cases / "caparray_weighted.spice", tmp_path,
+                       ["mids1_parasitic_pct", "mids2_parasitic_pct"])
 
 
 # Sums by hand, in fF, coupling by coupling with the weight of the table in doc/cell_limits.rst, in the order
@@ -98,9 +100,8 @@ def test_outer_sums_by_hand():
 
 @pytest.fixture
 def outer(root, cases, tmp_path):
-    require_tool("ngspice")
-    deck = bench_with(root, "caparray_ac.sp", cases / "caparray_outer.spice")
-    return spice.run(deck, tmp_path, "caparray", expect=["outer_coupling_pct", "outer_coupling_signed_pct"])
+    return caparray_on(root, cases / "caparray_outer.spice", tmp_path,
+                       ["outer_coupling_pct", "outer_coupling_signed_pct"])
 
 
 @pytest.mark.ngspice

@@ -30,11 +30,17 @@ def test_generator_draws_the_record(root, pdk_root, tmp_path, parameters):
     assert written, log[-2000:]
 
 
-def test_exit_from_a_unit_of_another_capacitor_fails(root, pdk_root, tmp_path, parameters):
-    garbled = parameters.replace("{s1_p 2 1 below}", "{s1_p 3 1 below}")
+def refused(root, pdk_root, folder, parameters, old, new):
+    """The generator's log for the record's parameters with one exit changed; it must write no layout."""
+    garbled = parameters.replace(old, new)
     assert garbled != parameters
-    written, log = generate(root, pdk_root, tmp_path / "wrong", garbled)
+    written, log = generate(root, pdk_root, folder, garbled)
     assert not written
+    return log
+
+
+def test_exit_from_a_unit_of_another_capacitor_fails(root, pdk_root, tmp_path, parameters):
+    log = refused(root, pdk_root, tmp_path, parameters, "{s1_p 2 1 below}", "{s1_p 3 1 below}")
     assert "exit of s1_p: the unit at row 3 column 1 is s2_p" in log
 
 
@@ -47,8 +53,5 @@ def test_missing_exits_fail(root, pdk_root, tmp_path, parameters):
 
 def test_exit_through_a_shielded_gap_fails(root, pdk_root, tmp_path, parameters):
     # Ci leaving above its lower row would share the gap next to Cs2 with that gap's vss strip
-    garbled = parameters.replace("{i_p 4 1 below}", "{i_p 4 1 above}")
-    assert garbled != parameters
-    written, log = generate(root, pdk_root, tmp_path / "shielded", garbled)
-    assert not written
+    log = refused(root, pdk_root, tmp_path, parameters, "{i_p 4 1 below}", "{i_p 4 1 above}")
     assert "the gap above row 4 carries one exit and lies between two capacitors" in log

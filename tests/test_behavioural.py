@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -334,6 +335,37 @@ def test_figure_just_past_its_tolerance_fails():
     assert not b.Figure("x", 1.1001, 1.0, 0.1, "hand").passed
     assert not b.Figure("x", 0.8999, 1.0, 0.1, "hand").passed
     assert not b.Figure("x", math.nan, 1.0, 0.1, "hand").passed
+
+
+# REPORT
+def columns(table):
+    """The report's rows as cells by heading; cells are padded apart by at least two spaces."""
+    header, *rows = [re.split(r" {2,}", line) for line in table.splitlines()]
+    assert header == ["figure", "measured", "equation", "gap", "tolerance", "against", "verdict"]
+    assert all(len(row) == len(header) for row in rows), rows
+    return [dict(zip(header, row)) for row in rows]
+
+
+def test_report_prints_each_tolerance_and_verdict():
+    # V2 tolerances in dB: 10 log10(0.8) = -0.969, 10 log10(1.2) = +0.792, 10 log10(0.9) = -0.458,
+    # 10 log10(1.1) = +0.414
+    figures = [
+        b.Figure("paper_cp in-band noise", 1.1e-11, 1.0e-11, 0.2, "network model, held samples", "V2"),
+        b.Figure("paper_cp k fd", 0.5005, 0.5, 0.002, "network model"),
+        b.Figure("pole_cp time constant", 2.08e-9, 2.0e-9, 0.05, "CL/(beta gm)", "s"),
+        b.Figure("long run: output increment as if white", 4e-11, 1e-11, math.inf, "charge increment", "V2"),
+        b.Figure("kT/C sampled through a switch", 6e-8, 4e-8, 0.1, "kT/C with held samples", "V2"),
+        b.Figure("paper_conv k se", 0.51, 0.5, 0.002, "network model"),
+    ]
+    rows = columns(b.report(figures))
+    assert [(row["figure"], row["tolerance"], row["verdict"]) for row in rows] == [
+        ("paper_cp in-band noise", "-0.97/+0.79 dB", "pass"),
+        ("paper_cp k fd", "0.2 %", "pass"),
+        ("pole_cp time constant", "5.0 %", "pass"),
+        ("long run: output increment as if white", "none", "report figure"),
+        ("kT/C sampled through a switch", "-0.46/+0.41 dB", "FAIL"),
+        ("paper_conv k se", "0.2 %", "FAIL"),
+    ]
 
 
 def test_clock_and_band_come_from_the_locked_limits():

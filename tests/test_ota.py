@@ -134,6 +134,18 @@ def test_hand_gain_needs_every_group():
                   device("n_cascode", "p", 1)])
 
 
+# THE TABLE
+def test_table_prints_each_current_on_its_own_row():
+    devices = [device("input", "p", 2, id=1.25e-6), device("source", "p", 6, id=3.5e-6),
+               device("p_cascode", "p", 1, id=0.75e-6), device("n_cascode", "p", 1, id=2.125e-6),
+               device("sink", "p", 3, id=0.5e-6)]
+    lines = ota.table(devices, ota.Corner("tt", "tt", 3.3, 27.0)).splitlines()
+    assert lines[1].split()[:4] == ["set", "count", "id", "uA"]
+    rows = [line.split()[:3] for line in lines[2:2 + len(devices)]]
+    assert rows == [["input_p", "2", "1.250"], ["source_p", "6", "3.500"], ["p_cascode_p", "1", "0.750"],
+                    ["n_cascode_p", "1", "2.125"], ["sink_p", "3", "0.500"]]
+
+
 # AGAINST THE SIMULATOR
 @pytest.fixture(scope="module")
 def tt_op(record, tmp_path_factory):

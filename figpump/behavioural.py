@@ -4,6 +4,7 @@ import functools
 import math
 import os
 import shutil
+import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from figpump import equations as eq
-from figpump import noise, spec, spice
+from figpump import noise, spec, spice, trace
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "behavioural"
@@ -368,43 +369,95 @@ def cores():
     return len(os.sched_getaffinity(0))
 
 
-def bench(cases, folder, jobs=2, progress=None):
-    """Run every behavioural measurement, jobs decks at a time, and return the figures; progress, where
-    given, is called with a line as each run ends.
+@dataclass(frozen=True)
+class Task:
+    function: object
+    arguments: tuple
+    cycles: int        # clock cycles that the deck simulates
+
+
+def tasks(cases, folder):
+    """Every deck of the suite by (measurement, case), with its function, arguments and cycles.
 
     The noise runs take k_in from the coefficient run of the same case, so every noise case is also a
-    coefficient case.
+    coefficient case. A run of n measured cycles simulates skip + 1 more (two skipped and one at the end).
     """
     folder, tper = Path(folder), period()
-    tasks = {}
+    found = {}
     for name in COEFFICIENT_CASES:
-        tasks[("coef", name)] = (coefficient, cases[name], folder / f"coef_{name}")
-    tasks[("shorted", "paper_cp")] = (_shorted, cases["paper_cp"], folder / "coef_shorted")
+        found[("coef", name)] = Task(coefficient, (cases[name], folder / f"coef_{name}"), 1)
+    found[("shorted", "paper_cp")] = Task(_shorted, (cases["paper_cp"], folder / "coef_shorted"), 1)
     for name in POLE_CASES:
-        tasks[("tau", name)] = (time_constant, cases[name], folder / f"tau_{name}")
+        found[("tau", name)] = Task(time_constant, (cases[name], folder / f"tau_{name}"), 1)
     for name, differential in NOISE_CASES:
-        tasks[("noise", name)] = (transient_noise, cases[name], folder / f"noise_{name}", NOISE_CYCLES,
-                                  tper / NOISE_STEPS, differential)
-    tasks[("sampled", "sampled_rc")] = (sampled_capacitor, cases["sampled_rc"], folder / "ktc", SAMPLED_CYCLES,
-                                        tper / SAMPLED_STEPS)
-    tasks[("static", "design_cp")] = (static_noise, cases["design_cp"], folder / "static", STATIC_CYCLES,
-                                      2 * tper / NOISE_STEPS)
-    tasks[("long", "design_cp")] = (transient_noise, cases["design_cp"], folder / "long", LONG_CYCLES,
-                                    tper / LONG_STEPS)
+        found[("noise", name)] = Task(transient_noise, (cases[name], folder / f"noise_{name}", NOISE_CYCLES,
+                                                        tper / NOISE_STEPS, differential), NOISE_CYCLES + 3)
+    found[("sampled", "sampled_rc")] = Task(sampled_capacitor, (cases["sampled_rc"], folder / "ktc",
+                                                                SAMPLED_CYCLES, tper / SAMPLED_STEPS),
+                                            SAMPLED_CYCLES + 3)
+    found[("static", "design_cp")] = Task(static_noise, (cases["design_cp"], folder / "static", STATIC_CYCLES,
+                                                         2 * tper / NOISE_STEPS), STATIC_CYCLES)
+    found[("long", "design_cp")] = Task(transient_noise, (cases["design_cp"], folder / "long", LONG_CYCLES,
+                                                          tper / LONG_STEPS), LONG_CYCLES + 3)
+    return found
+
+
+def deck_name(key, task):
+    return f"{key[0]} {key[1]} ({task.cycles} cycle{'s' if task.cycles != 1 else ''})"
+
+
+# a line about every running deck at least this often, so a long run is never silent
+PROGRESS_INTERVAL = 10.0
+
+
+def run_tasks(found, jobs=2, progress=None, interval=PROGRESS_INTERVAL, clock=time.monotonic):
+    """Run the tasks jobs at a time and return their results by key.
+
+    progress, where given, is called with a line as each deck starts and ends, and with a line naming every
+    deck still running, its cycles and its time so far, each interval.
+    """
+    say = progress or (lambda line: None)
+    running, lock, done = {}, threading.Lock(), threading.Event()
 
     def timed(key):
-        start = time.monotonic()
-        result = tasks[key][0](*tasks[key][1:])
-        if progress:
-            progress(f"  {key[0]} {key[1]}: {time.monotonic() - start:.1f} s")
-        return result
+        task = found[key]
+        with lock:
+            running[key] = clock()
+        say(f"  start {deck_name(key, task)}")
+        try:
+            return task.function(*task.arguments)
+        finally:
+            with lock:
+                seconds = clock() - running.pop(key)
+            say(f"  end   {deck_name(key, task)}: {seconds:.1f} s")
+
+    def report():
+        while not done.wait(interval):
+            now = clock()
+            with lock:
+                lines = [f"{deck_name(key, found[key])} {now - start:.0f} s" for key, start in running.items()]
+            if lines:
+                say(f"  running: {', '.join(lines)}")
 
     # the longest runs go first, so two workers finish together
-    order = sorted(tasks, key=lambda key: key[0] not in ("long", "noise"))
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {key: pool.submit(timed, key) for key in order}
-        results = {key: future.result() for key, future in futures.items()}
-    return figures_from(cases, results)
+    order = sorted(found, key=lambda key: key[0] not in ("long", "noise"))
+    ticker = threading.Thread(target=report, daemon=True)
+    ticker.start()
+    try:
+        with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+            futures = {key: pool.submit(timed, key) for key in order}
+            return {key: future.result() for key, future in futures.items()}
+    finally:
+        done.set()
+        ticker.join()
+
+
+def bench(cases, folder, jobs=2, progress=None):
+    """Run every behavioural measurement, jobs decks at a time, and return the figures."""
+    found = tasks(cases, folder)
+    if progress:
+        progress(f"{len(found)} decks to run, {max(1, jobs)} at a time")
+    return figures_from(cases, run_tasks(found, jobs, progress))
 
 
 def _shorted(case, folder):
@@ -528,17 +581,19 @@ def check_cases(cases, path):
 
 
 def run(arguments):
-    if arguments.jobs < 1:
-        raise BenchError(f"--jobs {arguments.jobs}: at least one deck must run at a time")
+    if not 1 <= arguments.jobs <= cores():
+        raise BenchError(f"--jobs {arguments.jobs}: from 1 to the {cores()} cores here, one ngspice thread each")
     cases = load_cases(arguments.values)
     check_cases(cases, arguments.values)
     # caught here rather than by the command's OSError handler, which would see it only after every deck ran
     folder = Path(arguments.folder)
     if folder.exists() and not folder.is_dir():
         raise BenchError(f"--folder {folder} is a file, not a folder")
+    stamp = trace.stamp({"values": arguments.values, "limits": LIMITS})
     start = time.monotonic()
-    print(f"Running the behavioural decks, {arguments.jobs} at a time", flush=True)
+    print(trace.text(stamp), flush=True)
     figures = bench(cases, folder, arguments.jobs, lambda line: print(line, flush=True))
+    print(trace.text(stamp))
     print(summary(figures))
     print(f"{time.monotonic() - start:.0f} s with {arguments.jobs} jobs")
     return 1 if failures(figures) else 0

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import behavioural, equations, kit, model, netlist, noise, ota, sizing, spec, spice
+from . import behavioural, equations, kit, model, netlist, noise, ota, sizing, spec, spice, trace
 
 
 def build_parser():
@@ -41,7 +41,7 @@ def main(argv=None):
         elif arguments.command == "ota":
             ota.run(arguments)
     except (sizing.SizingError, spec.SpecError, equations.ModelError, behavioural.BenchError, noise.NoiseError,
-            spice.SpiceError, kit.KitError, ota.OtaError) as error:
+            spice.SpiceError, kit.KitError, ota.OtaError, trace.TraceError) as error:
         print(f"figpump: {error}", file=sys.stderr)
         return 2
     except OSError as error:

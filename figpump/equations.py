@@ -624,6 +624,18 @@ def settling_budget(state, vfs, target, window, slew_ratio):
                     tau, t_slew, window - t_slew)
 
 
+def ota_supply(slew_current, bias):
+    """Supply current of the folded cascode: each folding source carries the whole tail, twice the slew
+    current of one side, and the bias branches and the reference current add their own."""
+    return 4 * _value("slew current", slew_current) + _value("bias current", bias, zero=True)
+
+
+def settled_switches(target, window):
+    """Longest switch time constant that settles to the target within the window, which the noise model
+    takes as settled."""
+    return _value("window", window) / math.log(1 / _value("settling target", target))
+
+
 # DESIGN POINT
 @dataclass
 class Design:
@@ -638,6 +650,12 @@ class Design:
 
     def state(self):
         return phase2(self.kind, self.cs, self.ci, self.loads, sum(self.cmid.values()))
+
+    @property
+    def switch_tau(self):
+        """Longest time constant of the switches: 2 Ron Cs1 in phase 1 of the CP integrator (3 Ron Cs1/2 in
+        phase 2), 2 Ron Cs in both phases of the conventional one."""
+        return self.ron * self.cs * (1 if self.kind == "cp" else 2)
 
     def circuit(self, gm, temp):
         loads = self.loads

@@ -10,7 +10,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import netlist, sizing, spice
+from . import netlist, sizing, spice, trace
 
 BENCH = "benches/ota.sp"
 LIMITS = "signoff/cp_integrator.limits.toml"
@@ -237,6 +237,17 @@ def run(arguments, root="."):
     unknown = [name for name in names if name not in known]
     if unknown:
         raise OtaError(f"{arguments.limits}: no corner {', '.join(unknown)} (corners: {', '.join(known)})")
+    schematic = Path(arguments.cells, "cp_ota.spice")
+    try:
+        drawn = schematic.read_text()
+    except OSError as error:
+        raise OtaError(f"{schematic}: {error.strerror or error}") from None
+    if drawn != netlist.ota_spice(record):
+        raise OtaError(f"{schematic} is not the schematic of {arguments.record}; write it with "
+                       f"figpump netlist {arguments.record} --cells {arguments.cells}")
+    print(trace.text(trace.stamp({"sizing record": arguments.record, "limits": arguments.limits,
+                                  "schematic": schematic})))
+    print()
     for name in names:
         devices = operating_point(root, record, arguments.cells, known[name], arguments.runs)
         print(table(devices, known[name]))

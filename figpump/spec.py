@@ -26,16 +26,23 @@ class Specification:
     cload: float       # F
     vfs: float         # differential peak, V
     settle_max: float  # fraction of the step
+    k_min: float = None        # coefficient row
+    k_max: float = None
+    supply_max: float = None   # supply-current row, A
 
     @property
     def osr(self):
         return self.fs / (2 * self.band)
 
 
-def _row(rows, path, figure):
-    found = [row for row in rows if isinstance(row, dict) and row.get("figure") == figure]
+def _row(rows, path, figure, name=None):
+    """The one row of a figure; where a figure has several rows (the coefficient's Monte Carlo ones), the
+    row of that name."""
+    found = [row for row in rows if isinstance(row, dict) and row.get("figure") == figure
+             and (name is None or row.get("name") == name)]
     if len(found) != 1:
-        raise SpecError(f"{path}: {'no' if not found else 'more than one'} [[spec]] row of {figure}")
+        named = f" named {name}" if name else ""
+        raise SpecError(f"{path}: {'no' if not found else 'more than one'} [[spec]] row of {figure}{named}")
     return found[0]
 
 
@@ -97,6 +104,13 @@ def load(path):
 
     settling = _row(rows, path, "settle.error_pct")
     settle_max = _positive(settling, path, "max") * _unit(settling, path, {"%": 1e-2})
+
+    coefficient = _row(rows, path, "coef.k", "coefficient")
+    k_min, k_max = _positive(coefficient, path, "min"), _positive(coefficient, path, "max")
+    if k_min >= k_max:
+        raise SpecError(f"{path}: {coefficient.get('name')} has min {k_min:g} not below max {k_max:g}")
+    supply = _row(rows, path, "settle.idd_ua")
+    supply_max = _positive(supply, path, "max") * _unit(supply, path, {"uA": 1e-6, "mA": 1e-3})
     return Specification(
         path=path,
         noise_max=noise_max,
@@ -106,4 +120,7 @@ def load(path):
         cload=_positive(settling, path, "cload", "at"),
         vfs=_positive(settling, path, "vfs", "at"),
         settle_max=settle_max,
+        k_min=k_min,
+        k_max=k_max,
+        supply_max=supply_max,
     )

@@ -173,12 +173,13 @@ def test_noise_step_offsets():
 
 # CASES
 def test_design_case_follows_the_model_design(values):
-    # `figpump model design --cs1 100 --ci 200` with the other inputs at their defaults
+    # `figpump model design --cs1 100 --ci 200 --ron 14` with the other inputs at their defaults; 14 kohm was
+    # the first switch's, before the default came from the record's switches
     case = values["design_cp"]
     defaults = model.DEFAULTS
     assert case.cs1 == near(100e-15)
     assert case.ci == near(200e-15)
-    assert case.ron == near(defaults["ron"] * 1e3)
+    assert case.ron == near(14e3)
     assert case.parasitic["vg"] == near((defaults["cgate"] + defaults["cwire"]) * 1e-15)
     plate = defaults["plate"] / 100
     assert case.parasitic["s1bot"] == near(plate * case.cs1)

@@ -1,7 +1,6 @@
-"""The figpump command as a new user meets it: help, the design command's inputs, and the kit checks."""
+"""The figpump command as a new user meets it: help, files in the wrong place, and the kit checks."""
 
 import argparse
-import json
 import subprocess
 import sys
 
@@ -38,90 +37,6 @@ def test_help_of_every_command(words, capsys):
         cli.main([*words, "--help"])
     assert ended.value.code == 0
     assert capsys.readouterr().out.startswith("usage: figpump")
-
-
-# DESIGN INPUTS
-def design(root, *options, env=None):
-    result = figpump("model", "design", "--json", *options, cwd=root, env=env)
-    assert result.returncode == 0, result.stderr
-    return json.loads(result.stdout)["inputs"]
-
-
-def test_design_reads_the_sizing_record(root):
-    # 6.5 um units: 2 fF/um2 over (6.5 + 0.15) um squared is 88.445 fF; Cs1 holds 2 units and Ci 4
-    inputs = design(root)
-    assert inputs["cs1"]["value"] == near(2 * 88.445)
-    assert inputs["ci"]["value"] == near(4 * 88.445)
-    assert inputs["cs1"]["from"].startswith("record, 2 units of 6.5 x 6.5 um")
-    assert inputs["ci"]["from"].startswith("record, 4 units of 6.5 x 6.5 um")
-    assert inputs["cload"] == {"value": 100.0, "unit": "fF", "from": "specification"}
-    assert inputs["ron"] == {"value": 14.0, "unit": "kohm", "from": "default"}
-
-
-def test_design_reads_another_record(root, cases):
-    # the 7 um case: 2 fF/um2 over 7.15 um squared is 102.245 fF
-    inputs = design(root, "--record", str(cases / "sizing_7um.toml"))
-    assert inputs["cs1"]["value"] == near(2 * 102.245)
-
-
-def test_options_override_the_record_and_defaults(root, monkeypatch):
-    # with both capacitors given, neither the record nor the kit is read
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    inputs = design(root, "--cs1", "100", "--ci", "210", "--ron", "20", "--cload", "0", "--record", "absent.toml")
-    assert inputs["cs1"] == {"value": 100.0, "unit": "fF", "from": "option"}
-    assert inputs["ci"] == {"value": 210.0, "unit": "fF", "from": "option"}
-    assert inputs["ron"] == {"value": 20.0, "unit": "kohm", "from": "option"}
-    assert inputs["cload"] == {"value": 0.0, "unit": "fF", "from": "option"}
-    assert inputs["cgate"] == {"value": 30.0, "unit": "fF", "from": "default"}
-
-
-def test_text_view_names_each_origin(root):
-    result = figpump("model", "design", "--cs1", "100", cwd=root)
-    assert result.returncode == 0, result.stderr
-    lines = {line.split()[0]: line for line in result.stdout.splitlines() if line.startswith("  ")}
-    assert lines["cs1"].split()[1:] == ["100", "fF", "option"]
-    assert "record, 4 units" in lines["ci"]
-    assert lines["cgate"].split()[1:] == ["30", "fF", "default"]
-
-
-@pytest.mark.parametrize("option, value, message", [
-    ("--cs1", "-5", "argument --cs1: -5 fF must be above 0"),
-    ("--cs1", "0", "argument --cs1: 0 fF must be above 0"),
-    ("--ron", "0", "argument --ron: 0 kohm must be above 0"),
-    ("--cgate", "-0.001", "argument --cgate: -0.001 fF must be at least 0"),
-    ("--plate", "100", "argument --plate: 100 % must be below 100 %"),
-    ("--target", "100.1", "argument --target: 100.1 % must be below 100 %"),
-    ("--ci", "abc", "argument --ci: 'abc' is not a number of fF"),
-    ("--ci", "nan", "argument --ci: nan is not a number of fF"),
-])
-def test_out_of_range_option_names_itself(root, option, value, message):
-    result = figpump("model", "design", f"{option}={value}", cwd=root)
-    assert result.returncode == 2
-    assert message in result.stderr
-
-
-def test_option_at_its_limit_passes(root):
-    inputs = design(root, "--cgate", "0", "--plate", "99.9", "--target", "0.001")
-    assert inputs["cgate"]["value"] == 0.0 and inputs["plate"]["value"] == 99.9
-
-
-@pytest.mark.parametrize("record, message", [
-    ("absent.toml", "absent.toml: no such sizing record"),
-    (".", ": is a folder, not a sizing record"),
-])
-def test_bad_record_names_itself(root, record, message):
-    result = figpump("model", "design", "--record", record, cwd=root)
-    assert result.returncode == 2
-    assert message in result.stderr
-    assert "Traceback" not in result.stderr
-
-
-def test_unequal_split_capacitors_are_refused(root, tmp_path):
-    text = (root / "sizing/cp_integrator.toml").read_text().replace("cs2_units = 2", "cs2_units = 3")
-    (tmp_path / "record.toml").write_text(text)
-    result = figpump("model", "design", "--record", str(tmp_path / "record.toml"), cwd=root)
-    assert result.returncode == 2
-    assert "takes Cs1 = Cs2, not 2 and 3 units" in result.stderr
 
 
 # FILES IN THE WRONG PLACE

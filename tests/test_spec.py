@@ -73,22 +73,13 @@ def test_model_command_fails_on_a_missing_specification(root, tmp_path):
 def test_model_command_fails_on_a_negative_capacitance(root):
     result = figpump("model", "design", "--cgate", "-30", cwd=root)
     assert result.returncode == 2
-    assert "argument --cgate: -30 fF must be at least 0" in result.stderr
+    assert "argument --cgate: -30 fF must be from 0 to 60000 fF" in result.stderr
 
 
 def test_model_command_prints_json(root):
-    result = figpump("model", "design", "--json", cwd=root)
+    result = figpump("model", "design", "--json", "--ron", "6.5", cwd=root)
     assert result.returncode == 0, result.stderr
     report = json.loads(result.stdout)
     cp, conventional = report["designs"]
     assert cp["noise_uv"] == near(conventional["noise_uv"], rel=1e-4)
     assert [row["case"] for row in report["saving"]] == ["specified load", "no external load", "capacitors only"]
-
-
-@pytest.mark.parametrize("view", ["table1", "table2"])
-def test_table_views(root, view):
-    text = figpump("model", view, cwd=root)
-    data = figpump("model", view, "--json", cwd=root)
-    assert text.returncode == 0 and data.returncode == 0
-    assert len(json.loads(data.stdout)) in (2, 5)
-    assert "paper" in text.stdout

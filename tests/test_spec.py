@@ -28,6 +28,8 @@ def test_project_specification(root):
     assert specification.cload == near(100e-15)
     assert specification.vfs == near(0.8)
     assert specification.settle_max == near(1e-3)
+    assert (specification.k_min, specification.k_max) == (0.475, 0.525)
+    assert specification.supply_max == near(25e-6)
 
 
 def test_missing_file_names_it(tmp_path):
@@ -53,6 +55,14 @@ def test_garbled_file_names_it(tmp_path, limits):
     ("at = {cload = 1e-13, vfs = 0.8}\n\n[[spec]]\nname = \"ota_gain\"",
      "at = {cload = -1e-13, vfs = 0.8}\n\n[[spec]]\nname = \"ota_gain\"", "settling.at.cload = -1e-13 must be above 0"),
     ('figure = "settle.error_pct"', 'figure = "settle.error"', "no \\[\\[spec\\]\\] row of settle.error_pct"),
+    ('name = "coefficient"\n', 'name = "coefficient_typical"\n', "no \\[\\[spec\\]\\] row of coef.k named coefficient"),
+    ('min = 0.475\nmax = 0.525\nabout = "Integrator coefficient from', 'min = 0.525\nmax = 0.475\nabout = "Integrator coefficient from',
+     "coefficient has min 0.525 not below max 0.475"),
+    ('min = 0.475\nmax = 0.525\nabout = "Integrator coefficient from', 'max = 0.525\nabout = "Integrator coefficient from',
+     "coefficient.min is missing"),
+    ('figure = "settle.idd_ua"', 'figure = "settle.idd"', "no \\[\\[spec\\]\\] row of settle.idd_ua"),
+    ('max = 25\nunit = "uA"', 'max = 25\nunit = "A"', "supply_current has unit 'A'"),
+    ('max = 25\nunit = "uA"', 'max = -25\nunit = "uA"', "supply_current.max = -25 must be above 0"),
 ])
 def test_bad_specification_names_the_row(tmp_path, limits, old, new, message):
     assert old in limits

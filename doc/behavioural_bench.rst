@@ -9,9 +9,13 @@ a table a case, so that one deck runs the paper's example (Cs = 8 pF, Ron = 200 
 design point. figpump writes each case's parameters into the run folder as ``values.inc``.
 
 ``figpump bench behavioural`` (``make bench``) runs every deck, one a core by default with one ngspice
-thread each, and prints each figure against the equation model. ``make test`` runs the same bench once in a
-session fixture and prints its table after the tests, which is where CI shows it. Equation numbers and sections are those of "Analysis of
-Thermal Noise and the Effect of Parasitics in the Charge-Pump Integrator".
+thread each (``--jobs``, from 1 to the cores), and prints each figure against the equation model. It first
+prints the commit and the sha256 of the values file and the limits, and then how many decks will run (14). Each
+deck is named with its count of cycles as it starts and ends, and every 10 s a line names each deck still
+running with its time so far, so that the long run of about 70 s is never silent. The trace is printed again
+above the table. ``make test`` runs the same bench once in a session fixture and prints its table after the
+tests, which is where CI shows it. Equation numbers and sections are those of "Analysis of Thermal Noise and
+the Effect of Parasitics in the Charge-Pump Integrator".
 
 Circuit
 -------

@@ -126,27 +126,75 @@ Design point
 ------------
 
 ``figpump model design`` reads the noise limit, the band and sampling rate, the temperature of the noise row,
-the load, vfs and the settling limit from ``signoff/cp_integrator.limits.toml``, and Cs1 and Ci from the
-sizing record, each a whole number of MiM units at the kit's nominal area capacitance and edge bias
-(2 fF/um2 over (6.5 + 0.15) um squared, 88.45 fF a unit). The other inputs have these defaults per side, and
-an option overrides any input. The command prints where each input came from.
+the load, vfs, the settling limit, the coefficient and supply-current rows and the tt corner from
+``signoff/cp_integrator.limits.toml``. Cs1 and Ci come from the sizing record, each a whole number of MiM units
+at the kit's nominal area capacitance and edge bias (2 fF/um2 over (6.5 + 0.15) um squared, 88.45 fF a unit).
+Ron comes from the record's switches. The other inputs have these defaults per side, and an option overrides
+any input within its range. The command prints where each input came from.
 
-====================== ============ ================================================================
-Input                  Default      Source
-====================== ============ ================================================================
-Cs1 = Cs2, Ci          record       2 and 4 units of 6.5 um in the record in force
-input pair gate        30 fF        about 25 um2 per device (plan, Circuit)
-CMFB on each output    75 fF        a held capacitor of 50 fF and a sense capacitor of 25 fF
-OTA output node        10 fF        estimate until the OTA is drawn
-virtual-ground wiring  20 fF        5 fF of wiring as in the review's R5, and 15 fF for S7 closed and S4
-                                    open, the limit of their row (doc/cell_limits.rst)
-MiM bottom plate       3 %          metal3 to substrate by the kit's extraction rules, 6.5 um unit
-Ron                    14 kohm      the extracted 1/0.5 um gate of the first switch at tt, kept for the noise
-slew current over gm   0.13 V       the plan's 1.3 uA and 10 uS
-settling target        0.02 %       the plan's design target
-====================== ============ ================================================================
+====================== ============ ============== ==================================================
+Input                  Default      Range          Source of the default
+====================== ============ ============== ==================================================
+Cs1 = Cs2, Ci          record       1 to 60000 fF  2 and 4 units of 6.5 um in the record in force
+input pair gate        30 fF        0 to 60000 fF  about 25 um2 per device (plan, Circuit)
+CMFB on each output    75 fF        0 to 60000 fF  a held capacitor of 50 fF and a sense capacitor of 25 fF
+OTA output node        10 fF        0 to 60000 fF  estimate until the OTA is drawn
+virtual-ground wiring  20 fF        0 to 60000 fF  5 fF of wiring as in the review's R5, and 15 fF for S7
+                                                   closed and S4 open, the limit of their row
+                                                   (doc/cell_limits.rst)
+extra on s1top, s2top  0 fF         0 to 60000 fF  none until given
+MiM bottom plate       3 %          0 to 99 %      metal3 to substrate by the kit's extraction rules
+Ron                    record       0.01 to 1000   a third of S5 + S6 + S7, see below
+                                    kohm
+slew current over gm   0.13 V       0.03 to 1 V    the plan's 1.3 uA and 10 uS
+settling target        0.02 %       0.0001 to 10 % the plan's design target
+OTA bias               4 uA         0 to 100 uA    the bias branches and replica (3 uA) and ibias (1 uA)
+                                                   of the OTA design
+output load            100 fF       0 to 60000 fF  the specification
+====================== ============ ============== ==================================================
 
-The runs quoted below, all made before the switches were sized by position, had 5 fF on the virtual ground.
+The ranges hold what the model can stand for. 60 pF is the MiM of the whole 0.03 mm2 core area at 2 fF/um2,
+so no capacitance of the design can exceed it, and below 1 fF a capacitor is smaller than the wiring of its
+plates. I/gm of one input device lies between n kT/q in weak inversion, about 0.03 V, and (Vgs - Vt)/2 in
+strong inversion, under 1 V on this supply. Ron runs from 10 ohm, below any contact and via stack, to
+1 Mohm, over thirty times the weakest switch of the record. A value outside its range is refused with the
+option, the value and the range.
+
+The default Ron is a third of the phase-2 series path, because the noise model puts three equal resistances in
+phase 2. The command writes the record's five switch schematics into its run folder (``--runs``, default
+``build/model_design``) and runs ``benches/switches.sp`` on them at the tt corner, 3.3 V and 27 C. Each of S5,
+S6 and S7 gives its largest Ron over the range of its row. At commit b8e513a the record gives
+2.75 + 11.26 + 5.53 kohm, so Ron is 6.51 kohm. The run takes about 5 s. Given --cs1, --ci and --ron, the
+command reads no record and runs no bench.
+
+Ron enters the noise only. The settling figures take the OTA alone, as if the switches were closed with no
+resistance. This holds while the switches settle within the window on their own, which the noise model
+assumes as well, since it takes each phase as settled. The command therefore checks that the longest switch
+time constant, 2 Ron Cs1 in phase 1 of the CP integrator and 2 Ron Cs in the conventional one, stays within
+window / ln(1/target), 55.9 ns at the default target. It prints the time constant beside the limit and refuses
+a design past it.
+
+The report closes with the rows of the specification that the model's figures bear on, each with its verdict
+for both integrators:
+
+- coefficient: k of the network model, against 0.475 to 0.525;
+- settling: the design target, which the gm of the report meets by construction, against the row's 0.1 %;
+- supply_current: four times the slew current of one side plus the bias, against the row's 25 uA. In the
+  folded cascode each folding source carries the whole tail, which is twice the slew current of a side. The
+  clock logic and the switches' gate charge are not counted.
+
+A design that the model cannot solve, whether it is refused by the switch check, breaks the arithmetic or
+gives a figure that is not finite, ends in one line that names the options at fault. The command sets every
+given option to its default, which must solve, and then gives the options back one at a time, keeping each
+where the design still solves. The options left are named, for example ``--ron 1000 kohm, which at its
+default can be solved``. A design that fails even with every input at its default names the record.
+
+Every report of the command, and of ``model table1`` and ``table2``, starts with the commit, marked dirty when
+the work tree differs from it, and the path and sha256 of each file it read. The --json form carries the
+same under ``trace``.
+
+The runs quoted below, all made before the switches were sized by position, had 5 fF on the virtual ground
+and a default Ron of 14 kohm, the extracted 1/0.5 um gate of the first switch at tt.
 
 At the plan's first point, ``--cs1 100 --ci 200`` with the other defaults (commit 435cc6a; the same figures
 at d6f146d), the CP integrator has beta 0.694 and CL/beta 363 fF, inside the plan's 350 to 500 fF. Note that

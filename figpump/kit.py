@@ -1,10 +1,16 @@
 """Files and nominal figures of the process kit under PDK_ROOT."""
 
+import functools
 import os
 import re
 from pathlib import Path
 
 MIM_PARAMETERS = "libs.tech/combined/continuous/parameters_cap_nom.spice"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+# transistor models of the benches' combined library, and the binned pm3 ones of the kit's ngspice library
+COMBINED_FETS = "libs.tech/combined/continuous/models_fet.spice"
+BINNED_FETS = "libs.ref/sky130_fd_pr/spice/{device}__tt.pm3.spice"
+NUMBER = r"([0-9]*\.?[0-9]+(?:[eE][+-]?[0-9]+)?)"
 
 
 class KitError(RuntimeError):
@@ -51,3 +57,76 @@ def mim_unit(width_um, length_um):
     """Capacitance of one MiM unit at the nominal corner, F; the model widens each side by the edge bias."""
     area, bias = mim_nominal()
     return area * (width_um + bias) * (length_um + bias)
+
+
+def _read(path):
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise KitError(f"{path}: {error.strerror or error}") from None
+
+
+def model_bins(text, where):
+    """(wmin, wmax, lmin, lmax) in um of every .model card of text."""
+    bins = []
+    for card in re.findall(r"^\.model\s.*\n(?:(?:\+|\*).*\n?)*", text, re.M | re.I):
+        name = card.split()[1]
+        values = {}
+        for key in ("wmin", "wmax", "lmin", "lmax"):
+            match = re.search(rf"^\+.*\b{key}\s*=\s*{NUMBER}", card, re.M | re.I)
+            if not match:
+                raise KitError(f"{where}: model {name} has no {key}")
+            values[key] = round(float(match[1]) * 1e6, 6)   # um, clear of float noise at the ends
+        bins.append((values["wmin"], values["wmax"], values["lmin"], values["lmax"]))
+    if not bins:
+        raise KitError(f"{where}: no model bins")
+    return bins
+
+
+def _subcircuit(text, device, where):
+    match = re.search(rf"^\.subckt\s+{device}\s.*?^\.ends\b", text, re.M | re.S | re.I)
+    if not match:
+        raise KitError(f"{where}: no subcircuit {device}")
+    return match[0]
+
+
+@functools.cache
+def _device_range(kit_folder, device):
+    binned = kit_folder / BINNED_FETS.format(device=device)
+    combined = kit_folder / COMBINED_FETS
+    ranges = []
+    for bins in (model_bins(_read(binned), binned),
+                 model_bins(_subcircuit(_read(combined), device, combined), combined)):
+        ranges.append((min(item[0] for item in bins), max(item[1] for item in bins),
+                       min(item[2] for item in bins), max(item[3] for item in bins)))
+    return (max(item[0] for item in ranges), min(item[1] for item in ranges),
+            max(item[2] for item in ranges), min(item[3] for item in ranges))
+
+
+def device_range(device):
+    """(smallest W, largest W, smallest L, largest L) in um of a transistor of the kit.
+
+    Each end is the narrower of the two model sets, so that every size in range finds a bin in both. Their
+    largest L differ: 100 um in the pm3 models and 20.2 um in the combined ones.
+    """
+    return _device_range(folder(), device)
+
+
+@functools.cache
+def _mim_range(kit_folder):
+    path = kit_folder / f"libs.tech/magic/{name()}.tcl"
+    match = re.search(rf"^proc\s+\S*::{MIM}_defaults\s*\{{\s*\}}\s*\{{(.*?)^\}}", _read(path), re.M | re.S)
+    if not match:
+        raise KitError(f"{path}: no defaults of the {MIM} generator")
+    values = {}
+    for key in ("wmin", "wmax", "lmin", "lmax"):
+        found = re.search(rf"\b{key}\s+{NUMBER}", match[1])
+        if not found:
+            raise KitError(f"{path}: the {MIM} generator has no {key}")
+        values[key] = float(found[1])
+    return values["wmin"], values["wmax"], values["lmin"], values["lmax"]
+
+
+def mim_range():
+    """(smallest W, largest W, smallest L, largest L) in um of one cap_mim_m3_1 that Magic's generator draws."""
+    return _mim_range(folder())

@@ -1,8 +1,11 @@
 """Reading and checking the sizing record."""
 
+import math
 import tomllib
 from dataclasses import dataclass, fields
 from pathlib import Path
+
+from . import kit
 
 
 class SizingError(ValueError):
@@ -94,11 +97,11 @@ class Sizing:
     cmfb: Cmfb
 
 
-# SMALLEST SIZES THE KIT DRAWS
-MIM_MIN_UM = 2.0
-MIM_MAX_UM = 30.0
-G5V_MIN_W_UM = 0.42
-G5V_MIN_L_UM = 0.5
+DEVICES = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
+
+# Every count is capped by the core area of the locked limits (core_area row): the plates of one capacitor, or
+# the gates of one OTA group, on both sides where it has one on each, must not alone cover more than it.
+CORE_AREA_UM2 = 30000
 
 
 def _known_keys(data, path):
@@ -144,29 +147,50 @@ def _table(data, path, name, section=None):
     return table
 
 
-def _number(table, path, section, key, low, high=None):
+def _number(table, path, section, key, low, high, reason):
     where = f"{path}: {section}.{key}"
     if key not in table:
         raise SizingError(f"{where} is missing")
     value = table[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise SizingError(f"{where} = {value!r} is not a number")
-    if value < low or (high is not None and value > high):
-        bounds = f"at least {low:g}" if high is None else f"between {low:g} and {high:g}"
-        raise SizingError(f"{where} = {value:g} must be {bounds}")
+    if not math.isfinite(value):
+        raise SizingError(f"{where} = {value!r} is not a finite number")
+    if not low <= value <= high:
+        raise SizingError(f"{where} = {value:g} must be between {low:g} and {high:g} ({reason})")
     return float(value)
 
 
-def _count(table, path, section, key, low=1):
+def _count(table, path, section, key, low, high, reason):
     where = f"{path}: {section}.{key}"
     if key not in table:
         raise SizingError(f"{where} is missing")
     value = table[key]
     if isinstance(value, bool) or not isinstance(value, int):
         raise SizingError(f"{where} = {value!r} is not a whole number")
-    if value < low:
-        raise SizingError(f"{where} = {value} must be at least {low}")
+    if not low <= value <= high:
+        raise SizingError(f"{where} = {value} must be between {low} and {high} ({reason})")
     return value
+
+
+def _mim(table, path, section, key):
+    low, high = kit.mim_range()[:2] if key.startswith("unit_w") else kit.mim_range()[2:]
+    return _number(table, path, section, key, low, high, f"sides that the kit's generator of {kit.MIM} draws")
+
+
+def _size(table, path, section, key, kind):
+    device = DEVICES[kind]
+    low_w, high_w, low_l, high_l = kit.device_range(device)
+    low, high = (low_w, high_w) if key.endswith("w_um") else (low_l, high_l)
+    return _number(table, path, section, key, low, high, f"the model bins of {device}")
+
+
+def _area_count(table, path, section, key, area, sides, what):
+    """A count of devices of the given area each, capped by the core area."""
+    high = math.floor(CORE_AREA_UM2 / (sides * area))
+    whose = "both sides' " if sides == 2 else ""
+    reason = f"{whose}{what} within the core area of {CORE_AREA_UM2} um2"
+    return _count(table, path, section, key, 1, high, reason)
 
 
 def load(path):
@@ -183,25 +207,20 @@ def load(path):
     _known_keys(data, path)
 
     table = _table(data, path, "capacitor")
-    capacitor = Capacitors(
-        unit_w_um=_number(table, path, "capacitor", "unit_w_um", MIM_MIN_UM, MIM_MAX_UM),
-        unit_l_um=_number(table, path, "capacitor", "unit_l_um", MIM_MIN_UM, MIM_MAX_UM),
-        cs1_units=_count(table, path, "capacitor", "cs1_units"),
-        cs2_units=_count(table, path, "capacitor", "cs2_units"),
-        ci_units=_count(table, path, "capacitor", "ci_units"),
-        dummy_ring=_count(table, path, "capacitor", "dummy_ring", low=0),
-    )
+    width, length = _mim(table, path, "capacitor", "unit_w_um"), _mim(table, path, "capacitor", "unit_l_um")
+    units = {key: _area_count(table, path, "capacitor", key, width * length, 2, f"units of {width:g} x {length:g} um")
+             for key in ("cs1_units", "cs2_units", "ci_units")}
+    dummy_ring = _count(table, path, "capacitor", "dummy_ring", 0, 1, "the array generator draws one ring of dummies")
+    capacitor = Capacitors(width, length, **units, dummy_ring=dummy_ring)
 
     switches = _tables(data, path, "switch", SWITCH_CLASSES, _pair)
     groups = _tables(data, path, "ota", OTA_GROUPS, _group)
     logic = _tables(data, path, "logic", LOGIC_CELLS, _pair)
     table = _table(data, path, "cmfb")
-    cmfb = Cmfb(
-        unit_w_um=_number(table, path, "cmfb", "unit_w_um", MIM_MIN_UM, MIM_MAX_UM),
-        unit_l_um=_number(table, path, "cmfb", "unit_l_um", MIM_MIN_UM, MIM_MAX_UM),
-        held_units=_count(table, path, "cmfb", "held_units"),
-        refresh_units=_count(table, path, "cmfb", "refresh_units"),
-    )
+    width, length = _mim(table, path, "cmfb", "unit_w_um"), _mim(table, path, "cmfb", "unit_l_um")
+    units = {key: _area_count(table, path, "cmfb", key, width * length, 2, f"units of {width:g} x {length:g} um")
+             for key in ("held_units", "refresh_units")}
+    cmfb = Cmfb(width, length, **units)
     return Sizing(path, capacitor, switches, groups, logic, cmfb)
 
 
@@ -213,16 +232,16 @@ def _tables(data, path, name, known, read):
 
 def _pair(table, path, section):
     return Switch(
-        nmos_w_um=_number(table, path, section, "nmos_w_um", G5V_MIN_W_UM),
-        nmos_l_um=_number(table, path, section, "nmos_l_um", G5V_MIN_L_UM),
-        pmos_w_um=_number(table, path, section, "pmos_w_um", G5V_MIN_W_UM),
-        pmos_l_um=_number(table, path, section, "pmos_l_um", G5V_MIN_L_UM),
+        nmos_w_um=_size(table, path, section, "nmos_w_um", "nfet"),
+        nmos_l_um=_size(table, path, section, "nmos_l_um", "nfet"),
+        pmos_w_um=_size(table, path, section, "pmos_w_um", "pfet"),
+        pmos_l_um=_size(table, path, section, "pmos_l_um", "pfet"),
     )
 
 
 def _group(table, path, section):
-    return DeviceGroup(
-        w_um=_number(table, path, section, "w_um", G5V_MIN_W_UM),
-        l_um=_number(table, path, section, "l_um", G5V_MIN_L_UM),
-        count=_count(table, path, section, "count"),
-    )
+    kind, both_sides = OTA_GROUPS[section.split(".", 1)[1]]
+    width, length = _size(table, path, section, "w_um", kind), _size(table, path, section, "l_um", kind)
+    count = _area_count(table, path, section, "count", width * length, 2 if both_sides else 1,
+                        f"gates of {width:g} x {length:g} um")
+    return DeviceGroup(width, length, count)

@@ -4,6 +4,10 @@ from pathlib import Path
 
 from . import sizing as sizing_record
 
+PROJECT = Path(__file__).resolve().parent.parent
+PROJECT_RECORD = PROJECT / "sizing" / "cp_integrator.toml"
+PROJECT_CELLS = PROJECT / "cells"
+
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -339,6 +343,9 @@ def write(record_path, cells_folder="cells", parameters_path="build/sizing.tcl")
     except sizing_record.SizingError as error:
         raise sizing_record.SizingError(f"{record.path}: {error}") from None
     cells = Path(cells_folder)
+    if cells.resolve() == PROJECT_CELLS and record.path.resolve() != PROJECT_RECORD:
+        raise sizing_record.SizingError(f"{record.path}: would overwrite the committed cells/ with another record's "
+                                        "schematics; give --cells FOLDER")
     cells.mkdir(parents=True, exist_ok=True)
     for name in record.switches:
         (cells / f"{switch_cell(name)}.spice").write_text(switch_spice(record, name))

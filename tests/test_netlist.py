@@ -1,5 +1,6 @@
 import itertools
 import re
+import shutil
 from collections import Counter
 from dataclasses import replace
 
@@ -304,3 +305,71 @@ def test_integrator_ota_cmfb_and_array(record):
     assert array == ({port: port for port in netlist.CAPARRAY_PORTS}
                      | {f"itop_{side}": f"vg_{side}" for side in netlist.SIDES}
                      | {f"ibot_{side}": f"out{side}" for side in netlist.SIDES})
+
+
+# THE COMMITTED CELLS
+@pytest.fixture
+def project(root, tmp_path, monkeypatch):
+    """A copy of the project's record and cells, standing in for them, so that no test can overwrite cells/."""
+    copy = tmp_path / "project"
+    shutil.copytree(root / "cells", copy / "cells")
+    (copy / "sizing").mkdir()
+    shutil.copy(root / "sizing/cp_integrator.toml", copy / "sizing")
+    monkeypatch.setattr(netlist, "PROJECT_CELLS", copy / "cells")
+    monkeypatch.setattr(netlist, "PROJECT_RECORD", copy / "sizing/cp_integrator.toml")
+    monkeypatch.chdir(copy)
+    return copy
+
+
+def contents(folder):
+    return {path.name: path.read_text() for path in sorted(folder.iterdir())}
+
+
+def test_project_paths_are_the_committed_ones(root):
+    assert netlist.PROJECT_CELLS == root / "cells"
+    assert netlist.PROJECT_RECORD == root / "sizing/cp_integrator.toml"
+
+
+@pytest.mark.parametrize("cells", ["cells", "./cells", "../project/cells", "absolute"])
+def test_another_record_into_the_committed_cells_is_refused(project, cases, tmp_path, cells):
+    before = contents(project / "cells")
+    cells = project / "cells" if cells == "absolute" else cells
+    with pytest.raises(sizing.SizingError, match=r"sizing_7um.toml: would overwrite the committed cells/ with "
+                                                 r"another record's schematics; give --cells FOLDER$"):
+        netlist.write(cases / "sizing_7um.toml", cells, tmp_path / "sizing.tcl")
+    assert contents(project / "cells") == before
+    assert not (tmp_path / "sizing.tcl").exists()
+
+
+def test_a_copy_of_the_project_record_into_the_committed_cells_is_refused(project, tmp_path):
+    shutil.copy(project / "sizing/cp_integrator.toml", tmp_path / "cp_integrator.toml")
+    with pytest.raises(sizing.SizingError, match="give --cells FOLDER"):
+        netlist.write(tmp_path / "cp_integrator.toml", "cells", tmp_path / "sizing.tcl")
+
+
+def test_cli_refusal_names_cells_option(project, cases, tmp_path, capsys):
+    from figpump import cli
+    before = contents(project / "cells")
+    assert cli.main(["netlist", str(cases / "sizing_7um.toml"), "--parameters", str(tmp_path / "sizing.tcl")]) == 2
+    assert "would overwrite the committed cells/ with another record's schematics; give --cells FOLDER" \
+        in capsys.readouterr().err
+    assert contents(project / "cells") == before
+
+
+def test_another_record_into_its_own_folder_and_the_project_record_into_cells_are_written(project, cases, tmp_path):
+    before = contents(project / "cells")
+    netlist.write(cases / "sizing_7um.toml", tmp_path / "case7", tmp_path / "case7.tcl")
+    assert "w=7 l=7" in (tmp_path / "case7/cp_caparray.spice").read_text()
+    (project / "cells/cp_ota.spice").unlink()
+    netlist.write("sizing/cp_integrator.toml", "./cells", tmp_path / "sizing.tcl")
+    assert contents(project / "cells") == before
+
+
+def test_huge_count_writes_nothing(root, tmp_path):
+    text = (root / "sizing/cp_integrator.toml").read_text()
+    old = "[ota.input]\nw_um = 5.0\nl_um = 2.0\ncount = 2"
+    assert old in text
+    (tmp_path / "huge.toml").write_text(text.replace(old, old.replace("count = 2", "count = 1000000")))
+    with pytest.raises(sizing.SizingError, match=r"huge.toml: ota.input.count = 1000000 must be between 1 and 1500"):
+        netlist.write(tmp_path / "huge.toml", tmp_path / "cells", tmp_path / "sizing.tcl")
+    assert not (tmp_path / "cells").exists() and not (tmp_path / "sizing.tcl").exists()

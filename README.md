@@ -34,7 +34,8 @@ make quick      # pytest -m 'not ngspice'
 
 `make netlist` rewrites `cells/*.spice` from the sizing record. Commit the cells together with every change to
 the record or to `figpump/netlist.py`, because CI fails when the committed cells differ from what the record
-gives. Everything else that make writes goes to `build/` and is never committed.
+gives. Everything else that make writes goes to `build/` and is never committed. Another record is refused in
+`cells/` and needs a folder of its own, `figpump netlist RECORD --cells FOLDER`.
 
 `.ci/run` runs both commands, checks the committed cells, prints the equation model's tables (`make model`),
 builds the 7 um record of `tests/cases` into `build/case7` and checks it in DRC, LVS and the cell rows

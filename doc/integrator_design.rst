@@ -113,6 +113,54 @@ through the next phase 1 (a scratch run on the schematic, with the replica and a
 CMFB's reset). The settle bench
 therefore releases rst 200 ns into phase 1.
 
+Sizing record
+-------------
+
+Every number of the sizing record must be finite and lie between a floor and a ceiling. A record that breaks
+one is refused before any schematic is written, with a one-line error that names the record, the table and
+key, the value, the limits and their reason. The sizes take their limits from the kit under PDK_ROOT, read
+when the record is loaded. The MiM limits hold for the units of both [capacitor] and [cmfb].
+
+========================== ======= ======= ===============================================
+Keys                       Floor   Ceiling Source
+========================== ======= ======= ===============================================
+nmos_w_um, pmos_w_um, w_um 0.42 um 100 um  model bins of nfet_g5v0d10v5 and pfet_g5v0d10v5
+nmos_l_um, pmos_l_um, l_um 0.5 um  20.2 um model bins of nfet_g5v0d10v5 and pfet_g5v0d10v5
+unit_w_um, unit_l_um       2 um    30 um   defaults of Magic's cap_mim_m3_1 generator
+========================== ======= ======= ===============================================
+
+The transistor limits are the range that both of the kit's model sets bin. The pm3 models that the kit's
+ngspice library loads bin W and L up to 100 um, and the combined models that our benches load bin W up to
+1010 um but L only up to 20.2 um. Outside either range ngspice stops with "could not find a valid modelname".
+A scratch operating point at tt showed it: 20/100 um fails on the combined models and 101/1 um on the pm3
+ones, while 100/20.2 um runs on both. On the installed kit both sets bin the range without gaps, for both
+devices.
+
+Every count has a floor of 1 and a ceiling set by the core_area row of the locked limits, 30000 um2. The
+plates of one capacitor, or the gates of one OTA group, counted on both sides where the cell has a set on
+each, must not alone cover more than the core area. Such a count cannot give a cell that meets the row even
+with no spacing or wiring. The OTA groups with a set on each side are input, source, p_cascode, n_cascode and
+sink. A mistyped count such as 1000000 is then refused before anything is written, although one group of the
+smallest device can still reach about 143000 instances.
+
+============================== =================================== ==================================
+Keys                           Ceiling                             Reason
+============================== =================================== ==================================
+cs1_units, cs2_units, ci_units 30000 um2 / (2 unit_w_um unit_l_um) both sides' units of [capacitor]
+held_units, refresh_units      30000 um2 / (2 unit_w_um unit_l_um) both sides' units of [cmfb]
+count, group on each side      30000 um2 / (2 w_um l_um)           both sides' gates of the group
+count, every other group       30000 um2 / (w_um l_um)             the gates of the group
+dummy_ring                     1 (floor 0)                         the array generator draws one ring
+============================== =================================== ==================================
+
+Each ceiling is rounded down to a whole count. At the record's 6.5 um units a capacitor may hold 355 units,
+and at the largest unit 16. The ceilings hold each key alone, and the core_area row judges the laid-out
+total. ``figpump netlist`` further refuses a dummy_ring other than 1 and counts that the array cannot draw.
+
+``figpump netlist`` writes into cells/ only from the project's record. Another record (the 7 um case of make
+case, for one) must be given a folder of its own with --cells, since the committed cells would otherwise
+hold its schematics.
+
 Settle bench
 ------------
 

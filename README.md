@@ -81,13 +81,16 @@ The equation model (`doc/equation_model.rst`) has a command of its own:
 .venv/bin/python -m figpump model design    # loading, settling, noise and current ratio at a design point
 ```
 
-`model design` takes Cs1 and Ci from the sizing record at the kit's nominal MiM figures, and the loads, Ron
-and the OTA's slew ratio from defaults. Options override each input (`--help` lists them), and the output
-names where each input came from.
+`model design` takes Cs1 and Ci from the sizing record at the kit's nominal MiM figures, Ron as a third of S5 +
+S6 + S7 from the switch bench on the record's switch schematics at tt (about 5 s of ngspice), and the loads
+and the OTA's slew ratio from defaults. Options override each input within its range (`--help` lists both),
+and the output names where each input came from. It judges the coefficient, settling and supply-current rows
+from the model's figures, and names the options at fault when a design cannot be solved.
 
 The behavioural ngspice benches in `behavioural/` check the equation model (`doc/behavioural_bench.rst`).
 Their element values come from `behavioural/values.toml`. One command runs them all, a deck a core by
-default, prints a line as each run ends, and then each figure against the equation model:
+default. It says how many decks will run, names each deck with its cycles as it starts and ends, names the
+decks still running every 10 s, and then prints each figure against the equation model:
 
 ```
 .venv/bin/python -m figpump bench behavioural    # exit 1 when a figure is outside its tolerance
@@ -101,6 +104,10 @@ vds - vdsat, and the gain by hand from gm and gds, at the corners named (all sev
 ```
 .venv/bin/python -m figpump ota fs_cold sf_cold
 ```
+
+The reports of `model`, `bench behavioural` and `ota` start with the commit, marked dirty when the work tree
+differs from it, and the path and sha256 of each record they read, so that a figure can be traced to its run.
+`ota` refuses a `cells/cp_ota.spice` that is not the schematic of the record given.
 
 ## Tools
 

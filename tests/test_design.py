@@ -3,6 +3,7 @@
 import argparse
 import hashlib
 import json
+import re
 import subprocess
 import sys
 
@@ -135,7 +136,51 @@ def test_garbled_value_names_its_option(root):
     assert refused(root, "--ci", "abc", *RON).endswith("argument --ci: 'abc' is not a number of fF")
 
 
+# BAD RECORDS
+@pytest.mark.parametrize("record, message", [
+    ("absent.toml", "figpump: absent.toml: no such sizing record"),
+    (".", "figpump: .: is a folder, not a sizing record"),
+])
+def test_bad_record_names_itself(root, record, message):
+    assert refused(root, "--record", record, *RON) == message
+
+
+def test_unequal_split_capacitors_are_refused(root, tmp_path):
+    text = (root / "sizing/cp_integrator.toml").read_text().replace("cs2_units = 2", "cs2_units = 3")
+    (tmp_path / "record.toml").write_text(text)
+    line = refused(root, "--record", str(tmp_path / "record.toml"), *RON)
+    assert line.endswith("takes Cs1 = Cs2, not 2 and 3 units")
+
+
+def slow_record(root, folder, length):
+    """The record with S5, S6 and S7 at the narrowest width and the given length."""
+    text = (root / "sizing/cp_integrator.toml").read_text()
+    for section in ("join", "reference", "summing"):
+        block = re.search(rf"\[switch\.{section}\]\n(.*?)\n\n", text, re.S)[1]
+        text = text.replace(block, f"nmos_w_um = 0.42\nnmos_l_um = {length}\npmos_w_um = 0.42\npmos_l_um = {length}")
+    path = folder / f"slow_{length}.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.ngspice
+def test_record_whose_switches_are_past_the_ron_range_names_the_bench(root, tmp_path):
+    record = slow_record(root, tmp_path, 20.0)
+    line = refused(root, "--record", str(record), "--runs", str(tmp_path / "runs"))
+    assert re.fullmatch(rf"figpump: switches in {tmp_path / 'runs'}: s5_ron_kohm = [0-9.]+ kohm is outside the "
+                        r"model's Ron range", line)
+
+
+@pytest.mark.ngspice
+def test_record_that_fails_with_every_default_names_the_record(root, tmp_path):
+    record = slow_record(root, tmp_path, 10.0)
+    line = refused(root, "--record", str(record), "--runs", str(tmp_path / "runs"))
+    assert line.startswith("figpump: the design cannot be solved (the CP integrator's switches have a time constant")
+    assert line.endswith(f"even with every input at its default and the record {record}")
+
+
 # UNSOLVABLE DESIGNS
+@pytest.mark.ngspice
 def test_slow_switches_name_ron(root):
     # 2 Ron Cs1 = 2 x 1 Mohm x 176.9 fF = 354 ns, against 476.3 ns / ln(5000) = 55.9 ns
     line = refused(root, "--ron", "1000")

@@ -1,23 +1,32 @@
 import importlib.util
+import os
 import shutil
 import subprocess
+import sys
 
 import pytest
 
 from figpump import equations as eq
+from figpump import netlist, sizing
 from conftest import require_tool
 
 # the feedback-factor test holds beta and the time constant within 1 %
 TOLERANCE = 0.01
 
 
-def patched(root, tmp_path, name, module):
+def patched_copy(root, tmp_path, name):
+    """A copy of the figpump package with one fault's patch applied."""
     require_tool("patch")
     shutil.copytree(root / "figpump", tmp_path / "figpump")
     result = subprocess.run(["patch", "-p1", "-i", str(root / "tests/faults" / f"{name}.patch")],
                             cwd=tmp_path, capture_output=True, text=True)
     if result.returncode != 0:
         pytest.fail(f"{name}.patch does not apply: {result.stdout}{result.stderr}")
+
+
+def patched(root, tmp_path, name, module):
+    """One module of the patched copy, loaded on its own; it must import nothing of the package."""
+    patched_copy(root, tmp_path, name)
     where = importlib.util.spec_from_file_location(f"patched_{module}", tmp_path / "figpump" / f"{module}.py")
     copy = importlib.util.module_from_spec(where)
     where.loader.exec_module(copy)
@@ -32,3 +41,23 @@ def test_beta_swap_moves_the_prediction(root, tmp_path, kind):
     planted = copy.phase2(kind, cs, copy.paper_ci(kind, cs))
     assert abs(planted.beta / clean.beta - 1) > 3 * TOLERANCE
     assert abs(copy.time_constant(planted, 2e-3) / eq.time_constant(clean, 2e-3) - 1) > 3 * TOLERANCE
+
+
+
+def test_input_l_cut_emits_the_pair_at_the_kit_smallest_l(root, tmp_path):
+    # the patched package runs in a process of its own, as the fault's make netlist runs it
+    patched_copy(root, tmp_path, "input_l_cut")
+    script = ("import sys; from figpump import netlist, sizing; "
+              "sys.stdout.write(netlist.ota_spice(sizing.load(sys.argv[1])))")
+    result = subprocess.run([sys.executable, "-c", script, str(root / "sizing/cp_integrator.toml")], cwd=tmp_path,
+                            capture_output=True, text=True, env=os.environ | {"PYTHONPATH": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    record = sizing.load(root / "sizing/cp_integrator.toml")
+    clean = netlist.ota_spice(record).splitlines()
+    planted = result.stdout.splitlines()
+    assert len(planted) == len(clean)
+    changed = [(before, after) for before, after in zip(clean, planted) if before != after]
+    assert len(changed) == 2 * record.ota["input"].count
+    for before, after in changed:
+        assert before.startswith("xinput_") and before.endswith(" l=2")
+        assert after == before[:-len("l=2")] + "l=0.5"

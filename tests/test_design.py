@@ -1,15 +1,17 @@
 """The design command of the equation model: its inputs, their ranges, the rows it judges, and its errors."""
 
 import argparse
+import contextlib
 import hashlib
+import io
 import json
+import os
 import re
 import subprocess
-import sys
 
 import pytest
 
-from figpump import model, spec
+from figpump import cli, model, spec
 from conftest import bench_deck, near, require_tool
 from figpump import spice
 
@@ -18,7 +20,19 @@ RON = ("--ron", "6.5")
 
 
 def figpump(*arguments, cwd):
-    return subprocess.run([sys.executable, "-m", "figpump", *arguments], cwd=cwd, capture_output=True, text=True)
+    """The command run in this process, which spares the start of one interpreter a test; an exception that
+    the command does not turn into its one-line error fails the test."""
+    out, err, start = io.StringIO(), io.StringIO(), os.getcwd()
+    os.chdir(cwd)
+    try:
+        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+            try:
+                code = cli.main(list(arguments))
+            except SystemExit as ended:
+                code = ended.code
+    finally:
+        os.chdir(start)
+    return subprocess.CompletedProcess(arguments, code, out.getvalue(), err.getvalue())
 
 
 def report(root, *options):

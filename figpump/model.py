@@ -189,9 +189,11 @@ def _record_ron(record_path, limits_path, folder):
     names = [f"{position}_ron_kohm" for position in PHASE2_PATH]
     figures = spice.run(deck, folder, "switches", names)
     values = [figures[name][-1] for name in names]
+    _, low, high = RANGES["ron"]
     for name, value in zip(names, values):
-        if not 0 < value <= RANGES["ron"][2]:
-            raise eq.ModelError(f"switches in {folder}: {name} = {value:g} kohm is outside the model's Ron range")
+        if not low <= value <= high:
+            raise eq.ModelError(f"{record_path}: the switch bench in {folder} gives {name} = {value:g} kohm, outside "
+                                f"the range of Ron, {low:g} to {high:g} kohm")
     parts = " + ".join(f"{value:.2f}" for value in values)
     return sum(values) / 3, (f"record, a third of S5 + S6 + S7 = {parts} kohm, each its largest over its range "
                              f"in benches/switches.sp on the record's schematics at tt, {corner.vdd:g} V, "

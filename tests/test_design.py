@@ -181,8 +181,8 @@ def slow_record(root, folder, length):
 def test_record_whose_switches_are_past_the_ron_range_names_the_bench(root, tmp_path):
     record = slow_record(root, tmp_path, 20.0)
     line = refused(root, "--record", str(record), "--runs", str(tmp_path / "runs"))
-    assert re.fullmatch(rf"figpump: switches in {tmp_path / 'runs'}: s5_ron_kohm = [0-9.]+ kohm is outside the "
-                        r"model's Ron range", line)
+    assert re.fullmatch(rf"figpump: {record}: the switch bench in {tmp_path / 'runs'} gives s5_ron_kohm = [0-9.]+ "
+                        r"kohm, outside the range of Ron, 0.01 to 1000 kohm", line)
 
 
 @pytest.mark.ngspice

@@ -23,10 +23,10 @@ The first call of either builds `.venv` with the package versions pinned in `con
 that measured the figures in `doc/`. After a deliberate package change, `make constraints` writes the pins
 again from the venv, to be committed with the change.
 
-`make test` runs the behavioural bench once and prints the bench's figures at the end. Its tests took 214 s
-in the CI run of commit b04965b on a clean clone with taskset holding it to two cores, most of it the
-bench's long noise run, and the whole of .ci/run took 447 s. For a quick loop while editing Python, the tests
-that run no ngspice took 14 s on two cores at commit a52026f:
+`make test` runs the behavioural bench once and prints the bench's figures at the end. Its tests took 304 s
+in the CI run of commit 5d8ef6d on a clean clone with taskset holding it to two cores, most of it the
+bench's long noise run, and the whole of .ci/run took 555 s. For a quick loop while editing Python, the tests
+that run no ngspice took 12 s on two cores at commit bb299f5:
 
 ```
 make quick      # pytest -m 'not ngspice'

@@ -1,6 +1,7 @@
 """The `figpump model` command: the paper's tables and the design figures of the equation model."""
 
 import argparse
+import copy
 import dataclasses
 import json
 import math
@@ -151,10 +152,9 @@ class Inputs:
         return self.with_value(name, self.default(name))
 
     def with_value(self, name, entry):
-        copy = object.__new__(Inputs)
-        copy.__dict__.update(self.__dict__)
-        copy.values = dict(self.values) | {name: entry}
-        return copy
+        other = copy.copy(self)
+        other.values = self.values | {name: entry}
+        return other
 
 
 def _record_capacitors(path):
@@ -447,12 +447,12 @@ def design_text(report):
 def run(arguments):
     if arguments.view in ("table1", "table2"):
         stamp = trace.stamp({})
-        rows_ = eq.table1() if arguments.view == "table1" else eq.table2()
+        paper = eq.table1() if arguments.view == "table1" else eq.table2()
         if arguments.json:
-            print(json.dumps({"trace": stamp, "rows": rows_}, indent=2, default=float))
+            print(json.dumps({"trace": stamp, "rows": paper}, indent=2, default=float))
         else:
             print(trace.text(stamp))
-            print(table1_text(rows_) if arguments.view == "table1" else table2_text(rows_))
+            print(table1_text(paper) if arguments.view == "table1" else table2_text(paper))
         return
     report = design_report(arguments)
     print(json.dumps(report, indent=2, default=float) if arguments.json else design_text(report))

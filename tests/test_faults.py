@@ -43,21 +43,37 @@ def test_beta_swap_moves_the_prediction(root, tmp_path, kind):
     assert abs(copy.time_constant(planted, 2e-3) / eq.time_constant(clean, 2e-3) - 1) > 3 * TOLERANCE
 
 
-
-def test_input_l_cut_emits_the_pair_at_the_kit_smallest_l(root, tmp_path):
-    # the patched package runs in a process of its own, as the fault's make netlist runs it
-    patched_copy(root, tmp_path, "input_l_cut")
-    script = ("import sys; from figpump import netlist, sizing; "
-              "sys.stdout.write(netlist.ota_spice(sizing.load(sys.argv[1])))")
+# the patched package runs in a process of its own, as the fault's make netlist runs it
+def emitted_by_patched_copy(root, tmp_path, name, function):
+    patched_copy(root, tmp_path, name)
+    script = (f"import sys; from figpump import netlist, sizing; "
+              f"sys.stdout.write(netlist.{function}(sizing.load(sys.argv[1])))")
     result = subprocess.run([sys.executable, "-c", script, str(root / "sizing/cp_integrator.toml")], cwd=tmp_path,
                             capture_output=True, text=True, env=os.environ | {"PYTHONPATH": str(tmp_path)})
     assert result.returncode == 0, result.stderr
-    record = sizing.load(root / "sizing/cp_integrator.toml")
-    clean = netlist.ota_spice(record).splitlines()
+    clean = getattr(netlist, function)(sizing.load(root / "sizing/cp_integrator.toml")).splitlines()
     planted = result.stdout.splitlines()
     assert len(planted) == len(clean)
-    changed = [(before, after) for before, after in zip(clean, planted) if before != after]
+    return [(before, after) for before, after in zip(clean, planted) if before != after]
+
+
+def test_input_l_cut_emits_the_pair_at_the_kit_smallest_l(root, tmp_path):
+    changed = emitted_by_patched_copy(root, tmp_path, "input_l_cut", "ota_spice")
+    record = sizing.load(root / "sizing/cp_integrator.toml")
     assert len(changed) == 2 * record.ota["input"].count
     for before, after in changed:
         assert before.startswith("xinput_") and before.endswith(" l=2")
         assert after == before[:-len("l=2")] + "l=0.5"
+
+
+def test_reference_switch_open_ties_off_the_p_side_switch_to_refp(root, tmp_path):
+    changed = emitted_by_patched_copy(root, tmp_path, "reference_switch_open", "integrator_spice")
+    assert changed == [("xs5_refp_p s1bot_p refp s5_up s5_upb vdd vss cp_switch_reference",
+                        "xs5_refp_p s1bot_p refp vss vdd vdd vss cp_switch_reference")]
+
+
+def test_refresh_switches_open_ties_off_both_switches_to_cmfb(root, tmp_path):
+    changed = emitted_by_patched_copy(root, tmp_path, "refresh_switches_open", "cmfb_spice")
+    assert [before.split()[0] for before, _ in changed] == ["xs_cmfb_p", "xs_cmfb_n"]
+    for before, after in changed:
+        assert after == before.replace(" p2 p2b ", " vss vdd ")

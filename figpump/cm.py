@@ -113,12 +113,17 @@ def figures(run, corner_window, sigma_mv):
     }
 
 
+def replica_spread(inputs, folder):
+    """Sigma of the replica's offset over the copies of benches/cm_spread.sp, with the kit's mismatch on."""
+    copies = spice.run(window.compose(SPREAD_BENCH, inputs, {"MC_MM_SWITCH": 1}), folder, "cm_spread",
+                       expect=["balance_mv"])
+    return spread(copies["balance_mv"])
+
+
 def measure(inputs):
     folder = inputs.folder
     corner_window = window.corner_window(inputs, folder / "window")
-    copies = spice.run(window.compose(SPREAD_BENCH, inputs, {"MC_MM_SWITCH": 1}), folder / "spread", "cm_spread",
-                       expect=["balance_mv"])
-    sigma = spread(copies["balance_mv"])
+    sigma = replica_spread(inputs, folder / "spread")
     printed = spice.run(window.compose(CM_BENCH, inputs), folder / "cm", "cm", expect=CM_FIGURES)
     return figures(parse_run(printed, f"cm in {folder / 'cm'}"), corner_window, sigma)
 

@@ -1,6 +1,8 @@
 """The cm bench: its arithmetic, and the deck on an ideal stand-in against a period-by-period model of it."""
 
 import math
+import statistics
+import subprocess
 
 import pytest
 
@@ -262,3 +264,25 @@ def test_stand_in_without_cmfb_fails(tmp_path):
     case = stand_in(tmp_path, "vcmfb cmfb cmref {gate}", "vcmfb gate_node cmref {gate}")
     with pytest.raises(spice.SpiceError):
         deck_on(case, tmp_path / "run")
+
+
+# SPREAD AGAINST SIGNOFF'S SAMPLES
+@pytest.mark.ngspice
+def test_spread_of_the_copies_against_signoff_samples(root, tmp_path):
+    # Two estimates of one sigma from 40 samples each differ by about 16 % (one sigma of their ratio), so the
+    # band of 2/3 to 3/2 holds them and still fails a factor of 2.
+    require_tool("signoff")
+    result = subprocess.run(["signoff", "sim", "signoff/cp_integrator.toml", "ota", "--corner", "tt",
+                             "--samples", str(cm.COPIES)], cwd=root, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    logs = sorted((root / "build/signoff/cp_integrator.sim.ota/spec/ota").glob("tt_sample_*/run.log"))
+    assert len(logs) == cm.COPIES
+    samples = [spice.parse_figures(log.read_text(), str(log))["balance_mv"][0] for log in logs]
+
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n{spice.kit_models('tt')}\n.temp 27\n.param vdd=3.3\n.option seed=1\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    inputs = window.Inputs(header, root / "cells/cp_ota.spice", run, {})
+    copies = cm.replica_spread(inputs, run / "spread")
+    assert 2 / 3 < copies / statistics.stdev(samples) < 3 / 2

@@ -1,4 +1,6 @@
 import math
+import re
+import tomllib
 from argparse import Namespace
 from dataclasses import replace
 
@@ -202,10 +204,11 @@ def test_loop_gain_at_dc_is_ota_gain_times_beta(root, record, cases, tt_gain, tm
 
 
 # THE BENCH ON A KNOWN AMPLIFIER
-# gm 20 uS into 100 Mohm on each side, cload 100 fF: 66.02 dB and a unity-gain frequency of gm/(2 pi cload)
+# the swing stand-in at vcm, gm 20 uS into 100 Mohm on each side, cload 100 fF: 66.02 dB and a unity-gain
+# frequency of gm/(2 pi cload)
 @pytest.mark.ngspice
 def test_bench_on_known_amplifier(root, cases, tmp_path):
-    bench = spice.run(bench_with(root, "ota.sp", cases / "ota_known.spice"), tmp_path, "ota",
+    bench = spice.run(bench_with(root, "ota.sp", cases / "ota_swing.spice"), tmp_path, "ota",
                       expect=["gain_db", "ugf_mhz"])
     assert bench["gain_db"][0] == pytest.approx(20 * math.log10(20e-6 * 100e6), abs=0.01)
     # the pole is at 16 kHz, so above it the gain falls as gm/(2 pi f cload), within 1e-6 of it at unity
@@ -218,3 +221,150 @@ def test_bench_without_ota_fails(root, cases, tmp_path):
     stand_in.write_text((cases / "ota_known.spice").read_text().replace("cp_ota", "cp_amplifier"))
     with pytest.raises(spice.SpiceError, match="ngspice failed"):
         spice.run(bench_with(root, "ota.sp", stand_in), tmp_path / "run", "ota", expect=["gain_db"])
+
+
+@pytest.mark.ngspice
+def test_bench_without_common_mode_control_fails(root, cases, tmp_path):
+    """ota_known.spice holds its outputs at mid-supply whatever cmfb does, so the swing cannot be read."""
+    with pytest.raises(spice.SpiceError, match="common-mode loop leaves the outputs -400 mV from their level above"):
+        spice.run(bench_with(root, "ota.sp", cases / "ota_known.spice"), tmp_path, "ota")
+
+
+# THE SWING SEARCH ON A STAND-IN
+# tests/cases/ota_swing.spice: gm r0 = 2000 at vcm, falling with the output common mode x to gm r0/2 at
+# x = +above and x = -below. Its own common-mode gain of 100 V/V from cmfb and the bench's 1000 leave x short of
+# the level that the bench asks for by 1 part in 1e5, and cmref offset above the balance moves x down by
+# offset/1000.
+STAND_IN = dict(gm=20e-6, r0=100e6, above=0.7, below=0.9, offset=2e-3)
+COMMON_MODE_LOOP = 100 * 1000
+EXCURSION = 0.5 * 0.8
+MARGIN = 0.2
+
+
+@pytest.fixture(scope="module")
+def gain_limit_db():
+    rows = tomllib.loads((ROOT / ota.LIMITS).read_text())["spec"]
+    return next(row for row in rows if row["name"] == "ota_gain")["min"]
+
+
+def stand_in(cases, folder, **change):
+    """The stand-in with some of its parameters changed on its .subckt line."""
+    header, body = (cases / "ota_swing.spice").read_text().split("\nrbias", 1)
+    for name, value in change.items():
+        header, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", header)
+        assert count == 1, name
+    path = folder / "ota_swing_changed.spice"
+    path.write_text(f"{header}\nrbias{body}")
+    return path
+
+
+def swing(root, case, folder, vfs=None):
+    deck = bench_with(root, "ota.sp", case)
+    if vfs is not None:
+        # signoff appends its parameters after the bench, as here
+        head, tail = deck.rsplit("\n.end", 1)
+        deck = f"{head}\n.param vfs={vfs}\n.end{tail}"
+    return {name: values[0] for name, values in spice.run(deck, folder, "ota").items()}
+
+
+def commanded(x, offset):
+    """The level less vcm that the bench asks for when the stand-in's outputs sit at vcm + x."""
+    return (x * (COMMON_MODE_LOOP + 1) + 100 * offset) / COMMON_MODE_LOOP
+
+
+def hand_gain_db(target, gm, r0, above, below, offset):
+    """The stand-in's gain when the bench asks for its outputs at vcm + target."""
+    x = (COMMON_MODE_LOOP * target - 100 * offset) / (COMMON_MODE_LOOP + 1)
+    edge = above if x > 0 else below
+    return 20 * math.log10(gm * r0 / (1 + (x / edge) ** 2))
+
+
+def hand_headroom_mv(sense, limit_db, gm, r0, above, below, offset):
+    edge = above if sense > 0 else below
+    x = sense * edge * math.sqrt(gm * r0 / 10 ** (limit_db / 20) - 1)
+    return 1e3 * sense * commanded(x, offset)
+
+
+@pytest.mark.ngspice
+def test_swing_on_stand_in(root, cases, tmp_path, gain_limit_db):
+    figures = swing(root, cases / "ota_swing.spice", tmp_path)
+    high = hand_headroom_mv(1, gain_limit_db, **STAND_IN)
+    low = hand_headroom_mv(-1, gain_limit_db, **STAND_IN)
+    assert (high, low) == (pytest.approx(700.0, abs=0.1), pytest.approx(900.0, abs=0.1))
+
+    # the bisection's last interval is 1.65 V/40/2^8 = 0.16 mV, and the midpoint is printed
+    assert figures["headroom_high_mv"] == pytest.approx(high, abs=0.1)
+    assert figures["headroom_low_mv"] == pytest.approx(low, abs=0.1)
+    assert figures["gain_high_db"] == pytest.approx(hand_gain_db(EXCURSION, **STAND_IN), abs=0.005)
+    assert figures["gain_low_db"] == pytest.approx(hand_gain_db(-EXCURSION, **STAND_IN), abs=0.005)
+    assert figures["gain_db"] == pytest.approx(hand_gain_db(0, **STAND_IN), abs=0.005)
+    for side, headroom in (("high", high), ("low", low)):
+        window = figures[f"window_{side}_mv"]
+        assert window == pytest.approx((1 - MARGIN) * (headroom - 1e3 * EXCURSION), abs=0.1)
+        assert window == pytest.approx((1 - MARGIN) * (figures[f"headroom_{side}_mv"] - 1e3 * EXCURSION), abs=2e-3)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("offset", [2e-3, -3e-3])
+def test_balance_is_cmref_offset(root, cases, tmp_path, offset):
+    """cmref offset above the balance by offset leaves cmfb - cmref at -offset less the loop's 1 part in 1e5."""
+    figures = swing(root, stand_in(cases, tmp_path, offset=offset), tmp_path / "run")
+    expected = -1e3 * offset * COMMON_MODE_LOOP / (COMMON_MODE_LOOP + 1)
+    assert figures["balance_mv"] == pytest.approx(expected, abs=1e-4)
+    assert figures["balance_mv"] == pytest.approx(1e3 * figures["output_cm_mv"], rel=1e-4)
+
+
+@pytest.mark.ngspice
+def test_excursion_follows_vfs(root, cases, tmp_path, gain_limit_db):
+    figures = swing(root, cases / "ota_swing.spice", tmp_path, vfs=0.6)
+    assert figures["gain_high_db"] == pytest.approx(hand_gain_db(0.3, **STAND_IN), abs=0.005)
+    assert figures["window_high_mv"] == pytest.approx(
+        (1 - MARGIN) * (hand_headroom_mv(1, gain_limit_db, **STAND_IN) - 300), abs=0.1)
+
+
+@pytest.mark.ngspice
+def test_gain_at_vcm_just_over_limit_holds(root, cases, tmp_path, gain_limit_db):
+    """gm r0 = 1002, 60.017 dB at vcm, falling slowly: 60 dB at 0.894 V on both sides."""
+    change = dict(r0=50.1e6, above=20, below=20)
+    figures = swing(root, stand_in(cases, tmp_path, **change), tmp_path / "run")
+    for side, sense in (("high", 1), ("low", -1)):
+        expected = hand_headroom_mv(sense, gain_limit_db, **(STAND_IN | change))
+        assert expected == pytest.approx(894.4, abs=0.1)
+        assert figures[f"headroom_{side}_mv"] == pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("change, message", [
+    (dict(r0=49.9e6), "the gain at vcm, 59.98.* dB, is under the limit"),
+    (dict(above=1e3), "stays above 60 dB out to the supply above vcm"),
+    (dict(below=1e3), "stays above 60 dB out to the supply below vcm"),
+    (dict(above=0.395), r"window above vcm, -[34]\.\d+ mV, is not above 0"),
+    (dict(below=0.395), r"window below vcm, -[34]\.\d+ mV, is not above 0"),
+], ids=["under_limit_at_vcm", "never_falls_above", "never_falls_below", "window_above", "window_below"])
+def test_swing_refusals(root, cases, tmp_path, change, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        swing(root, stand_in(cases, tmp_path, **change), tmp_path / "run")
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("side", ["above", "below"])
+def test_window_just_positive_holds(root, cases, tmp_path, side):
+    figures = swing(root, stand_in(cases, tmp_path, **{side: 0.405}), tmp_path / "run")
+    name = "window_high_mv" if side == "above" else "window_low_mv"
+    assert figures[name] == pytest.approx((1 - MARGIN) * 5.0, abs=0.1)
+
+
+@pytest.mark.ngspice
+def test_no_excursion_fails(root, cases, tmp_path):
+    with pytest.raises(spice.SpiceError, match="the excursion, 0 V, must be above 0"):
+        swing(root, cases / "ota_swing.spice", tmp_path, vfs=0)
+
+
+def test_gain_limit_is_the_ota_gain_row(root, gain_limit_db):
+    params = re.findall(r"^\.param gain_min_db=(\S+)$", (root / "benches/ota.sp").read_text(), re.MULTILINE)
+    assert [float(value) for value in params] == [gain_limit_db]
+    rows = tomllib.loads((root / "signoff/cp_integrator.toml").read_text())["spec"]
+    swing_rows = {row["name"]: row for row in rows if row["name"] in ("ota_gain_high", "ota_gain_low")}
+    assert [row["min"] for row in swing_rows.values()] == [gain_limit_db, gain_limit_db]
+    assert swing_rows["ota_gain_high"]["figure"] == "ota.gain_high_db"
+    assert swing_rows["ota_gain_low"]["figure"] == "ota.gain_low_db"

@@ -154,8 +154,9 @@ replica_sink      0.178 0.166   0.233  0.200  0.160   0.141   0.204
 ================= ===== ======= ====== ====== ======= ======= ======
 
 From the same figures, an output stays in saturation between the sink's drain plus the NMOS cascode's vdsat
-and the folding node less the PMOS cascode's vdsat. That is 0.52 to 2.21 V at ss_hot, the narrowest corner,
-or 0.98 V below and 0.71 V above vcm. No swing was simulated.
+and the folding node less the PMOS cascode's vdsat. The simulated range, over which the differential gain
+with both outputs moved together stays at 60 dB or more, is 0.530 to 2.233 V at ss_hot, the narrowest corner,
+or 0.970 V below and 0.733 V above vcm (Output swing, below).
 
 Gain
 ----
@@ -166,10 +167,12 @@ it gives 26.28 uS x (2.131 || 1.359 Gohm) = 86.77 dB, against 86.70 dB from the 
 tests/test_ota.py::test_gain_by_hand_at_tt, within 1 dB). The PMOS side sets the gain, because the sources
 are short PMOS devices in strong inversion and the input device's drain shares the folding node.
 
-The ota bench drives the inputs through 1 F from an AC source about vcm, returns each output to the opposite
-input through 1 Tohm (a servo corner of 1.6e-13 Hz), loads each output with cload, and holds the output common
-mode with an ideal loop that moves cmfb about cmref. It reads the gain at 1 Hz. Figures from ``signoff run``
-at commit 3c50664, on the schematic, with the gain by hand from ``python -m figpump ota`` at the same commit:
+The ota bench drives the inputs through 1 F from an AC source about vcm, returns each input through 1 Tohm
+to vcm less half the differential output (a servo corner of 1.6e-13 Hz), loads each output with cload, and
+holds the output common mode with an ideal loop that moves cmfb about cmref. It reads the gain at 1 Hz.
+Figures from ``signoff run`` at commit 3c50664, whose servo returned each output to the opposite input (Output
+swing, below, gives the difference), on the schematic, with the gain by hand from ``python -m figpump ota`` at
+the same commit:
 
 ======= ============ ============= ============== ================
 Corner  gain_db (dB) ugf_mhz (MHz) supply_ua (uA) gain by hand (dB)
@@ -186,56 +189,165 @@ fs_hot  82.74        30.9          10.08          82.81
 ota_gain (at least 60 dB) is met at every corner on the schematic, worst 82.74 dB at fs_hot. The row stays
 pending until cp_ota is laid out, because signoff judges rows on the extracted cell.
 
+Output swing
+------------
+
+The ota bench also reads the differential gain with both outputs moved away from vcm. Its ideal common-mode
+loop holds the output common mode at a target that the bench steps, and its DC servo returns each input
+through 1 Tohm to vcm minus or plus half the differential output, so only the differential output is fed back
+and the inputs stay at vcm. At each level a one-point ac analysis at 1 Hz reads the gain.
+
+- gain_high_db and gain_low_db are the gain with both outputs at vcm + k vfs and vcm - k vfs (k = 0.5, so
+  0.4 V at vfs = 0.8 V), the largest excursion of one output that the benches drive.
+- headroom_high_mv and headroom_low_mv are the distances from vcm at which the gain falls to 60 dB, the
+  limit of ota_gain. The bench steps out from vcm towards each rail in 40 equal steps, then bisects 8 times
+  between the last level that holds and the first that does not. The last interval is under 0.18 mV at
+  every corner, and the bench prints its middle.
+- window_high_mv and window_low_mv are the common-mode window, 0.8 times the headroom less the excursion,
+  with our 20 % design margin.
+- balance_mv is cmfb - cmref at the balanced point, the replica's offset. The switched-capacitor CMFB passes
+  it to the output common mode with a gain of 1.
+
+The bench fails with an error line when the gain at vcm is under 60 dB, when it stays above 60 dB out to a
+rail, when its loop leaves the outputs more than 1 mV from the target at the excursion, or when a window is
+not positive. Figures from ``signoff sim`` on the work tree on top of commit c2d91cd, on the schematic of
+cp_ota (gains in dB, the rest in mV):
+
+======= ============ =========== ================ =============== ============== ============= ==========
+Corner  gain_high_db gain_low_db headroom_high_mv headroom_low_mv window_high_mv window_low_mv balance_mv
+======= ============ =========== ================ =============== ============== ============= ==========
+tt      85.18        86.68       1063             1229            530            663           -0.378
+ss_cold 86.06        87.71       1006             1131            485            585           -0.322
+ss_hot  80.08        83.65       733              970             267            456           -0.439
+ff_hot  82.63        84.56       1081             1302            545            722           -0.422
+sf_cold 85.11        86.66       1030             1144            504            595           -0.255
+fs_cold 85.39        86.68       1012             1143            489            595           -0.489
+fs_hot  79.71        82.90       752              987             281            470           -0.543
+======= ============ =========== ================ =============== ============== ============= ==========
+
+ota_gain_high and ota_gain_low (at least 60 dB) are met at every corner on the schematic, worst 79.71 dB
+above vcm at fs_hot, and stay pending with ota_gain. The headroom above vcm is the smaller at every corner,
+by 114 to 237 mV, most at the hot corners. At ss_hot, ff_hot and fs_hot the gain rises a little below vcm,
+where the PMOS side, which sets the gain, gains vds. A 10 mV sweep of the same one-point gain at ss_hot, in a
+scratch copy of the bench, falls steadily from 0.25 V outward on both sides. It is 6 dB down at 0.54 V above
+vcm, as design review R28 found with one output moved, and crosses 60 dB between 0.73 and 0.74 V above vcm
+and between 0.97 and 0.98 V below it.
+
+The servo of the Gain section returned each output to the opposite input, which loaded each output with
+1 Tohm against its own 0.8 Gohm at tt. With the present servo gain_db reads 0.006 to 0.007 dB higher at every
+corner, while ugf_mhz and supply_ua are unchanged to five digits and output_cm_mv moves by under 0.3 nV.
+The tests of tests/test_ota.py run the bench on a stand-in whose output resistance falls with the output
+level, to 60 dB at 700 mV above and 900 mV below vcm, and check every new figure against its hand value.
+
 Loop in phase 2
 ---------------
 
-The loop bench composes cp_ota, cp_caparray and the switch cells as in phase 2 (S5, S6 and S7 closed, S1 to
-S4 and the unselected S5 open, cload on each output), with a Tian probe at the OTA's own output ports (design
-review R1). Each side's Ci returns to the opposite input. The probe is driven in antiphase on the two sides,
-once with its voltage sources and once with its current sources, and Middlebrook's form of the result,
-T = (Tv Ti - 1)/(Tv + Ti + 2), gives the differential loop gain. A 1e12 H inductor across each Ci sets the
-virtual grounds at DC. A 1e14 ohm servo was tried first and let the virtual grounds fall by 1.4 V at fs_hot,
-where the open switches leak. The sweep starts at 10 Hz, above the inductor's resonance with Ci near 0.3 Hz.
+The loop bench composes cp_ota, cp_caparray, the switch cells and cp_cmfb as in phase 2 (S5, S6 and S7
+closed, S1 to S4 and the unselected S5 open, p2 high and p1 and rst low in cp_cmfb, cload on each output),
+with a Tian probe at the OTA's own output ports (design review R1). Each output carries the CMFB's held and
+refresh capacitors as in the integrator (design review R25), and cp_cmfb closes the common-mode loop
+(Common-mode loop, below). Each side's Ci returns to the opposite input. The probe is driven in antiphase on
+the two sides, once with its voltage sources and once with its current sources, and Middlebrook's form of the
+result, T = (Tv Ti - 1)/(Tv + Ti + 2), gives the differential loop gain. A 1e12 H inductor across each Ci sets
+the virtual grounds at DC. A 1e14 ohm servo was tried first and let the virtual grounds fall by 1.4 V at
+fs_hot, where the open switches leak. The sweep starts at 10 Hz, above the inductor's resonance with Ci near
+0.3 Hz.
 
 The DC loop gain is read at 30 Hz. Below a few hertz the simulator's gmin (1e-12 S across every junction of
-the open switches) shunts the virtual ground, and the loop's first pole is above 1 kHz. Figures from
-``signoff run`` at commit 63e17fc, with the schematic of cp_ota and the extracted array and switches:
+the open switches) shunts the virtual ground, and the loop's first pole is above 1 kHz. The figures below
+come from ``signoff sim`` of the loop bench, with the schematics of cp_ota and cp_cmfb and the extracted array
+and switches. The first three columns are the bench as committed at efe46db, with an ideal common-mode loop
+and no CMFB, and the last three are the work tree on top of efe46db, with cp_cmfb.
 
-======= ============ ============= ============
-Corner  loop_db (dB) ugf_mhz (MHz) pm_deg (deg)
-======= ============ ============= ============
-tt      79.41        12.2          87.6
-ss_cold 80.93        14.9          91.3
-ss_hot  76.38        9.1           88.4
-ff_hot  76.63        9.9           86.4
-sf_cold 79.66        15.3          88.1
-fs_cold 79.72        15.1          89.3
-fs_hot  75.39        9.3           87.6
-======= ============ ============= ============
+======= ======= ======= ====== ======= ======= ======
+\       without cp_cmfb        with cp_cmfb
+------- ---------------------- ----------------------
+Corner  loop_db ugf_mhz pm_deg loop_db ugf_mhz pm_deg
+======= ======= ======= ====== ======= ======= ======
+tt      79.36   11.85   87.59  79.33   7.60    88.46
+ss_cold 80.89   14.48   91.17  80.86   8.82    90.63
+ss_hot  76.35   8.81    88.41  76.31   5.44    89.17
+ff_hot  76.58   9.55    86.48  76.55   6.36    87.70
+sf_cold 79.62   14.84   88.09  79.59   9.50    88.70
+fs_cold 79.67   14.62   89.27  79.64   9.33    89.59
+fs_hot  75.34   9.02    87.63  75.31   5.78    88.64
+======= ======= ======= ====== ======= ======= ======
 
-phase_margin (at least 45 deg) is met at every corner, worst 86.4 deg at ff_hot. It stays pending for the
-same reason as ota_gain. The signoff run of commit 8ba467b, after the array was drawn again with vss strips
-(commit 15a138c), reads 86.48 deg at ff_hot and 87.59 to 91.17 deg at the other corners.
+The CMFB's capacitors (130 fF on each output in phase 2) take the unity-gain frequency down by 33 to 39 %.
+The margin rises by 0.3 to 1.2 deg at six corners and falls by 0.5 deg at ss_cold, and the loop gain at 30 Hz
+moves by under 0.04 dB. phase_margin (at least 45 deg) is met at every corner, worst 87.70 deg at ff_hot
+(86.48 deg without the CMFB). It stays pending for the same reason as ota_gain.
 
 At DC the loop gain is 7.3 dB below the OTA's gain, although the capacitors and switches alone give a
-feedback factor of 0.78 (-2.2 dB). The difference is the input pair's gate-drain overlap. At DC the folding node moves about 110
-times the input (the hand figure gm Z_fold, with Z_fold the source and input device in parallel with the PMOS
-cascode's source loaded by R_N), and that gain multiplies the overlap. The OTA's input capacitance is
-364 fF per side at 30 Hz and 49 fF at 1 MHz (tests/cases/ota_input.sp, tt). The feedback factor at DC is
-therefore 0.432, while near the loop's unity-gain frequency the folding node is held by the load and the
-factor returns to about 0.7. The overlap itself is not in the operating point's cgd, which reads under 1 aF.
+feedback factor of 0.78 (-2.2 dB). The difference is the input pair's gate-drain overlap. At DC the folding
+node moves about 110 times the input (the hand figure gm Z_fold, with Z_fold the source and input device in
+parallel with the PMOS cascode's source loaded by R_N), and that gain multiplies the overlap. The OTA's input
+capacitance is 364 fF per side at 30 Hz and 49 fF at 1 MHz (tests/cases/ota_input.sp, tt). The feedback
+factor at DC is therefore 0.432, while near the loop's unity-gain frequency the folding node is held by the
+load and the factor returns to about 0.7. The overlap itself is not in the operating point's cgd, which reads
+under 1 aF.
 
 The check of tests/test_ota.py::test_loop_gain_at_dc_is_ota_gain_times_beta runs everything on the schematics
 at tt. It takes Ci, Cs1 and Cs2 from the kit's MiM formula, the switches on the virtual ground from the
-switches bench (vg_ff) and the OTA's input capacitance at 30 Hz, and predicts 79.41 dB against the loop
-bench's 79.41 dB (within 1 dB). The capacitors alone would predict 83.8 dB. The array's own parasitics and the
-middle node are left out of that prediction, which is why it runs on the schematic array.
+switches bench (vg_ff) and the OTA's input capacitance at 30 Hz. With cp_cmfb among its cells it predicts
+79.47 dB against the loop bench's 79.38 dB (within 1 dB), in a run of the work tree on top of efe46db. The
+capacitors alone would predict 83.8 dB. The array's own parasitics and the middle node are left out of that
+prediction, which is why it runs on the schematic array.
 
-The phase margin itself is checked on a stand-in with ideal capacitors and switches and an amplifier of known
-gain and two known poles (tests/cases/loop_two_pole.spice, tests/test_loop.py). The bench reads 56.43 deg
-where the hand value is 56.43 deg, follows a second pole moved from 20 to 8 MHz by the same 17.6 deg, and
-reads 41.56 deg against 41.57 deg with a 20 kohm output resistance, the case that needs the current half of
-the probe.
+The phase margin itself is checked on a stand-in with ideal capacitors and switches, an amplifier of known
+gain and two known poles and a CMFB of ideal capacitors (tests/cases/loop_two_pole.spice, tests/test_loop.py).
+The bench reads 56.43 deg where the hand value is 56.43 deg, follows a second pole moved from 20 to 8 MHz by
+the same 17.6 deg, and reads 35.01 deg against 35.01 deg with a 20 kohm output resistance, the case that needs
+the current half of the probe.
+
+Common-mode loop
+~~~~~~~~~~~~~~~~
+
+A second Tian probe breaks the common-mode loop at the sinks' gates, between cp_cmfb's cmfb and the OTA's
+cmfb pin: a voltage source in series and a current source into the gates' side, driven one after the other.
+The common-mode loop gain is Middlebrook's form of the two results, as for the differential loop. The voltage
+half alone is not enough, because the sinks' gates (142 fF at tt) load the CMFB's 259 fF of held and refresh
+capacitors. Alone it reads 9.8 to 18.2 MHz and 121 to 133 deg over the corners.
+
+cmfb is held by capacitors alone. A 1e12 H inductor from the CMFB's side to a source of the bench gives it a
+DC level, cmref plus the output common mode less vcm, which is what the refresh capacitors leave on the held
+ones in steady operation. The outputs then sit at vcm plus the replica's offset, as in the integrator apart
+from the switches' charge. The inductor resonates with the 0.4 pF on cmfb near 0.25 Hz. cm_loop_db is read at
+300 Hz, where the phase is within 0.7 deg of zero at every corner. Near 3 Hz gmin on cmfb's junctions shunts
+the capacitors (at tt the 6.6 deg of phase lead at 30 Hz goes with gmin at 1e-15 S), and the first pole of the
+output common mode is at 15 to 43 kHz. The bench fails when either loop gain is negative at its low-frequency
+point, which 180 + phase would read as a margin above 180 deg.
+
+Figures from ``signoff sim`` on the work tree on top of efe46db, as in the table above:
+
+======= =============== ================ =============== =================
+Corner  cm_loop_db (dB) cm_ugf_mhz (MHz) cm_pm_deg (deg) output_cm_mv (mV)
+======= =============== ================ =============== =================
+tt      49.89           6.61             85.46           -0.38
+ss_cold 46.70           7.87             86.11           -0.40
+ss_hot  47.21           5.38             86.31           -0.44
+ff_hot  51.11           5.39             85.52           -0.42
+sf_cold 48.27           7.80             85.15           -0.25
+fs_cold 45.36           7.76             85.16           -0.52
+fs_hot  46.24           5.38             85.87           -0.54
+======= =============== ================ =============== =================
+
+cm_phase_margin (at least 45 deg) is met at every corner on the schematic, worst 85.15 deg at sf_cold, and
+stays pending with phase_margin.
+
+On the stand-in the common-mode path has a gain of 300 and poles at 20 kHz and 10 MHz, with 200 fF of held and
+refresh capacitors against 100 fF of gate. The bench reads 69.75 deg and 3.751 MHz against 69.77 deg and
+3.746 MHz by hand, where the voltage half alone would read 91 deg and 4.86 MHz. It reads 52.19 deg against
+52.19 deg with the second pole at 4 MHz, and 79.47 deg against 79.48 deg with four times the gate. A stand-in
+without cp_cmfb, with a cp_cmfb that lacks its cmfb pin, or with a common-mode loop below unity or of the
+wrong sense fails.
+
+A transient checks the margin on the cells. In the same phase-2 circuit at tt, on the schematics, 2 fC
+enters each virtual ground in 1 ns (tests/cases/loop_cm_step.spice). The output common mode rises by 9.7 mV
+and returns with a time constant of 19.2 ns, read from 30 % to 11 % of the peak, and undershoots by 0.008 %.
+On the same cells the probe reads 7.73 MHz and 84.9 deg, so one pole alone would give 20.6 ns and a second
+pole that sets that margin 18.5 ns. The test holds the time constant between 0.95 times the second figure and
+1.05 times the first, and the undershoot under 1 %, which a two-pole loop passes only above about 70 deg.
 
 Planted fault
 -------------
@@ -252,10 +364,13 @@ Not done
 --------
 
 - cp_ota has no layout, so every figure above is on its schematic.
-- The common-mode loop of the ota and loop benches is ideal. The switched-capacitor CMFB runs in the
-  integrator and its settle bench (doc/integrator_design.rst).
-- Mismatch and offset were not simulated, so the replica's match to the sinks is known only at the corners.
-- Noise and the output swing were not simulated. The swing above comes from the operating point. Slew in a
+- The common-mode loop of the ota bench is ideal. The loop bench closes it through cp_cmfb, and the integrator's
+  settle and cm benches run the switched-capacitor CMFB in its clocked form (doc/integrator_design.rst).
+- Of mismatch, only the replica's offset was simulated: 6.12 mV sigma over signoff's 40 samples of the ota
+  bench at tt (balance_mv), and the cm bench's forty copies at each corner (doc/cell_limits.rst, Common-mode
+  window). The gain and the swing were not run with mismatch apart from those samples.
+- Noise was not simulated. The swing is read with both outputs at the same level under the ota bench's
+  ideal common-mode loop, not with the outputs apart and not through the switched-capacitor CMFB. Slew in a
   transient is seen only through the settle bench's step.
 - The equation model's design point still takes 30 fF for the input pair's gate, where the cell has 49 fF per
   side at 1 MHz. The loop bench and the settle bench count the real figure.

@@ -193,8 +193,8 @@ def test_loop_gain_at_dc_is_ota_gain_times_beta(root, record, cases, tt_gain, tm
     c_in = spice.run(text, tmp_path / "input", "input", expect=["input_ff"])["input_ff"][0] * 1e-15
     vg = spice.run(bench_deck(root, "switches.sp", switches), tmp_path / "switches", "switches",
                    expect=["vg_ff"])["vg_ff"][0] * 1e-15
-    loop = spice.run(bench_deck(root, "loop.sp", [cells / "cp_ota.spice", cells / "cp_caparray.spice", *switches]),
-                     tmp_path / "loop", "loop", expect=["loop_db"])["loop_db"][0]
+    composed = [cells / "cp_ota.spice", cells / "cp_caparray.spice", cells / "cp_cmfb.spice", *switches]
+    loop = spice.run(bench_deck(root, "loop.sp", composed), tmp_path / "loop", "loop", expect=["loop_db"])["loop_db"][0]
 
     unit = kit.mim_unit(record.capacitor.unit_w_um, record.capacitor.unit_l_um)
     ci, cs1, cs2 = (unit * count for count in (record.capacitor.ci_units, record.capacitor.cs1_units,

@@ -1,6 +1,6 @@
-* stand-in for cp_ota, cp_caparray and the five switch cells with ideal parts, for the loop bench's own test:
-* an amplifier of known gain, two known poles and a known output resistance, so the loop gain is known in
-* closed form
+* stand-in for cp_ota, cp_caparray, cp_cmfb and the five switch cells with ideal parts, for the loop bench's own
+* test: an amplifier of known gain, two known poles and a known output resistance, and a common-mode path of
+* known gain and two known poles, so both loop gains are known in closed form
 .subckt cp_caparray s1top_p s1bot_p s2top_p s2bot_p itop_p ibot_p s1top_n s1bot_n s2top_n s2bot_n itop_n ibot_n vss
 cs1p s1top_p s1bot_p 180f
 cs2p s2top_p s2bot_p 180f
@@ -32,14 +32,44 @@ x1 a b ck vdd vss ideal
 x1 a b ck vdd vss ideal
 .ends cp_switch_summing
 
+* COMMON-MODE FEEDBACK
+* held and refresh capacitors of 50 fF from each output to cmfb, the refresh ones only while p2 is high, and
+* cmfb tied to bias while rst is high
+.subckt cp_cmfb outp outn cmfb bias vcm p1 p1b p2 p2b rst rstb vdd vss
+cheldp outp cmfb 50f
+cheldn outn cmfb 50f
+crefreshp rtop_p rbot_p 50f
+crefreshn rtop_n rbot_n 50f
+xcmfb_p rtop_p cmfb p2 vdd vss ideal
+xout_p rbot_p outp p2 vdd vss ideal
+xcmfb_n rtop_n cmfb p2 vdd vss ideal
+xout_n rbot_n outn p2 vdd vss ideal
+xbias_p rtop_p bias p1 vdd vss ideal
+xvcm_p rbot_p vcm p1 vdd vss ideal
+xbias_n rtop_n bias p1 vdd vss ideal
+xvcm_n rbot_n vcm p1 vdd vss ideal
+xreset cmfb bias rst vdd vss ideal
+.ends cp_cmfb
+
 * OTA
-* cmfb is left open because the output common mode is the buffered mid-supply node.
-.subckt cp_ota inp inn outp outn cmfb cmref vcm ibias vdd vss a0=1000 p1=20k p2=20meg rout=1m
+.subckt cp_ota inp inn outp outn cmfb cmref vcm ibias vdd vss a0=1000 p1=20k p2=20meg rout=1m acm=300 pc1=20k
++ pc2=10meg cgate=100f
 rbias ibias vss 100k
 rcmref cmref vss 100k
 rtop vdd mid 1meg
 rbottom mid vss 1meg
-ecm cm vss mid vss 1
+
+* COMMON MODE
+* The output common mode moves by -acm (cmfb - cmref) through two poles, and cgate stands for the sinks' gates.
+cgate cmfb vss {cgate}
+ecmin xc1 vss cmref cmfb 1
+rc1 xc1 yc1 1k
+cc1 yc1 vss {1/(2*3.141592653589793*1k*pc1)}
+ecmbuffer xc2 vss yc1 vss 1
+rc2 xc2 yc2 1k
+cc2 yc2 vss {1/(2*3.141592653589793*1k*pc2)}
+emid midbuffer vss mid vss 1
+ecm cm midbuffer yc2 vss {acm}
 
 * POLES
 ein x1 vss inp inn 1

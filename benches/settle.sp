@@ -1,18 +1,22 @@
-* settling error of a full-scale step of cp_integrator, and its supply current over the measured period
+* settling of the full-scale step of cp_integrator in both DAC senses, and its supply current
 .param vfs=0.8 vcm={vdd/2} cload=100f period={1/1.024meg} half={period/2}
-* two reset periods, then the measured one; extra lengthens its phase 2 in the second run
+* two reset periods, then the measured one; extra lengthens its phase 2 in the settled run
 .param measured={2*period} release={measured+200n} extra=0
-.csparam vfs={vfs} period={period} half={half} measured={measured} release={release}
+* dhigh=0 steps the input at +vfs with d low, dhigh=1 the input at -vfs with d high
+.param dhigh=0
+* The common-mode window comes from the ota bench of the same corner, so it has no default here.
+.csparam vfs={vfs} period={period} half={half} measured={measured} release={release} vdd={vdd} vcm={vcm}
+.csparam window_high_mv={window_high_mv} window_low_mv={window_low_mv}
 
 * SUPPLIES AND LEVELS
 vvdd vdd 0 {vdd}
 vvcm vcm 0 {vcm}
-vinp inp 0 {vcm + vfs/2}
-vinn inn 0 {vcm - vfs/2}
+vinp inp 0 {vcm + (0.5 - dhigh)*vfs}
+vinn inn 0 {vcm - (0.5 - dhigh)*vfs}
 vrefp refp 0 {vcm + vfs}
 vrefn refn 0 {vcm - vfs}
-* d low: the input at +vfs against the opposite reference
-vd d 0 0
+* either input against the opposite reference
+vd d 0 {dhigh*vdd}
 iibias vdd ibias 1u
 
 * CLOCKS
@@ -52,64 +56,106 @@ cln outn 0 {cload}
 
 .control
 set num_threads=1
+
+* WINDOW LIMITS
+* positive, and short of the rails
+let high_ceiling = 1e3*(vdd - vcm)
+let low_ceiling = 1e3*vcm
+if window_high_mv <= 0 | window_high_mv >= high_ceiling
+  echo "error: settle: window_high_mv = $&window_high_mv is not between 0 and $&high_ceiling mV"
+  quit 1
+end
+if window_low_mv <= 0 | window_low_mv >= low_ceiling
+  echo "error: settle: window_low_mv = $&window_low_mv is not between 0 and $&low_ceiling mV"
+  quit 1
+end
+
+* TIMES
 let start = measured + half + 4n
 let end = measured + period - 5n
 let stop = release + period + 1n
-set start = "$&start" end = "$&end" stop = "$&stop"
-* Both runs take the same step, because the error is a difference of two runs: with the default gmin and
-* reltol, 0.1 ns in one run and 0.5 ns in the other read four times what equal steps read.
-tran 0.5n $stop
-
-* FIRST MEASURED EDGE
-* 1 ns before p2 rises; a common mode more than 5 mV from vcm means that the CMFB has not settled
-meas tran p_start find v(outp) at=$start
-meas tran n_start find v(outn) at=$start
-meas tran vcm_start find v(vcm) at=$start
-let cm_mv = 1e3*((p_start + n_start)/2 - vcm_start)
-if abs(cm_mv) > 5
-  echo "error: settle: the output common mode is $&cm_mv mV from vcm at the first measured edge, more than 5 mV"
-  quit 1
-end
-let step_start = p_start - n_start
-
-* SUPPLY CURRENT
-* over one period from the release of rst
 let to = release + period
-meas tran idd avg i(vvdd) from=$&release to=$&to
-let idd_ua = -1e6*idd
-
-* END OF THE WINDOW
-meas tran p_end find v(outp) at=$end
-meas tran n_end find v(outn) at=$end
-let step = p_end - n_end - step_start
-* The next run starts a new plot, so what it needs of this one is kept as strings. A string holds six
-* digits, so the step is kept as its distance from vfs, which leaves nanovolts.
-let short = step - vfs
-set short = "$&short" step_start = "$&step_start" cm_mv = "$&cm_mv" idd_ua = "$&idd_ua"
-
-* SETTLED VALUE
-* the same step with a 10 us phase 2
 let extra = 10u - (half - 10n)
-let long_end = measured + period - 5n + extra
+let long_end = end + extra
 let long_stop = long_end + 2n
 let least = vfs/2
-set extra = "$&extra" long_end = "$&long_end" long_stop = "$&long_stop" least = "$&least" full = "$&vfs"
-alterparam extra = $extra
-reset
-tran 0.5n $long_stop
-meas tran p_long find v(outp) at=$long_end
-meas tran n_long find v(outn) at=$long_end
-let settled = p_long - n_long - $step_start
-* a full-scale step is 2 k vfs, vfs at k = 0.5; under half of it the integrator has not integrated at all
-if abs(settled) < $least
-  echo "error: settle: the settled step is $&settled V, less than half of a full-scale step"
-  quit 1
-end
-let error_pct = 100*abs($short - (settled - $full))/abs(settled)
+let threshold = vdd/2
+set start = "$&start" end = "$&end" stop = "$&stop" to = "$&to" extra = "$&extra"
+set long_end = "$&long_end" long_stop = "$&long_stop" least = "$&least" threshold = "$&threshold"
+set window_high = "$&window_high_mv" window_low = "$&window_low_mv" full = "$&vfs" release = "$&release"
 
-echo "error_pct = $&error_pct"
-echo "idd_ua = $idd_ua"
-echo "step_v = $&settled"
-echo "output_cm_mv = $cm_mv"
+foreach dhigh 0 1
+  if $dhigh = 1
+    set full = "-$full"
+    alterparam dhigh = 1
+    alterparam extra = 0
+    reset
+  end
+
+  * Both runs of a step take the same time step, because the error is a difference of two runs: with the
+  * default gmin and reltol, 0.1 ns in one run and 0.5 ns in the other read four times what equal steps read.
+  tran 0.5n $stop
+
+  * FIRST MEASURED EDGE
+  * 1 ns before p2 rises; a common mode outside the window means that the outputs leave the gain range
+  meas tran p_start find v(outp) at=$start
+  meas tran n_start find v(outn) at=$start
+  meas tran vcm_start find v(vcm) at=$start
+  let cm_mv = 1e3*((p_start + n_start)/2 - vcm_start)
+  if cm_mv > $window_high | cm_mv < -$window_low
+    echo "error: settle: the output common mode is $&cm_mv mV from vcm at the first measured edge, outside the window of +$window_high/-$window_low mV"
+    quit 1
+  end
+  let step_start = p_start - n_start
+
+  * SUPPLY CURRENT
+  * over one period from the release of rst
+  meas tran idd avg i(vvdd) from=$release to=$to
+  let idd_ua = -1e6*idd
+
+  * END OF THE WINDOW
+  meas tran p_end find v(outp) at=$end
+  meas tran n_end find v(outn) at=$end
+  let step = p_end - n_end - step_start
+  * The next run starts a new plot, so what it needs of this one is kept as strings. A string holds six
+  * digits, so the step is kept as its distance from the full-scale step, which leaves nanovolts.
+  let short = step - ($full)
+  set short = "$&short" step_start = "$&step_start" cm_mv = "$&cm_mv" idd_ua = "$&idd_ua"
+
+  * SETTLED VALUE
+  * the same step with a 10 us phase 2
+  alterparam extra = $extra
+  reset
+  tran 0.5n $long_stop
+  meas tran p_long find v(outp) at=$long_end
+  meas tran n_long find v(outn) at=$long_end
+  let settled = p_long - n_long - $step_start
+  * a full-scale step is 2 k vfs, vfs at k = 0.5; under half of it the integrator has not integrated at all
+  if abs(settled) < $least
+    echo "error: settle: the settled step is $&settled V, less than half of a full-scale step"
+    quit 1
+  end
+  let error_pct = 100*abs($short - (settled - ($full)))/abs(settled)
+  * k of the step from its settled value, positive when the DAC subtracts in the right sense
+  let step_k = settled/(2*($full))
+
+  * TIME TO 0.1 %
+  * This run is the window run up to the window's end, and goes on settling to the settled value.
+  meas tran p_edge find v(outp) at=$start
+  meas tran n_edge find v(outn) at=$start
+  let error_v = abs(v(outp) - v(outn) - (p_edge - n_edge) - settled)
+  let band = 1e-3*abs(settled)
+  * The error is read up to the settled sample only, because the falling edge of p2 kicks the outputs after it.
+  meas tran p2d_rises when v(p2d)=$threshold rise=1 from=$start
+  meas tran under when error_v=band fall=last from=$start to=$long_end
+  let settle_ns = 1e9*(under - p2d_rises)
+
+  echo "error_pct = $&error_pct"
+  echo "settle_ns = $&settle_ns"
+  echo "idd_ua = $idd_ua"
+  echo "step_v = $&settled"
+  echo "step_k = $&step_k"
+  echo "output_cm_mv = $cm_mv"
+end
 .endc
 .end

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import behavioural, equations, kit, model, netlist, noise, ota, sizing, spec, spice, trace
+from . import behavioural, cm, equations, kit, model, netlist, noise, ota, settle, sizing, spec, spice, trace
 
 
 def build_parser():
@@ -26,6 +26,13 @@ def build_parser():
     amplifier = commands.add_parser("ota", help="operating point of cp_ota at corners of the locked limits, "
                                               "with its gain by hand")
     ota.add_arguments(amplifier)
+
+    commands.add_parser("cm", help="signoff bench: the output common mode over many periods, in the corner's "
+                                   "window (reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR)")
+
+    commands.add_parser("settle", help="signoff bench: the settling of both full-scale steps, guarded by the "
+                                       "corner's common-mode window (reads SIGNOFF_HEADER, SIGNOFF_NETLIST and "
+                                       "SIGNOFF_DIR)")
     return parser
 
 
@@ -40,6 +47,10 @@ def main(argv=None):
             return behavioural.run(arguments)
         elif arguments.command == "ota":
             ota.run(arguments)
+        elif arguments.command == "cm":
+            return cm.main()
+        elif arguments.command == "settle":
+            return settle.main()
     except (sizing.SizingError, spec.SpecError, equations.ModelError, behavioural.BenchError, noise.NoiseError,
             spice.SpiceError, kit.KitError, ota.OtaError, trace.TraceError) as error:
         print(f"figpump: {error}", file=sys.stderr)

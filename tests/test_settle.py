@@ -1,23 +1,26 @@
-"""The settle bench on a single-pole stand-in, against the settling error by hand."""
+"""The settle bench on a single-pole stand-in, against the settling error and time by hand."""
 
 import math
 import re
 import subprocess
+import sys
 
 import pytest
 
-from figpump import spice
+from figpump import settle as settle_command, spice, window
 from conftest import CASES, ROOT, bench_with, require_tool
 
 pytestmark = pytest.mark.ngspice
 
-FIGURES = ["error_pct", "idd_ua", "step_v", "output_cm_mv"]
+FIGURES = ["error_pct", "settle_ns", "idd_ua", "step_v", "step_k", "output_cm_mv"]
+LOW, HIGH = 0, 1    # the d-low step is printed first
 
 # STAND-IN
 # the values of tests/cases/settle_single_pole.spice
 TAU, TARGET, SUPPLY_UA = 65e-9, 0.8, 7
 PERIOD = 1 / 1.024e6
 HALF = PERIOD / 2
+WINDOW_MV = {"window_high_mv": 5, "window_low_mv": 5}
 
 
 def stand_in(folder, old, new):
@@ -28,16 +31,28 @@ def stand_in(folder, old, new):
     return path
 
 
-def settle(case, folder):
+def deck(case, parameters=WINDOW_MV):
+    text = bench_with(ROOT, "settle.sp", case)
+    lines = "".join(f".param {name}={value}\n" for name, value in parameters.items())
+    return text.replace("\n", f"\n{lines}", 1)
+
+
+def settle(case, folder, parameters=WINDOW_MV):
     require_tool("ngspice")
-    return spice.run(bench_with(ROOT, "settle.sp", case), folder, "settle", expect=FIGURES)
+    return spice.run(deck(case, parameters), folder, "settle", expect=FIGURES)
 
 
 def error_by_hand(tau=TAU):
     """Error in percent of the step at the end of the window, which opens when p2d crosses vdd/2 half-way up its
     1 ns edge at half + 7.5 ns and closes at the bench's sample at period - 5 ns."""
-    window = (PERIOD - 5e-9) - (HALF + 7.5e-9)
-    return 100 * math.exp(-window / tau)
+    window_s = (PERIOD - 5e-9) - (HALF + 7.5e-9)
+    return 100 * math.exp(-window_s / tau)
+
+
+def settle_ns_by_hand(tau=TAU):
+    """The stand-in's switch closes when p2d crosses vdd/2, the instant that the bench counts from, so the error
+    falls under 0.1 % after tau ln(1000)."""
+    return 1e9 * tau * math.log(1000)
 
 
 @pytest.fixture(scope="module")
@@ -48,20 +63,79 @@ def nominal(tmp_path_factory):
 # SINGLE POLE
 def test_error_of_single_pole(nominal):
     assert error_by_hand() == pytest.approx(0.066, rel=0.01)
-    assert nominal["error_pct"][0] == pytest.approx(error_by_hand(), rel=0.1)
-    assert nominal["step_v"][0] == pytest.approx(TARGET, rel=1e-4)
-    assert nominal["output_cm_mv"][0] == pytest.approx(0, abs=1e-3)
+    assert nominal["error_pct"][LOW] == pytest.approx(error_by_hand(), rel=0.1)
+    assert nominal["step_v"][LOW] == pytest.approx(TARGET, rel=1e-4)
+    assert nominal["output_cm_mv"][LOW] == pytest.approx(0, abs=1e-3)
+
+
+def test_settle_time_of_single_pole(nominal):
+    # 449.0 ns; 0.1 ns is a fifth of the half edge that a crossing read at the foot of p2d would add
+    assert settle_ns_by_hand() == pytest.approx(449.0, abs=0.05)
+    assert nominal["settle_ns"][LOW] == pytest.approx(settle_ns_by_hand(), abs=0.1)
+
+
+def test_both_steps_printed(nominal):
+    assert all(len(nominal[name]) == 2 for name in FIGURES)
+    assert nominal["step_v"][HIGH] == pytest.approx(-TARGET, rel=1e-4)
+    assert nominal["error_pct"][HIGH] == pytest.approx(error_by_hand(), rel=0.1)
+    assert nominal["settle_ns"][HIGH] == pytest.approx(settle_ns_by_hand(), abs=0.1)
+
+
+def test_coefficient_of_each_step(nominal):
+    # the stand-in's k of 0.5 in both senses, from 0.8 V on a full scale of 0.8 V
+    assert nominal["step_k"] == [pytest.approx(0.5, rel=1e-4)] * 2
+
+
+def test_weak_reference_in_one_sense(tmp_path):
+    # With the DAC level halved when d is high, the d-high step is 0.5 (0.4 + 0.8) = 0.6 V and its k 0.375,
+    # while the d-low step keeps 0.5.
+    old = "0.5*v(refp,refn)*(1 - 2*u(v(d,vss) - v(vdd,vss)/2))"
+    new = "0.5*v(refp,refn)*(1 - 1.5*u(v(d,vss) - v(vdd,vss)/2))"
+    bench = settle(stand_in(tmp_path, old, new), tmp_path / "run")
+    assert bench["step_k"][LOW] == pytest.approx(0.5, rel=1e-4)
+    assert bench["step_k"][HIGH] == pytest.approx(0.375, rel=1e-4)
 
 
 def test_supply_current(nominal):
-    # the stand-in's own 7 uA and the bench's 1 uA bias
-    assert nominal["idd_ua"][0] == pytest.approx(SUPPLY_UA + 1, rel=1e-3)
+    # the stand-in's own 7 uA and the bench's 1 uA bias, in either step
+    assert nominal["idd_ua"] == [pytest.approx(SUPPLY_UA + 1, rel=1e-3)] * 2
 
 
 def test_error_follows_time_constant(tmp_path):
     # at twice the time constant the error by hand is 2.6 %, forty times the nominal one
     bench = settle(stand_in(tmp_path, "tau=65n", "tau=130n"), tmp_path / "run")
-    assert bench["error_pct"][0] == pytest.approx(error_by_hand(130e-9), rel=0.1)
+    assert bench["error_pct"][LOW] == pytest.approx(error_by_hand(130e-9), rel=0.1)
+    assert bench["settle_ns"][LOW] == pytest.approx(settle_ns_by_hand(130e-9), abs=0.1)
+
+
+def test_high_step_read_on_its_own(tmp_path):
+    # With d high a second resistor joins the charging path, so that step alone takes twice the time constant
+    # and settles after the window's end, which the settled run still reads.
+    case = stand_in(tmp_path, "rcharge charge x {tau/1p}\n",
+                    "rcharge charge mid {tau/1p}\nrslow mid x {tau/1p}\nsslow mid x vdd d clocked\n")
+    bench = settle(case, tmp_path / "run")
+    assert bench["error_pct"][LOW] == pytest.approx(error_by_hand(), rel=0.1)
+    assert bench["settle_ns"][LOW] == pytest.approx(settle_ns_by_hand(), abs=0.1)
+    assert bench["error_pct"][HIGH] == pytest.approx(error_by_hand(2 * TAU), rel=0.1)
+    assert bench["settle_ns"][HIGH] == pytest.approx(settle_ns_by_hand(2 * TAU), abs=0.2)
+    assert bench["step_v"][HIGH] == pytest.approx(-TARGET, rel=1e-4)
+
+
+def test_settle_time_is_the_last_fall(tmp_path):
+    # 4 fC into the 1 pF state 460 ns after the edge, when the error is already under 0.1 %, lifts it above
+    # again, and the time must be read where it last falls
+    kick_ns, kick_v = 460, 4e-3
+    at = (2 * PERIOD + HALF) * 1e9 + 7.5 + kick_ns
+    kick = f"ikick vss x pwl(0 0 {at:.3f}n 0 {at + 0.01:.3f}n 4u {at + 1:.3f}n 4u {at + 1.01:.3f}n 0)\n"
+    case = stand_in(tmp_path, "* SUPPLY AND BIAS\n", kick + "\n* SUPPLY AND BIAS\n")
+    bench = settle(case, tmp_path / "run")
+
+    # the kick adds to the d-high step's error and takes from the d-low one's, which it overshoots
+    residual = TARGET * math.exp(-kick_ns * 1e-9 / TAU)
+    by_hand = [kick_ns + 0.5 + TAU * 1e9 * math.log((kick_v + sign * residual) / (1e-3 * TARGET))
+               for sign in (-1, 1)]
+    assert by_hand == [pytest.approx(553.1, abs=0.1), pytest.approx(575.3, abs=0.1)]
+    assert bench["settle_ns"] == [pytest.approx(value, abs=0.5) for value in by_hand]
 
 
 def test_swapped_clock_edge(tmp_path):
@@ -71,25 +145,57 @@ def test_swapped_clock_edge(tmp_path):
         settle(stand_in(tmp_path, "target charge p2d", "target charge p1d"), tmp_path / "run")
 
 
-# COMMON-MODE GUARD
-@pytest.mark.parametrize("cm_mv", [4, 4.5, -4.5])
-def test_common_mode_within_guard(tmp_path, cm_mv):
-    bench = settle(stand_in(tmp_path, "cm=0", f"cm={cm_mv}m"), tmp_path / "run")
-    assert bench["output_cm_mv"][0] == pytest.approx(cm_mv, abs=1e-3)
-    assert bench["error_pct"][0] == pytest.approx(error_by_hand(), rel=0.1)
+def test_swapped_dac_sense(tmp_path):
+    # with the sense of d reversed the DAC cancels the input in the d-low step, which then has no step
+    case = stand_in(tmp_path, "(1 - 2*u(v(d,vss) - v(vdd,vss)/2))", "(2*u(v(d,vss) - v(vdd,vss)/2) - 1)")
+    with pytest.raises(spice.SpiceError, match="error: settle: the settled step is .* less than half"):
+        settle(case, tmp_path / "run")
 
 
-@pytest.mark.parametrize("cm_mv", [10, -10, 5.5])
-def test_common_mode_outside_guard(tmp_path, cm_mv):
+# COMMON-MODE WINDOW
+# an unequal window in both orders, so that a swap of its sides fails
+@pytest.mark.parametrize("high, low, cm_mv", [(6, 4, 5.9), (6, 4, -3.9), (4, 6, 3.9), (4, 6, -5.9)])
+def test_common_mode_inside_window(tmp_path, high, low, cm_mv):
+    bench = settle(stand_in(tmp_path, "cm=0", f"cm={cm_mv}m"), tmp_path / "run",
+                   {"window_high_mv": high, "window_low_mv": low})
+    assert bench["output_cm_mv"] == [pytest.approx(cm_mv, abs=1e-3)] * 2
+    assert bench["error_pct"][LOW] == pytest.approx(error_by_hand(), rel=0.1)
+
+
+@pytest.mark.parametrize("high, low, cm_mv", [(6, 4, 6.1), (6, 4, -4.1), (4, 6, 4.1), (4, 6, -6.1)])
+def test_common_mode_outside_window(tmp_path, high, low, cm_mv):
     folder = tmp_path / "run"
     with pytest.raises(spice.SpiceError, match="error: settle: the output common mode is") as failure:
-        settle(stand_in(tmp_path, "cm=0", f"cm={cm_mv}m"), folder)
-    printed = re.search(r"common mode is (\S+) mV", str(failure.value)).group(1)
-    assert float(printed) == pytest.approx(cm_mv, abs=1e-3)
+        settle(stand_in(tmp_path, "cm=0", f"cm={cm_mv}m"), folder, {"window_high_mv": high, "window_low_mv": low})
+    printed = re.search(r"common mode is (\S+) mV .* window of \+(\S+)/-(\S+) mV", str(failure.value))
+    assert [float(value) for value in printed.groups()] == [pytest.approx(cm_mv, abs=1e-3), high, low]
 
     # spice.run raises on the printed line alone, so the exit status is checked on the deck it left
     rerun = subprocess.run(["ngspice", "-b", "settle.sp"], cwd=folder, capture_output=True, text=True)
     assert rerun.returncode != 0
+
+
+@pytest.mark.parametrize("left_out", ["window_high_mv", "window_low_mv"])
+def test_missing_window_fails(tmp_path, left_out):
+    parameters = {name: value for name, value in WINDOW_MV.items() if name != left_out}
+    with pytest.raises(spice.SpiceError, match="ngspice failed"):
+        settle(CASES / "settle_single_pole.spice", tmp_path, parameters)
+    assert f"Undefined parameter [{left_out}]" in (tmp_path / "settle.log").read_text()
+
+
+@pytest.mark.parametrize("name", ["window_high_mv", "window_low_mv"])
+@pytest.mark.parametrize("value", [0, -1, 1650, "garbled"])
+def test_window_out_of_range_fails(tmp_path, name, value):
+    # the ceiling is the rail, vcm = 1.65 V from either at vdd = 3.3 V
+    with pytest.raises(spice.SpiceError, match="ngspice failed"):
+        settle(CASES / "settle_single_pole.spice", tmp_path, {**WINDOW_MV, name: value})
+    log = (tmp_path / "settle.log").read_text()
+    assert f"error: settle: {name} = " in log or "Undefined parameter [garbled]" in log
+
+
+def test_window_just_inside_rail(tmp_path):
+    bench = settle(CASES / "settle_single_pole.spice", tmp_path, {"window_high_mv": 1649, "window_low_mv": 1649})
+    assert bench["error_pct"][LOW] == pytest.approx(error_by_hand(), rel=0.1)
 
 
 # NO CELL
@@ -97,3 +203,59 @@ def test_missing_cell_fails(tmp_path):
     case = stand_in(tmp_path, ".subckt cp_integrator ", ".subckt cp_integrator_renamed ")
     with pytest.raises(spice.SpiceError, match="unknown subckt"):
         settle(case, tmp_path / "run")
+
+
+# SETTLE COMMAND
+def signoff_environment(folder, netlist):
+    header = folder / "header.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=3.3\n")
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
+            "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27", "SIGNOFF_SEED": "",
+            "SIGNOFF_CLOAD": "1e-13", "SIGNOFF_VFS": "0.8"}
+
+
+def fake_window(high, low):
+    """The ota bench needs the real cells, so the command's test gives it a window of its own."""
+    def corner_window(inputs, folder):
+        return window.Window(gain_high_db=70, gain_low_db=70, headroom_high_mv=500, headroom_low_mv=500,
+                             window_high_mv=high, window_low_mv=low, balance_mv=0)
+    return corner_window
+
+
+def test_command_on_stand_in(tmp_path, monkeypatch, capsys):
+    require_tool("ngspice")
+    monkeypatch.setattr(window, "corner_window", fake_window(6.5, 4.25))
+    environment = signoff_environment(tmp_path, CASES / "settle_single_pole.spice")
+
+    assert settle_command.main(environment) == 0
+    printed = spice.parse_figures(capsys.readouterr().out)
+    assert sorted(printed) == sorted(FIGURES + ["window_high_mv", "window_low_mv"])
+    assert printed["error_pct"] == [pytest.approx(error_by_hand(), rel=0.1)] * 2
+    assert printed["settle_ns"] == [pytest.approx(settle_ns_by_hand(), abs=0.1)] * 2
+    assert printed["step_v"] == [pytest.approx(TARGET, rel=1e-4), pytest.approx(-TARGET, rel=1e-4)]
+    assert printed["window_high_mv"] == [6.5] and printed["window_low_mv"] == [4.25]
+    composed = (tmp_path / "settle" / "settle.sp").read_text()
+    assert ".param window_high_mv=6.5\n.param window_low_mv=4.25\n" in composed
+
+
+def test_command_stopped_by_window(tmp_path, monkeypatch, capsys):
+    require_tool("ngspice")
+    monkeypatch.setattr(window, "corner_window", fake_window(2, 5))
+    case = stand_in(tmp_path, "cm=0", "cm=2.5m")
+
+    assert settle_command.main(signoff_environment(tmp_path, case)) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert len(output.err.splitlines()) == 1
+    assert "the output common mode is 2.5 mV from vcm" in output.err
+
+
+def test_command_without_netlist_fails(tmp_path):
+    environment = signoff_environment(tmp_path, CASES / "settle_single_pole.spice")
+    del environment["SIGNOFF_NETLIST"]
+    result = subprocess.run([sys.executable, "-m", "figpump", "settle"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1
+    assert "SIGNOFF_NETLIST" in result.stderr

@@ -4,7 +4,7 @@
 * zero and the bit pattern is not a plain alternation
 .param vin={0.13*vfs}
 * rst through two periods and 200 ns into the third; the loop converges, then vcm steps
-.param release={2*period+200n} settled=16 after=8 dvcm=20m
+.param release={2*period+200n} settled=16 after=6 dvcm=20m
 .param step_at={2*period + settled*period + 1n}
 .csparam period={period} half={half} release={release} settled={settled} after={after} step_at={step_at} dvcm={dvcm}
 

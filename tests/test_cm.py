@@ -13,7 +13,7 @@ from figpump import cm, spice, window
 # the values of tests/cases/cm_stand_in.spice and of benches/cm.sp
 K, CM_MV, GATE_MV = 0.5, 7.0, -0.4
 VFS, VIN = 0.8, 0.13 * 0.8
-SETTLED, AFTER, STEP_MV = 16, 8, 20.0
+SETTLED, AFTER, STEP_MV = 16, 6, 20.0
 
 
 def printed(p1=None, p2=None, gate=None, **singles):
@@ -98,7 +98,7 @@ def test_step_period_out_of_range_fails(step_period):
 
 
 def test_step_period_at_its_ceiling_passes():
-    assert cm.parse_run(printed(step_period=SETTLED + AFTER - cm.FIT_PERIODS)).step_period == 18
+    assert cm.parse_run(printed(step_period=SETTLED + AFTER - cm.FIT_PERIODS)).step_period == SETTLED
 
 
 @pytest.mark.parametrize("step", [0.99, 100.01, -100.01])
@@ -108,8 +108,8 @@ def test_step_of_vcm_out_of_range_fails(step):
 
 
 def test_unequal_counts_of_periods_fail():
-    with pytest.raises(cm.CmError, match="have 24, 23, 24 values"):
-        cm.parse_run(printed(p2=[2.0] * 23))
+    with pytest.raises(cm.CmError, match="have 22, 21, 22 values"):
+        cm.parse_run(printed(p2=[2.0] * 21))
 
 
 def test_single_figure_printed_twice_fails():
@@ -286,3 +286,39 @@ def test_spread_of_the_copies_against_signoff_samples(root, tmp_path):
     inputs = window.Inputs(header, root / "cells/cp_ota.spice", run, {})
     copies = cm.replica_spread(inputs, run / "spread")
     assert 2 / 3 < copies / statistics.stdev(samples) < 3 / 2
+
+
+# COMMAND
+def command_environment(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "cm_stand_in.spice").read_text() + (CASES / "ota_swing.spice").read_text())
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=3.3\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(run),
+            "SIGNOFF_CORNER": "tt", "SIGNOFF_CLOAD": "1e-13", "SIGNOFF_VFS": "0.8"}
+
+
+@pytest.mark.ngspice
+def test_command_on_stand_ins(tmp_path, capsys):
+    require_tool("ngspice")
+    assert cm.main(command_environment(tmp_path)) == 0
+    result = spice.parse_figures(capsys.readouterr().out)
+    ends1, ends2, high, low = model()
+    # the swing stand-in reaches 60 dB at 700 mV above and 900 mV below vcm and has no mismatch
+    assert result["spread_mv"] == [0.0]
+    assert result["window_high_mv"][0] == pytest.approx(240, abs=2)
+    assert result["headroom_margin_high_mv"][0] == pytest.approx(700 - high, abs=2)
+    assert result["headroom_margin_low_mv"][0] == pytest.approx(900 + low, abs=2)
+    assert result["window_margin_high_mv"][0] == pytest.approx(240 - max(ends1[SETTLED - 1], ends2[SETTLED - 1]),
+                                                               abs=2)
+    assert result["ratio"][0] == pytest.approx(2 / 3, abs=0.002)
+
+
+def test_command_without_netlist_fails_in_one_line(tmp_path, capsys):
+    environment = command_environment(tmp_path)
+    del environment["SIGNOFF_NETLIST"]
+    assert cm.main(environment) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "SIGNOFF_NETLIST is not set" in error

@@ -46,6 +46,12 @@ Cs1 against Cs2                           0.05 %
 reserve                                   0.15 %
 ========================================= ======
 
+The coefficient row is measured on the full-scale step with d low. Row step_coefficient applies the same
+limits, 0.475 to 0.525, to k of each of the settle bench's two steps, the d-low step and the d-high step
+(input at -vfs), each from its settled value. A reference switch that fails in one sense then fails the row
+even though the other sense integrates. The row takes no share of its own, since it is the coefficient row
+read on the other DAC sense.
+
 Passive-gain loss
 -----------------
 
@@ -353,6 +359,63 @@ tgate_on_capacitance, and switch_s1_ron to switch_s7_ron replace tgate_ron. The 
 division, the 2 % of the coefficient and the tenth of the phase-2 time constant, now divided by position. The
 phase-1 rows are new, since the first division only noted that phase 1 was far inside its window, and the
 virtual-ground row is new, counted in beta.
+
+Common-mode window
+------------------
+
+The outputs must stay where the OTA's gain meets the ota_gain row. The ota bench moves both outputs together
+away from vcm with its ideal common-mode loop, the inputs held at vcm, and finds the level above and below vcm
+at which the differential DC gain falls to 60 dB (the headroom, doc/ota_design.rst, Output swing). Both outputs
+at one level is the harder case, since each half circuit then sits at the extreme. The full-scale step moves one
+output by k vfs = 0.4 V, the largest excursion that the benches drive, so the common mode may take what is left.
+With our 20 % design margin the window on each side is
+
+   window = 0.8 (headroom - k vfs)
+
+The narrowest windows are at ss_hot, 267 mV above vcm and 456 mV below, and at fs_hot, 281 and 470 mV. The
+window follows its corner and its sample, since every command bench runs the ota bench on the same header and
+netlist.
+
+Rows of the cm bench
+~~~~~~~~~~~~~~~~~~~~
+
+The cm bench (doc/integrator_design.rst, Common mode in steady operation) runs the integrator as a first-order
+loop and holds four margins at zero or above at every corner:
+
+=================== ==================================================================================
+Row                 Figure
+=================== ==================================================================================
+cm_headroom_high    headroom above vcm less the highest level of either output over the run
+cm_headroom_low     headroom below vcm less the depth of the lowest level of either output
+cm_window_high      window above vcm less the higher converged offset plus 3 sigma
+cm_window_low       window below vcm less 3 sigma less the lower converged offset
+=================== ==================================================================================
+
+The converged offsets are the output common mode less vcm at the end of phase 1 and of phase 2 of the last
+period before the step of vcm. Sigma is the spread of the replica's offset, cmfb - cmref at the balance. The
+switched-capacitor CMFB passes it to the output common mode with a gain of 1, so it is taken from an operating
+point and not from the transient. The cm bench runs forty copies of cp_ota, each balanced by an ideal
+common-mode loop, in one operating point with the kit's mismatch switched on at the corner's fixed seed, so
+each corner has its own sigma. At tt the copies give 6.74 mV and signoff's 40 fixed-seed samples of the ota
+bench 6.12 mV (tests/test_cm.py holds the two within 2/3 to 3/2).
+
+Ratio of the common mode
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+In phase 2 each refresh capacitor, charged to vcm - cmref in phase 1, shares its charge with the held
+capacitors of its side. A common-mode error then falls each period by
+
+   held / (held + refresh) = 2 / (2 + 1) = 0.667
+
+for the record's two held units and one refresh unit per side. The units are equal, so the MiM corner does not
+move the ratio. Row cm_follow_ratio holds the ratio at which the common mode follows a 20 mV step of vcm
+within 10 % of it, 0.600 to 0.733. A CMFB whose refresh path is dead reads 1, because its held capacitors keep
+their charge and only leakage moves cmfb.
+
+The bench fits the ratio by least squares to the deviations of the common mode at the end of phase 1 from its
+converged value, over the six periods after the step, in which the deviation falls from 20 mV to about 3 mV.
+Before the step it runs 16 periods from the release of rst. At the row's upper limit of 0.733 a deviation from
+reset falls to 0.7 % of itself in 16 periods, about 0.2 mV of the 30 mV that the worst corner converges to.
 
 Passive bench
 -------------

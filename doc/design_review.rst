@@ -3,7 +3,7 @@ Design review
 
 The first review of the plan raised eleven findings (R1 to R11), a second round on the switches and the
 middle node five more (R12 to R16), a third round on the integrator's clock logic, reset and CMFB eight
-more (R18 to R25, below the first table), and the review of the built cells one on the array (R26, last). Each row gives the case that fails without the fix, its severity, the fix
+more (R18 to R25, below the first table), the review of the built cells one on the array (R26), and the review of the built integrator two on the common mode (R27 and R28, last). Each row gives the case that fails without the fix, its severity, the fix
 taken into the plan, and what covers it in this repository today. Where nothing covers it yet, the row of
 ``signoff/pending`` that keeps it open is named.
 
@@ -101,10 +101,11 @@ taken into the plan, and what covers it in this repository today. Where nothing 
        that fails when the output common mode is more than 5 mV off at the first measured edge.
      - cp_integrator has rst (doc/integrator_design.rst). The settle bench takes its operating point with rst
        and phase 1 asserted, holds rst for two periods and releases it 200 ns into the measured phase 1, and
-       fails with a one-line error when the output common mode is more than 5 mV from vcm at the first
-       measured edge. On the schematic it reads -1.02 to 1.27 mV over the seven corners (signoff run of
-       commit d4f63d7). With mismatch it does not hold (R18). tests/test_settle.py plants 4, 4.5 and -4.5 mV on a stand-in, which pass, and 5.5, 10
-       and -10 mV, which fail.
+       fails with a one-line error when the output common mode at the first measured edge of either step
+       leaves the corner's common-mode window (R27). The 5 mV of the first form stopped mismatch samples
+       (R18). On the schematic the common mode reads -1.02 to 1.27 mV over the seven corners against windows
+       of 267 to 545 mV above vcm and 456 to 722 mV below. tests/test_settle.py plants levels just inside and
+       just past each side of unequal windows, in both orders, and a missing window, which fails.
    * - R9
      - The static phase-2 .noise check cannot see switch noise, so a factor-2 error there moves it by only
        0.2 dB.
@@ -220,11 +221,13 @@ R18 was confirmed with 10 mismatch samples of the settle bench at tt.
      - major
      - A guard on the common mode's settling, not its absolute value, with a bound from the output swing; or
        a larger replica.
-     - Open. ``signoff sim signoff/cp_integrator.toml settle --corner tt --samples 10`` at commit d4f63d7
-       read 13.3, -9.9, -9.8, -11.7 and 10.4 mV at the first measured edge in five samples, which the guard
-       stopped, and 3.0, 0.1, -2.1, 1.4 and 0.2 mV in the other five. The settle rows have no samples, so
-       this stops nothing yet. It must be settled before the Monte Carlo of the coefficient (pending:
-       cp_integrator:spec:coefficient_mc).
+     - The guard is the common-mode window of R27, taken from the swing (R28). ``signoff sim
+       signoff/cp_integrator.toml settle --corner tt --samples 10`` at commit d4f63d7 read 13.3, -9.9, -9.8,
+       -11.7 and 10.4 mV at the first measured edge in five samples, which the 5 mV guard stopped. The same run
+       on the work tree on top of commit 50cf437 reads 13.32, -9.93, -9.82, 0.14, -2.08, 1.37, -11.74, 10.39,
+       0.19 and 3.02 mV, the d-high step within 0.02 mV of each, against windows of +521 to +539 and -656 to
+       -681 mV, and stops no sample. The cm bench holds the converged offset plus three sigma of the replica's
+       offset inside the window at every corner (doc/cell_limits.rst, Common-mode window).
    * - R19
      - The CMFB puts 130 fF (151 fF at high MiM) on each output in phase 2, up to 43 % of the plan's CL/beta,
        and no worst-corner settling figure was given.
@@ -244,15 +247,18 @@ R18 was confirmed with 10 mismatch samples of the settle bench at tt.
        loop has settled.
      - minor
      - Release rst some periods before the measured cycle.
-     - Open. A scratch run at tt with the input at vcm and d alternating shows the phase-1 common mode
-       rising to 20.8 mV over nine periods and 7.1 mV in late phase 2 (doc/integrator_design.rst, Not done),
-       so a release ten periods earlier would stop the bench at tt. Left with R18.
+     - The settle bench's guard is the window, which the common mode at the first measured edge meets with
+       hundreds of millivolts to spare. The cm bench reads the common mode after 16 periods, when it has
+       converged, and holds that offset inside the window (R27).
    * - R22
      - The bench starts from a zero output, so the refresh capacitor's kick when it joins an output at
        vod/2, about 17 fC per side at vod = 0.8 V, is never exercised.
      - minor
      - A step that starts from a large output.
-     - Open. No bench steps from a large output yet (pending: cp_integrator:spec:settling).
+     - In part. The cm bench runs the integrator as a first-order loop with each output up to about 320 mV
+       from vcm, so the refresh capacitors join the outputs far from vcm every period, and its common mode
+       converges at the expected ratio. No settling error is measured on a step that starts from a large
+       output (pending: cp_integrator:spec:settling).
    * - R23
      - With the clock table's edges, t = 0 falls in the gap before phase 1, so no switch is closed at the
        operating point.
@@ -271,9 +277,12 @@ R18 was confirmed with 10 mismatch samples of the settle bench at tt.
        loop.
      - minor
      - Add cp_cmfb to the loop bench and a common-mode probe.
-     - Open (pending: cp_integrator:spec:phase_margin). The settle bench, with cp_cmfb in the circuit,
-       settles within 3 uV at every corner, which a poorly damped loop would not, but neither loop has a
-       margin figure with the CMFB's load.
+     - The loop bench carries cp_cmfb in its phase-2 configuration, which takes the differential unity-gain
+       frequency down by 33 to 39 % and leaves the margin at 87.7 deg or more (86.5 deg without it). A second
+       Tian probe at the sinks' gates gives the common-mode loop's margin, 85.2 deg or more at the seven
+       corners, held by row cm_phase_margin and checked once against a transient charge step into both
+       virtual grounds (doc/ota_design.rst, Loop in phase 2). Both rows stay pending until cp_ota and cp_cmfb
+       are laid out (cp_integrator:spec:phase_margin, cp_integrator:spec:cm_phase_margin).
 
 Review of the built cells: the array's couplings
 ------------------------------------------------
@@ -306,3 +315,89 @@ formula to its cause. Its other findings were about the tools, not the design, a
        checks each weight against the behavioural integrator, tests/test_benches.py the bench's figure on a
        stand-in, and tests/test_passive.py (test_whole_loss_on_extracted_cells) the bench against the formula
        extended by every coupling: 1.468 % against 1.474 % of loss at tt.
+
+Review of the built integrator: the common mode
+-----------------------------------------------
+
+A check of the built integrator ran it for 30 periods from reset, swept the OTA's output with one output
+moved, and probed the common-mode loop. The plan's bench paragraph was amended with the fix of R27, and one
+reviewer who had no part in the work read that fix against the requirements and found the four faults in the
+second table, each now part of the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - The output common mode converges over the periods, by the held-to-refresh ratio of 0.66 to 0.67, to
+       +18.5 mV at the end of phase 1 at tt and +32.1 mV at ff_hot, because the refresh switches leave charge
+       on cmfb each period and the loop restores cmfb by moving the outputs. The settle bench's 5 mV guard,
+       read 200 ns after reset, saw 0.3 mV, a state the integrator never runs in, and stopped about half of
+       the mismatch samples (R18).
+     - major
+     - The guard is the common-mode window, the swing over which the OTA meets the ota_gain row less one
+       output's largest excursion. A cm bench runs the integrator as a first-order loop with a comparator on
+       d, holds each output's extremes inside the gain range and the offset plus three sigma inside the
+       window at every corner, and steps vcm after convergence to check that the common mode follows at the
+       held-to-refresh ratio. The common-mode loop's margin is probed at the sinks' gates.
+     - benches/cm.sp and ``figpump cm`` (doc/integrator_design.rst, Common mode in steady operation), with
+       rows cm_headroom_high, cm_headroom_low, cm_window_high, cm_window_low and cm_follow_ratio, met at the
+       seven corners on the schematic and pending until cp_integrator is laid out. The offset is 16.7 mV at
+       tt and 33.5 mV at ff_hot, the least window margin 234.8 mV at ss_hot, and the ratio 0.649 to 0.666.
+       The settle bench's guard is the window (R18, R21). The common-mode loop's margin is R25.
+   * - R28
+     - The operating-point estimate gave 0.71 V of headroom above vcm at ss_hot, but the gain falls 6 dB at
+       +0.54 V at ss_hot and +0.56 V at fs_hot with one output moved. The full-scale step moves each output by
+       k vfs = 0.4 V, and ota_gain, read at the balanced point only, says nothing of the range the integrator
+       uses.
+     - major
+     - The ota bench reads the gain with the outputs at the largest excursion in both senses and the levels at
+       which the gain falls to the row's limit, and a row of our own holds the gain at the excursion at
+       every corner.
+     - benches/ota.sp prints gain_high_db, gain_low_db, the headroom above and below vcm to 60 dB and the
+       window, with both outputs moved together (doc/ota_design.rst, Output swing). Rows ota_gain_high and
+       ota_gain_low are met at the seven corners on the schematic, worst 79.7 dB at fs_hot. The headroom
+       to 60 dB is 733 mV above vcm at ss_hot, where the gain is 6 dB down at 0.54 V as the check found.
+
+The reviewer's four changes to R27:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Case
+     - Severity
+     - Change
+     - Covered by
+   * - With the p side's d-high reference switch dead, 30 periods at tt with d alternating rail both outputs
+       (3.243 V and 0.007 V by period 29) while the common mode stays within -25 to +18 mV, so a bench that
+       reads the common mode alone passes.
+     - major
+     - The bench is a first-order loop with a comparator on d, and each output's extremes are held inside the
+       gain range. The settle bench also takes the d-high step.
+     - In the first-order loop the fault does not rail the outputs: the loop sets d high more often, and the
+       extremes read 298 and -267 mV at tt, inside the gain range. The settle bench's d-high step catches it,
+       with a settled step of -0.362 V, under half of a full-scale step, and its step_coefficient row holds
+       k of both steps. The [[fault]] reference_switch_open plants it.
+   * - With both refresh-to-cmfb switches dead, the common mode reads -0.38 mV and drifts 2 uV over five
+       periods, better than the working design, yet 29 fA into cmfb at ff_hot leave the window within about
+       2 s of conversion.
+     - major
+     - A vcm step after convergence must be followed at a ratio within 10 % of held/(held + refresh), 0.667.
+     - cm_follow_ratio reads 1.0006 at tt with the fault, against 0.600 to 0.733, and the [[fault]]
+       refresh_switches_open plants it.
+   * - Offset and spread held in the window apart, and at different corners.
+     - minor
+     - Offset at each corner plus three sigma inside that corner's window.
+     - The cm bench takes the window, the offset and sigma at each corner in one run.
+   * - One 30-period run takes 51 s on one core, so 40 transient samples add about 20 minutes on two cores.
+     - minor
+     - The random part is the replica's offset, which reaches the output common mode with a gain of 1, so its
+       spread comes from an operating-point form of the samples and the transient runs at the corners only.
+     - Forty copies of cp_ota in one operating point with the kit's mismatch on give sigma at each corner, 6.74
+       mV at tt, against 6.12 mV over signoff's 40 fixed-seed samples of the ota bench.

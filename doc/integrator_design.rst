@@ -113,6 +113,53 @@ through the next phase 1 (a scratch run on the schematic, with the replica and a
 CMFB's reset). The settle bench
 therefore releases rst 200 ns into phase 1.
 
+Common mode in steady operation
+-------------------------------
+
+The output common mode just after reset is not the one the integrator runs at. Each period the refresh
+switches leave charge on cmfb, the loop can return cmfb to its balance only by moving the outputs, and the
+output common mode converges to an offset of its own by held/(held + refresh) = 2/3 per period (design review
+R27). The cm bench measures that state.
+
+benches/cm.sp runs cp_integrator as a first-order loop. A comparator of the bench samples the sign of
+outp - outn 2 ns before p2 falls and hands it to d 20 ns into the next period, after p2d has fallen, so d
+holds through every phase 2 and both DAC senses are used while the state stays bounded. The input is
+0.13 vfs differential about vcm, which keeps the state from returning exactly to zero. rst is held for two
+periods and released 200 ns into the third, as in the settle bench, and the first decision is taken at the end
+of the first period after the release. After 16 periods the bench steps vcm, and with it the inputs and
+references, by 20 mV and runs 6 more. For every period it prints the output common mode less vcm 1 ns before
+p1 and before p2 fall, and cmfb - cmref at the end of phase 2, and for the whole run the highest and lowest
+level of each output less vcm.
+
+``python -m figpump cm`` is the bench that signoff runs. At each corner it runs the ota bench on the same
+header and netlist for the window, benches/cm_spread.sp for the spread of the replica's offset, and then
+benches/cm.sp, and prints the converged offsets of the last period before the step, the ratio at which the
+common mode follows the step, the extremes, and the margins of the rows that doc/cell_limits.rst derives
+(Common-mode window). A corner takes about 30 s on one core, of which the transient at a 1 ns step is
+about 14 s and the forty copies about 15 s.
+
+Figures from ``signoff sim signoff/cp_integrator.toml cm`` on the work tree on top of commit c2d91cd, on the
+schematic (mV, except the ratio):
+
+======= ========= ========= ======= ====== ====== ===== ====== ====== ======
+Corner  offset at offset at cmfb -  high   low    ratio sigma  window window
+        end of p1 end of p2 cmref                              above  below
+======= ========= ========= ======= ====== ====== ===== ====== ====== ======
+tt      16.69     4.13      -0.33   320.7  -315.3 0.663 6.74   530    663
+ss_cold 9.48      0.99      -0.35   321.8  -324.8 0.649 6.38   485    585
+ss_hot  10.58     1.34      -0.37   318.6  -313.7 0.665 7.12   267    456
+ff_hot  33.46     13.30     -0.37   324.8  -307.2 0.666 7.22   545    722
+sf_cold 12.26     0.60      -0.21   318.4  -322.1 0.657 6.41   504    595
+fs_cold 11.90     3.46      -0.46   319.0  -315.7 0.666 6.46   489    595
+fs_hot  12.33     2.71      -0.47   315.8  -311.3 0.664 7.21   281    470
+======= ========= ========= ======= ====== ====== ===== ====== ====== ======
+
+Every row of the bench is met at every corner. The least margins are at ss_hot: 234.8 mV in the window above
+vcm, where the offset of 10.6 mV and three sigma of 21.4 mV leave most of the 267 mV, and 414.8 mV of headroom
+above the highest output. The largest offset is 33.5 mV at the end of phase 1 at ff_hot. The ratio reads
+0.649 to 0.666 against 0.667 by the capacitors. cmfb stays within 0.5 mV of cmref, as design review R27 found,
+because the loop restores cmfb by moving the outputs.
+
 Sizing record
 -------------
 
@@ -165,23 +212,47 @@ Settle bench
 ------------
 
 benches/settle.sp holds rst for two periods from the operating point and releases it 200 ns into the third
-period, whose phase 2 is measured. The input sits at vcm +/- vfs/2 and d is low, so the step is the full-scale
-step of the specification, 2 k vfs = 0.8 V differential with k = 0.5. The bench reads the differential output
-1 ns before p2 rises, which is the first measured edge, and at the falling edge of p2. A second run, the same
-in every point but with a phase 2 of 10 us, gives the settled value, and error_pct is the difference of the two
-end values over the settled step. idd_ua is the mean current from vdd over one period from the release of
-rst, the bias current included, since the bench's 1 uA source draws it from vdd.
+period, whose phase 2 is measured. It takes two steps, each the full-scale step of the specification,
+2 k vfs = 0.8 V differential with k = 0.5. In the first the input is at +vfs (inp at vcm + vfs/2, inn at
+vcm - vfs/2) with d low, and in the second at -vfs with d high, so the reference switches of both senses
+settle a full-scale step. For each step the bench reads the differential output 1 ns before p2 rises, which
+is the first measured edge, and at the falling edge of p2. A second run, the same in every point but with a
+phase 2 of 10 us, gives the settled value, and error_pct is the difference of the two end values over the
+settled step. idd_ua is the mean current from vdd over one period from the release of rst, the bias current
+included, since the bench's 1 uA source draws it from vdd.
 
-The run fails with a one-line error when the output common mode is more than 5 mV from vcm at the first
-measured edge, or when the settled step is under half of a full-scale step, as when the integrator does not
-integrate at all.
+settle_ns is the time from the rising edge of p2d (its crossing of vdd/2) after which the error of the
+differential output stays under 0.1 % of the settled step. The settled run is the window run up to the window's
+end, so the time is read on it, up to the settled sample, and a step that settles after the window closes still
+gets a time. The search must end at the settled sample, because the falling edge of p2 kicks the differential
+output by up to 0.8 mV within the next nanosecond (seen at ss_cold). settle_ns has no row of its own. It is the
+margin of the settling row, which the error at the window's end, a few microvolts, does not show.
 
-Both runs take the same time step of 0.5 ns, gmin of 1e-15 S and reltol of 1e-5, and a corner takes about
-21 s on one core. With the simulator's default gmin of 1e-12 S on every junction, the open switches leak
-picoamperes into the middle nodes, and the 10 us run drooped by about 9 uV per microsecond (design review
-R20). error_pct then read 0.004 to 0.0125 % over the corners, nearly all of it droop, which adds to the
-window's error at some corners and cancels it at others. With gmin at 1e-15 S the long run stays within 2 uV
-of its value at 476 ns for the whole 10 us at tt.
+The bench prints every figure once for each step, the d-low step first, and signoff judges each value, so
+settling and supply_current hold for both steps.
+
+signoff runs the bench as the command ``figpump settle``. The command runs the ota bench on the header and
+netlist that signoff gives it, for the common-mode window of the corner or sample (Limits of the cell rows,
+Common-mode window). It then runs benches/settle.sp with that window's window_high_mv and window_low_mv as
+parameters, each bench in its own folder under the run's folder, and prints the figures and the window used.
+Any failure ends in one line on stderr and a non-zero exit.
+
+A run fails with a one-line error when:
+
+- window_high_mv or window_low_mv is not given (the deck has no default for either), or is not above zero and
+  below the distance from vcm to the rail,
+- the output common mode less vcm at the first measured edge of either step is above +window_high_mv or below
+  -window_low_mv, since the outputs would then leave the range in which the OTA's gain holds,
+- the settled step is under half of a full-scale step, as when the integrator does not integrate at all or
+  the sense of d is reversed.
+
+Each step's two runs take the same time step of 0.5 ns, gmin of 1e-15 S and reltol of 1e-5. A corner takes 40
+to 42 s on one core in signoff sim, of which the ota bench takes 0.5 s, where one step took 19 to 20 s. With
+the simulator's default gmin of 1e-12 S on every junction, the open switches leak picoamperes into the middle
+nodes, and the 10 us run drooped by about 9 uV per microsecond (design review R20). error_pct then read 0.004
+to 0.0125 % over the corners, nearly all of it droop, which adds to the window's error at some corners and
+cancels it at others. With gmin at 1e-15 S the long run stays within 2 uV of its value at 476 ns for the whole
+10 us at tt.
 
 The window's own error is then a few microvolts, at the resolution of the simulation. At the default reltol of
 1e-3 it read 0.00025 to 0.0064 % over the corners, and at fs_hot it moved from 0.0064 to 0.00025 % when the
@@ -193,40 +264,96 @@ both runs must take the same step.
 Figures
 -------
 
-From ``signoff run`` at commit d4f63d7, on the schematic of cp_integrator, with cload = 100 fF and
-vfs = 0.8 V:
+From ``signoff sim signoff/cp_integrator.toml settle --corner NAME``, one corner at a time, on the work tree
+on top of commit 50cf437, on the schematic of cp_integrator, with cload = 100 fF and vfs = 0.8 V. The window
+is the one the command took from the ota bench of the same run, and output_cm_mv is read at the first
+measured edge.
 
-======= ============= =========== =========== ===============================
-Corner  error_pct (%) idd_ua (uA) step_v (V)  output_cm_mv (mV), first edge
-======= ============= =========== =========== ===============================
-tt      0.00013       10.20       0.7945      0.27
-ss_cold 0.00038       10.03       0.7956      -0.63
-ss_hot  0.00013       10.18       0.7952      -0.38
-ff_hot  0.00025       10.39       0.7935      1.27
-sf_cold 0.00038       10.04       0.7951      0.21
-fs_cold 0.00038       10.07       0.7947      -1.02
-fs_hot  0.00000       10.22       0.7944      -0.59
-======= ============= =========== =========== ===============================
+======= ====== ============= ============== =========== ========== ================= ===========
+Corner  Step   error_pct (%) settle_ns (ns) idd_ua (uA) step_v (V) output_cm_mv (mV) Window (mV)
+======= ====== ============= ============== =========== ========== ================= ===========
+tt      d low  0.00013       239.7          10.20       0.7945     0.27              +530/-663
+tt      d high 0.00025       239.7          10.20       -0.7945    0.28
+ss_cold d low  0.00038       250.8          10.03       0.7956     -0.63             +485/-585
+ss_cold d high 0.00038       250.8          10.03       -0.7956    -0.63
+ss_hot  d low  0.00013       303.0          10.18       0.7952     -0.38             +267/-456
+ss_hot  d high 0.00025       303.0          10.18       -0.7952    -0.37
+ff_hot  d low  0.00025       239.0          10.39       0.7935     1.27              +545/-722
+ff_hot  d high 0.00013       239.0          10.39       -0.7935    1.27
+sf_cold d low  0.00038       222.1          10.04       0.7951     0.21              +504/-595
+sf_cold d high 0.00025       222.1          10.04       -0.7951    0.21
+fs_cold d low  0.00038       224.9          10.07       0.7947     -1.02             +489/-595
+fs_cold d high 0.00025       224.9          10.07       -0.7947    -1.01
+fs_hot  d low  0.00000       273.2          10.22       0.7944     -0.59             +281/-470
+fs_hot  d high 0.00013       273.2          10.22       -0.7944    -0.59
+======= ====== ============= ============== =========== ========== ================= ===========
 
-settling (at most 0.1 %) is met at every corner, worst 0.00038 % (3 uV) at fs_cold, at the resolution of the
-simulation. supply_current (at most 25 uA) is met at every corner, worst 10.39 uA at ff_hot, of which 10.14 uA
-is the OTA with its bias and replica (the ota bench's supply_ua there) and the rest the clock logic and the
-switches. Both rows stay pending because signoff judges them on the extracted cell and cp_integrator has no
-layout.
+settling (at most 0.1 %) is met at every corner in both steps, worst 0.00038 % (3 uV) at ss_cold, sf_cold and
+fs_cold, at the resolution of the simulation. The d-high step settles within 0.02 ns of the d-low step at every
+corner, and its error differs from the d-low step's by at most a microvolt. The time to 0.1 % gives the margin
+that the error does not: 239.7 ns at tt and 303.0 ns at ss_hot, the worst corner, 173 ns before the window of
+476.3 ns closes. supply_current (at most 25 uA) is met at every corner in both steps, worst 10.39 uA at ff_hot,
+of which 10.14 uA is the OTA with its bias and replica (the ota bench's supply_ua there at commit d4f63d7) and
+the rest the clock logic and the switches. Both rows stay pending because signoff judges them on the extracted
+cell and cp_integrator has no layout. The common mode at the first measured edge is at most 1.3 mV from vcm,
+far inside the window at every corner.
 
 A settled step of 0.794 to 0.796 V is what a coefficient of 0.496 to 0.497 gives. The coefficient itself is
 measured by the coef bench, which does not exist yet.
+
+We repeated the 10-sample run of design review R18 with
+``signoff sim signoff/cp_integrator.toml settle --corner tt --samples 10`` on the same work tree. No sample
+was stopped. The first measured edge reads the same common modes as the run of R18 at commit d4f63d7, in
+which the 5 mV guard stopped samples 1, 2, 3, 7 and 8. The samples' windows reach +521 to +539 mV above vcm
+and -656 to -681 mV below:
+
+====== ============================== ============ ============================
+Sample output_cm_mv (mV), both steps   Window (mV)  settle_ns (ns), both steps
+====== ============================== ============ ============================
+1      13.32, 13.32                   +535/-673    241.7, 243.9
+2      -9.93, -9.92                   +530/-681    235.4, 233.6
+3      -9.82, -9.83                   +539/-668    234.3, 236.5
+4      0.14, 0.15                     +534/-661    238.8, 235.2
+5      -2.08, -2.09                   +523/-667    230.0, 233.6
+6      1.37, 1.36                     +537/-661    231.4, 241.1
+7      -11.74, -11.75                 +529/-656    244.9, 237.9
+8      10.39, 10.37                   +521/-662    245.4, 238.1
+9      0.19, 0.19                     +528/-661    231.5, 232.2
+10     3.02, 3.02                     +529/-665    230.7, 234.7
+====== ============================== ============ ============================
+
+Over the ten samples error_pct reads at most 0.00038 % and idd_ua 10.03 to 10.69 uA in both steps. The
+samples judge no row, since the settle rows have none. The run took 4.1 minutes on two cores, the nominal
+point included.
 
 Checks
 ------
 
 - tests/test_settle.py runs the bench on a stand-in (tests/cases/settle_single_pole.spice) whose output
-  charges towards 0.8 V through one time constant while p2d is high. The bench reads 0.06625 % against
-  100 exp(-475.8 ns/65 ns) = 0.06624 % by hand, and follows the stand-in at 130 ns within 10 % as well.
-  idd_ua reads the stand-in's 7 uA plus the 1 uA of bias.
-- The common-mode guard passes at 4, 4.5 and -4.5 mV and fails at 5.5, 10 and -10 mV, with a non-zero exit.
+  charges through one time constant while p2d is high, towards k = 0.5 times the input less the DAC level
+  that d selects, +0.8 V in the d-low step and -0.8 V in the d-high step. The bench reads 0.06625 % in both
+  steps against 100 exp(-475.8 ns/65 ns) = 0.06624 % by hand, and follows the stand-in at 130 ns within 10 %
+  as well. idd_ua reads the stand-in's 7 uA plus the 1 uA of bias in both steps.
+- settle_ns reads 449.01 ns in both steps against 65 ns ln(1000) = 449.00 ns by hand. The stand-in's switch
+  closes when p2d crosses vdd/2, the instant the bench counts from, and the test holds the time to 0.1 ns, so
+  a count from p2 (2 ns earlier) or from the foot of p2d's edge (0.5 ns) fails, as does a factor of 2. At
+  130 ns it reads 898.0 ns, past the window's end, against 898.0 ns by hand.
+- A stand-in whose time constant doubles with d high reads 2.6 % and 898 ns in the d-high step and the
+  nominal figures in the d-low step, so each step's values are its own.
+- 4 fC into the stand-in's 1 pF, 460 ns after the edge, lift the error above 0.1 % again after it has first
+  fallen under. settle_ns then reads 553.2 and 575.2 ns against 553.1 and 575.3 ns by hand, the last fall and
+  not the first (449 ns).
+- The common-mode window is tested unequal in both orders. A window of +6/-4 mV passes 5.9 and -3.9 mV and
+  stops 6.1 and -4.1 mV, and one of +4/-6 mV passes 3.9 and -5.9 mV and stops 4.1 and -6.1 mV, each with a
+  non-zero exit and the common mode and window in the message. A run without either side of the window stops,
+  as does a side of 0, -1 or 1650 mV (the rail at 3.3 V) or a word in place of a number, while 1649 mV runs.
 - A stand-in clocked on p1d in place of p2d charges before the first measured edge, so the bench sees no step
-  and fails on its settled-step check.
+  and fails on its settled-step check. A stand-in with the sense of d reversed cancels the input in the d-low
+  step and fails on the same check.
+- ``figpump settle`` runs on the stand-in with a made-up signoff environment, with a window given in place of
+  the ota bench's, which needs the real cells. It prints both steps' figures and the window and passes the
+  window to the deck. With a window that the stand-in's common mode leaves, and with SIGNOFF_NETLIST unset,
+  it exits non-zero with one line on stderr.
 - tests/test_netlist.py checks the emitted cells by position: each switch on its nets, clock and class, the
   clock logic over all 64 combinations of its inputs, the OTA's crossed inputs, and the CMFB's plates and
   switches.

@@ -365,11 +365,10 @@ Not done
   schematic, without the wiring between the cells.
 - The virtual grounds' reset switches and the CMFB's refresh switches take the middle class, the smallest
   gate of the record, and have no rows of their own.
-- Mismatch was not simulated.
-- The output common mode is held to 5 mV only at the first measured edge. Over the cycles the charge that the
-  refresh switches leave on cmfb moves it further. A scratch run at tt with the input at vcm and d
-  alternating each period read 14.6 mV three periods after the release of rst and 20.7 to 20.8 mV from nine
-  periods on, and the same run with three refresh units in place of one read 16 mV. That is 3 % of the
-  0.71 V that the output has above vcm at ss_hot, which the design can take, but it is not the 5 mV that the
-  settle bench allows, and a bench that measures after many cycles will see it.
+- Mismatch was simulated only in the 10-sample run of the settle bench at tt and, for the replica's offset, in
+  the cm bench's forty copies. The cm bench's transient runs at the corners without mismatch.
+- The window is taken from cp_ota under the ota bench's ideal common-mode loop with both outputs at one level.
+  It does not see the switched-capacitor CMFB's own limits or the outputs apart.
+- When cp_integrator is laid out and extracted flat, the ota bench that the cm and settle commands run needs
+  cp_ota as a subcircuit of signoff's netlist, which the schematic gives today.
 - The coefficient, the noise and the Monte Carlo rows wait for their benches.

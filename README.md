@@ -57,8 +57,12 @@ signoff sim signoff/cp_integrator.toml switches --corner ss_cold
 
 which prints the bench's figures and the rows they meet or miss, and leaves its table in
 `build/signoff/cp_integrator.sim.switches/spec/`. Cells without a layout (cp_ota, cp_integrator) run on their
-schematics. The settle bench took 20 s at tt on one core at commit a52026f. It exits 1 and ends with "Not a sign-off." when a row
-misses. `signoff extract signoff/cp_integrator.toml CELL` writes one cell's extracted netlist to
+schematics. It exits 1 and ends with "Not a sign-off." when a row misses.
+
+The settle and cm benches are commands of figpump (`figpump settle`, `figpump cm`) that signoff runs with
+its header and netlist. Each first runs the ota bench on them for the corner's common-mode window, then its own
+decks (`benches/settle.sp`, and `benches/cm_spread.sp` and `benches/cm.sp`). In `signoff sim` at commit
+964ebea the settle bench took 40 to 42 s a corner on one core, and the cm bench about 30 s. `signoff extract signoff/cp_integrator.toml CELL` writes one cell's extracted netlist to
 `build/extracted/`. The corners are those of `signoff/cp_integrator.limits.toml`:
 
 | Corner | Process | Supply (V) | Temperature (C) | MiM and wiring |

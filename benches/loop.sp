@@ -41,8 +41,8 @@ clp ibot_p 0 {cload}
 cln ibot_n 0 {cload}
 
 * COMMON-MODE FEEDBACK IN PHASE 2
-* p2 and the complements of p1 and rst high, so the refresh capacitors lie across the held ones
-xcmfb ibot_p ibot_n cmfb_caps cmref vcm 0 vdd vdd 0 0 vdd vdd 0 cp_cmfb
+* p2, p2d and the complements of p1, p1d and rst high, so the refresh capacitors lie across the held ones
+xcmfb ibot_p ibot_n cmfb_caps cmref vcm 0 vdd 0 vdd vdd 0 vdd 0 0 vdd vdd 0 cp_cmfb
 
 * TIAN PROBE
 * v(ibot) - v(ota) = vprobe; the current source injects into the load side. The first sweep drives the two

@@ -93,7 +93,19 @@ in phase 2, so over the cycles the held units come to vcm - cmref and the output
 cmfb - cmref. The units are 4.5 x 4.5 um MiM, 43.2 fF at the nominal corner, so each output carries 86.5 fF of
 held capacitance in phase 1 and 130 fF in phase 2 besides cload. Every top plate faces cmfb, so the bottom
 plates' substrate capacitance loads the outputs and vcm and not the sinks' gates. The eight refresh switches
-are the middle class on p1 and p2.
+are the middle class. The ones on the output and vcm side of each unit open on p2 and p1, and the ones on the
+cmfb and bias side on p2d and p1d, 2 ns later. A dummy switch of the same class on each side, shorted on cmfb
+and clocked against p2d, takes back the charge that the cmfb side leaves there (Cause of the offset, below).
+
+========== ================================= =========
+Switch     Connects                          Clock
+========== ================================= =========
+xs_vcm     bottom of the refresh unit to vcm p1
+xs_bias    top of the refresh unit to cmref  p1d
+xs_out     bottom of the refresh unit to out p2
+xs_cmfb    top of the refresh unit to cmfb   p2d
+xd_cmfb    cmfb to cmfb, the dummy           p2db
+========== ================================= =========
 
 The bias is cmref, the gate of the replica of doc/ota_design.rst, and not ibias. Referred to ibias, cmfb has
 to sit 1.6 to 5.0 mV above its bias before the output branches balance, and the output common mode with it.
@@ -159,6 +171,67 @@ vcm, where the offset of 10.6 mV and three sigma of 21.4 mV leave most of the 26
 above the highest output. The largest offset is 33.5 mV at the end of phase 1 at ff_hot. The ratio reads
 0.649 to 0.666 against 0.667 by the capacitors. cmfb stays within 0.5 mV of cmref, as design review R27 found,
 because the loop restores cmfb by moving the outputs.
+
+Cause of the offset
+~~~~~~~~~~~~~~~~~~~
+
+The cause was found by a second method: scratch runs with the charge of one group of switches taken out. Each
+is a 30-period run at tt from reset, with the input at vcm and d alternating each period, on the cells of
+commit efe46db, and reads the common mode less vcm 1 ns before p1 and before p2 fall, averaged over periods 26
+to 29. A switch taken out is an ideal voltage-controlled switch with no capacitance, in a scratch copy of the
+cells only. The decks were scratch decks and are not kept. The run reproduced the offsets of design review R27,
++18.54 / +5.97 mV at tt and +32.06 / +13.52 mV at ff_hot, by 0.66 per period.
+
+================================================ ====================
+Switches without charge                          End of p1 / p2 (mV)
+================================================ ====================
+none                                             +18.54 / +5.97
+the eight refresh switches                       +3.50 / +2.23
+the eight, and S6 and S7                         -0.38 / -0.38
+the reset nfet and its dummy alone               +18.61 / +6.04
+xs_cmfb alone                                    +15.89 / +12.16
+xs_bias alone                                    +9.75 / -2.96
+================================================ ====================
+
+- The channel and overlap charge of the refresh switches makes about 15 of the 18.5 mV.
+- With S6 and S7 without charge as well, the common mode sits at cmfb - cmref, the OTA's balance against the
+  replica, from the release on. With the refresh switches as built, S6 and S7 alone take off only 0.5 mV. We
+  read this as the step that S6 and S7 put on the outputs when p2 falls, which the refresh units carry away
+  because they open on the same edge, but did not probe it further.
+- The reset nfet and its dummy only set where the convergence starts.
+
+The attempts changed cp_cmfb alone in the same runs (end of phase 1 / end of phase 2, mV):
+
+==================================================== ================ ================
+Attempt                                              tt               ff_hot
+==================================================== ================ ================
+as built                                             +18.54 / +5.97   +32.06 / +13.52
+cmfb and bias sides open first                       +15.42 / +6.70   +27.21 / +13.51
+output and vcm sides open first                      +16.10 / +3.59   +23.15 / +5.35
+dummy on cmfb in antiphase to xs_cmfb                +6.31 / +5.87    +13.56 / +13.35
+cmfb side first, dummy on cmfb                       +3.05 / +6.51    +8.36 / +13.11
+output side first, dummy on cmfb                     +3.98 / +3.58    +5.36 / +5.66
+output side first, nfet dummy on cmfb                -2.78 / +3.61    -3.69 / +5.75
+output side first, dummy on cmfb, two refresh units  +2.33 / +1.73    +2.97 / +2.90
+dummies on cmfb and on each refresh top              -21.61 / -21.59  -26.61 / -26.36
+nfet-only switches on the cmfb side                  +22.12 / +5.98   +37.25 / +13.67
+two refresh units                                    +15.53 / +2.90   +25.51 / +6.85
+three refresh units                                  +14.51 / +1.84   +23.22 / +4.51
+==================================================== ================ ================
+
+With the output and vcm sides open first, the far plate of the refresh unit floats when the cmfb and bias
+sides open, so nearly all of their channel charge goes to cmfb or to the bias and little stays on the unit. The
+unit then carries little charge in and out, and what lands on cmfb is a fixed charge that a dummy of the same
+size, clocked in antiphase, takes back. The two phases then read within 0.4 mV of each other. With the cmfb
+side first, the charge splits between cmfb and the unit's top, and the share changes with the corner. Dummies
+on the refresh tops overcorrect, since only about a third of the bias switch's charge stays there and the
+switches are already at the smallest gate. More refresh units divide what the units carry but lower the ratio
+(0.50 with two) and cost 24 ns of the settling margin at tt.
+
+We took the output side first with a dummy on cmfb. The cmfb and bias sides of the refresh switches move to p2d
+and p1d, which cp_integrator already has with their complements, and each side gets a middle-class dummy on
+cmfb. cp_cmfb gains four ports and two switches. On the settle bench at tt the scratch cells read the same
+error_pct (0.000126 %), 2 nA more supply current and 240.3 ns to 0.1 % against 240.5 ns.
 
 Sizing record
 -------------

@@ -21,7 +21,8 @@ SWITCH_PORTS = ["a", "b", "ck", "ckb", "vdd", "vss"]
 OTA_PORTS = ["inp", "inn", "outp", "outn", "cmfb", "cmref", "vcm", "ibias", "vdd", "vss"]
 INVERTER_PORTS = ["a", "y", "vdd", "vss"]
 NAND_PORTS = ["a", "b", "y", "vdd", "vss"]
-CMFB_PORTS = ["outp", "outn", "cmfb", "bias", "vcm", "p1", "p1b", "p2", "p2b", "rst", "rstb", "vdd", "vss"]
+CMFB_PORTS = ["outp", "outn", "cmfb", "bias", "vcm", "p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db", "rst",
+              "rstb", "vdd", "vss"]
 INTEGRATOR_PORTS = ["inp", "inn", "refp", "refn", "d", "outp", "outn", "vcm", "ibias", "rst",
                     "p1", "p1d", "p2", "p2d", "vdd", "vss"]
 # the switches of the CMFB and the resets of the virtual grounds are the smallest gate of the record
@@ -243,10 +244,14 @@ def cmfb_spice(record):
     for side in SIDES:
         lines += [f"xheld{side}_{index} cmfb out{side} {MIM} {size}" for index in range(cmfb.held_units)]
         lines += [f"xrefresh{side}_{index} rtop_{side} rbot_{side} {MIM} {size}" for index in range(cmfb.refresh_units)]
-        lines += [f"xs_bias_{side} rtop_{side} bias p1 p1b vdd vss {small}",
+        # The output and vcm sides open first, so the refresh unit's far plate floats when the cmfb and bias
+        # sides open on the delayed clocks, and their channel charge goes to cmfb and bias rather than onto
+        # the unit. The dummy, clocked in antiphase, takes back what lands on cmfb.
+        lines += [f"xs_bias_{side} rtop_{side} bias p1d p1db vdd vss {small}",
                   f"xs_vcm_{side} rbot_{side} vcm p1 p1b vdd vss {small}",
-                  f"xs_cmfb_{side} rtop_{side} cmfb p2 p2b vdd vss {small}",
-                  f"xs_out_{side} rbot_{side} out{side} p2 p2b vdd vss {small}"]
+                  f"xs_cmfb_{side} rtop_{side} cmfb p2d p2db vdd vss {small}",
+                  f"xs_out_{side} rbot_{side} out{side} p2 p2b vdd vss {small}",
+                  f"xd_cmfb_{side} cmfb cmfb p2db p2d vdd vss {small}"]
     # Reset by an nfet alone, since no pfet conducts at cmfb's level near an nfet's vgs. The dummy, half the
     # reset device with drain and source on cmfb, takes back the channel and overlap charge that the reset
     # device leaves on cmfb when rst falls, which moved the output common mode by 2.4 mV at tt and 4.1 mV at
@@ -295,7 +300,7 @@ def integrator_spice(record):
     lines += ["* OTA AND COMMON-MODE FEEDBACK",
               "* Ci of the p side runs from outp to vg_p, which returns to the inverting input inn",
               "xota vg_n vg_p outp outn cmfb cmref vcm ibias vdd vss cp_ota",
-              "xcmfb outp outn cmfb cmref vcm p1 p1b p2 p2b rst rstb vdd vss cp_cmfb",
+              "xcmfb outp outn cmfb cmref vcm p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd vss cp_cmfb",
               ".ends cp_integrator", ""]
     return "\n".join(lines)
 

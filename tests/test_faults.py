@@ -76,4 +76,4 @@ def test_refresh_switches_open_ties_off_both_switches_to_cmfb(root, tmp_path):
     changed = emitted_by_patched_copy(root, tmp_path, "refresh_switches_open", "cmfb_spice")
     assert [before.split()[0] for before, _ in changed] == ["xs_cmfb_p", "xs_cmfb_n"]
     for before, after in changed:
-        assert after == before.replace(" p2 p2b ", " vss vdd ")
+        assert after == before.replace(" p2d p2db ", " vss vdd ")

@@ -223,7 +223,8 @@ def test_cmfb_schematic(record):
     cmfb = sizing.Cmfb(unit_w_um=5.5, unit_l_um=6.5, held_units=3, refresh_units=2)
     middle = dict(record.switches) | {"middle": sizing.Switch(0.6, 0.7, 0.8, 0.9)}
     text = netlist.cmfb_spice(replace(record, cmfb=cmfb, switches=middle))
-    assert text.splitlines()[2] == ".subckt cp_cmfb outp outn cmfb bias vcm p1 p1b p2 p2b rst rstb vdd vss"
+    assert text.splitlines()[2] == (".subckt cp_cmfb outp outn cmfb bias vcm p1 p1b p1d p1db p2 p2b p2d p2db rst rstb "
+                                    "vdd vss")
     assert " m=" not in text
     devices = instances(text)
 
@@ -233,11 +234,13 @@ def test_cmfb_schematic(record):
         ("cmfb", "outp"): 3, ("cmfb", "outn"): 3, ("rtop_p", "rbot_p"): 2, ("rtop_n", "rbot_n"): 2}
     assert {tuple(device[3:]) for device in units} == {("w=5.5", "l=6.5")}
 
-    # vcm - bias onto the refresh units in phase 1, across cmfb and their own output in phase 2
+    # vcm - bias onto the refresh units in phase 1, across cmfb and their own output in phase 2; the output and
+    # vcm sides open on p1 and p2, before the bias and cmfb sides on p1d and p2d, and a dummy in antiphase
+    # to the cmfb side sits shorted on cmfb
     expected = []
     for side in netlist.SIDES:
-        expected += [f"rtop_{side} bias p1 p1b", f"rbot_{side} vcm p1 p1b",
-                     f"rtop_{side} cmfb p2 p2b", f"rbot_{side} out{side} p2 p2b"]
+        expected += [f"rtop_{side} bias p1d p1db", f"rbot_{side} vcm p1 p1b",
+                     f"rtop_{side} cmfb p2d p2db", f"rbot_{side} out{side} p2 p2b", "cmfb cmfb p2db p2d"]
     switches = [" ".join(device) for device in devices.values() if device[-1].startswith("cp_switch_")]
     assert Counter(switches) == Counter(f"{nets} vdd vss cp_switch_middle" for nets in expected)
 

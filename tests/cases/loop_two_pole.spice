@@ -35,7 +35,7 @@ x1 a b ck vdd vss ideal
 * COMMON-MODE FEEDBACK
 * held and refresh capacitors of 50 fF from each output to cmfb, the refresh ones only while p2 is high, and
 * cmfb tied to bias while rst is high
-.subckt cp_cmfb outp outn cmfb bias vcm p1 p1b p2 p2b rst rstb vdd vss
+.subckt cp_cmfb outp outn cmfb bias vcm p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdd vss
 cheldp outp cmfb 50f
 cheldn outn cmfb 50f
 crefreshp rtop_p rbot_p 50f

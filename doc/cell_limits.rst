@@ -415,7 +415,8 @@ their charge and only leakage moves cmfb.
 The bench fits the ratio by least squares to the deviations of the common mode at the end of phase 1 from its
 converged value, over the six periods after the step, in which the deviation falls from 20 mV to about 3 mV.
 Before the step it runs 16 periods from the release of rst. At the row's upper limit of 0.733 a deviation from
-reset falls to 0.7 % of itself in 16 periods, about 0.2 mV of the 30 mV that the worst corner converges to.
+reset falls to 0.7 % of itself in 16 periods, about 0.04 mV of the 5.5 mV that the worst corner converges
+to, and 0.2 mV of the 33.5 mV of the CMFB before commit 30e3c25.
 
 Passive bench
 -------------

@@ -103,7 +103,7 @@ taken into the plan, and what covers it in this repository today. Where nothing 
        and phase 1 asserted, holds rst for two periods and releases it 200 ns into the measured phase 1, and
        fails with a one-line error when the output common mode at the first measured edge of either step
        leaves the corner's common-mode window (R27). The 5 mV of the first form stopped mismatch samples
-       (R18). On the schematic the common mode reads -1.02 to 1.27 mV over the seven corners against windows
+       (R18). On the schematic the common mode reads -1.91 to -0.25 mV over the seven corners against windows
        of 267 to 545 mV above vcm and 456 to 722 mV below. tests/test_settle.py plants levels just inside and
        just past each side of unequal windows, in both orders, and a missing window, which fails.
    * - R9
@@ -224,9 +224,9 @@ R18 was confirmed with 10 mismatch samples of the settle bench at tt.
      - The guard is the common-mode window of R27, taken from the swing (R28). ``signoff sim
        signoff/cp_integrator.toml settle --corner tt --samples 10`` at commit d4f63d7 read 13.3, -9.9, -9.8,
        -11.7 and 10.4 mV at the first measured edge in five samples, which the 5 mV guard stopped. The same run
-       on the work tree on top of commit 50cf437 reads 13.32, -9.93, -9.82, 0.14, -2.08, 1.37, -11.74, 10.39,
-       0.19 and 3.02 mV, the d-high step within 0.02 mV of each, against windows of +521 to +539 and -656 to
-       -681 mV, and stops no sample. The cm bench holds the converged offset plus three sigma of the replica's
+       at commit 30e3c25 reads 12.48, -11.00, -10.88, -0.67, -3.26, 0.37, -12.73, 9.54, -0.82 and 2.05 mV,
+       the d-high step within 0.02 mV of each, against windows of +521 to +539 and -656 to -681 mV, and
+       stops no sample. The cm bench holds the converged offset plus three sigma of the replica's
        offset inside the window at every corner (doc/cell_limits.rst, Common-mode window).
    * - R19
      - The CMFB puts 130 fF (151 fF at high MiM) on each output in phase 2, up to 43 % of the plan's CL/beta,
@@ -347,9 +347,12 @@ second table, each now part of the fix.
        held-to-refresh ratio. The common-mode loop's margin is probed at the sinks' gates.
      - benches/cm.sp and ``figpump cm`` (doc/integrator_design.rst, Common mode in steady operation), with
        rows cm_headroom_high, cm_headroom_low, cm_window_high, cm_window_low and cm_follow_ratio, met at the
-       seven corners on the schematic and pending until cp_integrator is laid out. The offset is 16.7 mV at
-       tt and 33.5 mV at ff_hot, the least window margin 234.8 mV at ss_hot, and the ratio 0.649 to 0.666.
-       The settle bench's guard is the window (R18, R21). The common-mode loop's margin is R25.
+       seven corners on the schematic and pending until cp_integrator is laid out. The offset read 16.7 mV
+       at tt and 33.5 mV at ff_hot on the bench's first run. The cause was the refresh switches' charge, and
+       with their output side opening first and a dummy on cmfb it reads 4.6 mV at tt and 5.5 mV at sf_cold,
+       the worst corner (doc/integrator_design.rst, Cause of the offset). The least window margin is 242.9 mV
+       at ss_hot, and the ratio 0.661 to 0.667. The settle bench's guard is the window (R18, R21). The
+       common-mode loop's margin is R25.
    * - R28
      - The operating-point estimate gave 0.71 V of headroom above vcm at ss_hot, but the gain falls 6 dB at
        +0.54 V at ss_hot and +0.56 V at fs_hot with one output moved. The full-scale step moves each output by

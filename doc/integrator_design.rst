@@ -150,6 +150,84 @@ common mode follows the step, the extremes, and the margins of the rows that doc
 (Common-mode window). A corner takes about 30 s on one core, of which the transient at a 1 ns step is
 about 14 s and the forty copies about 15 s.
 
+Figures from ``signoff run`` at commit 30e3c25, on the schematic (mV, except the ratio). The last column is
+the offset at the end of phase 1 with the CMFB of commit c2d91cd, before its switches were reordered (Cause of
+the offset, below).
+
+======= ========= ========= ======= ====== ====== ===== ===== ====== ====== ============
+Corner  offset at offset at cmfb -  high   low    ratio sigma window window before, end
+        end of p1 end of p2 cmref                             above  below  of p1
+======= ========= ========= ======= ====== ====== ===== ===== ====== ====== ============
+tt      4.56      4.24      -0.33   313.4  -316.9 0.666 6.74  530    663    16.69
+ss_cold 0.00      -0.35     -0.35   316.9  -326.1 0.662 6.38  485    585    9.48
+ss_hot  2.44      2.21      -0.37   314.2  -315.5 0.666 7.12  267    456    10.58
+ff_hot  3.59      3.92      -0.37   308.0  -314.3 0.667 7.22  545    722    33.46
+sf_cold 5.51      3.39      -0.21   313.1  -319.8 0.661 6.41  504    595    12.26
+fs_cold 0.35      0.85      -0.45   313.1  -318.2 0.666 6.46  489    595    11.90
+fs_hot  2.55      2.81      -0.47   310.7  -313.6 0.667 7.21  281    470    12.33
+======= ========= ========= ======= ====== ====== ===== ===== ====== ====== ============
+
+Every row of the bench is met at every corner. The least margins are at ss_hot: 242.9 mV in the window above
+vcm, where the offset of 2.4 mV and three sigma of 21.4 mV leave most of the 267 mV, and 419.2 mV of headroom
+above the highest output. The largest offset is 5.5 mV at the end of phase 1 at sf_cold, where it was 33.5 mV
+at ff_hot before the change. The ratio reads 0.661 to 0.667 against 0.667 by the capacitors. cmfb stays within
+0.5 mV of cmref, as design review R27 found, because the loop restores cmfb by moving the outputs.
+
+Cause of the offset, below).
+
+========== ================================= =========
+Switch     Connects                          Clock
+========== ================================= =========
+xs_vcm     bottom of the refresh unit to vcm p1
+xs_bias    top of the refresh unit to cmref  p1d
+xs_out     bottom of the refresh unit to out p2
+xs_cmfb    top of the refresh unit to cmfb   p2d
+xd_cmfb    cmfb to cmfb, the dummy           p2db
+========== ================================= =========
+
+The bias is cmref, the gate of the replica of doc/ota_design.rst, and not ibias. Referred to ibias, cmfb has
+to sit 1.6 to 5.0 mV above its bias before the output branches balance, and the output common mode with it.
+Referred to cmref the offset is 0.25 to 0.54 mV.
+
+cmfb is reset by an nfet alone, 0.84/0.5 um, because at cmfb's level of about 0.9 V no pfet conducts. A dummy
+nfet of half its width, with drain and source on cmfb and its gate on the complement of rst, takes back the
+channel and overlap charge that the reset nfet leaves on cmfb when rst falls. The sinks' gates and the held
+units hold that charge, and the loop can move cmfb back to its balance only by moving the outputs, so a
+femtocoulomb on cmfb is about 6 mV of output common mode. With a middle-class transmission gate in place of the
+nfet and its dummy, the settle bench read 2.4 mV at tt and 4.1 mV at ff_hot at its first measured edge. With
+the nfet and dummy it read 0.5 and 1.6 mV in the same bench, and reads 0.3 and 1.3 mV in its final form.
+
+The release of rst must also come well after the last clock edge. When rst fell 5 ns after the falling edge
+of p2, the refresh switches' charge was still on cmfb and the output common mode stood 14 mV off at tt
+through the next phase 1 (a scratch run on the schematic, with the replica and a transmission gate as the
+CMFB's reset). The settle bench
+therefore releases rst 200 ns into phase 1.
+
+Common mode in steady operation
+-------------------------------
+
+The output common mode just after reset is not the one the integrator runs at. Each period the refresh
+switches leave charge on cmfb, the loop can return cmfb to its balance only by moving the outputs, and the
+output common mode converges to an offset of its own by held/(held + refresh) = 2/3 per period (design review
+R27). The cm bench measures that state.
+
+benches/cm.sp runs cp_integrator as a first-order loop. A comparator of the bench samples the sign of
+outp - outn 2 ns before p2 falls and hands it to d 20 ns into the next period, after p2d has fallen, so d
+holds through every phase 2 and both DAC senses are used while the state stays bounded. The input is
+0.13 vfs differential about vcm, which keeps the state from returning exactly to zero. rst is held for two
+periods and released 200 ns into the third, as in the settle bench, and the first decision is taken at the end
+of the first period after the release. After 16 periods the bench steps vcm, and with it the inputs and
+references, by 20 mV and runs 6 more. For every period it prints the output common mode less vcm 1 ns before
+p1 and before p2 fall, and cmfb - cmref at the end of phase 2, and for the whole run the highest and lowest
+level of each output less vcm.
+
+``python -m figpump cm`` is the bench that signoff runs. At each corner it runs the ota bench on the same
+header and netlist for the window, benches/cm_spread.sp for the spread of the replica's offset, and then
+benches/cm.sp, and prints the converged offsets of the last period before the step, the ratio at which the
+common mode follows the step, the extremes, and the margins of the rows that doc/cell_limits.rst derives
+(Common-mode window). A corner takes about 30 s on one core, of which the transient at a 1 ns step is
+about 14 s and the forty copies about 15 s.
+
 Figures from ``signoff sim signoff/cp_integrator.toml cm`` on the work tree on top of commit c2d91cd, on the
 schematic (mV, except the ratio):
 
@@ -337,67 +415,68 @@ both runs must take the same step.
 Figures
 -------
 
-From ``signoff sim signoff/cp_integrator.toml settle --corner NAME``, one corner at a time, on the work tree
-on top of commit 50cf437, on the schematic of cp_integrator, with cload = 100 fF and vfs = 0.8 V. The window
-is the one the command took from the ota bench of the same run, and output_cm_mv is read at the first
-measured edge.
+From ``signoff run`` at commit 30e3c25, on the schematic of cp_integrator, with cload = 100 fF and
+vfs = 0.8 V. The window is the one the command took from the ota bench of the same run, and output_cm_mv is
+read at the first measured edge. step_k is the settled step over 2 vfs, of the sign of the step.
 
-======= ====== ============= ============== =========== ========== ================= ===========
-Corner  Step   error_pct (%) settle_ns (ns) idd_ua (uA) step_v (V) output_cm_mv (mV) Window (mV)
-======= ====== ============= ============== =========== ========== ================= ===========
-tt      d low  0.00013       239.7          10.20       0.7945     0.27              +530/-663
-tt      d high 0.00025       239.7          10.20       -0.7945    0.28
-ss_cold d low  0.00038       250.8          10.03       0.7956     -0.63             +485/-585
-ss_cold d high 0.00038       250.8          10.03       -0.7956    -0.63
-ss_hot  d low  0.00013       303.0          10.18       0.7952     -0.38             +267/-456
-ss_hot  d high 0.00025       303.0          10.18       -0.7952    -0.37
-ff_hot  d low  0.00025       239.0          10.39       0.7935     1.27              +545/-722
-ff_hot  d high 0.00013       239.0          10.39       -0.7935    1.27
-sf_cold d low  0.00038       222.1          10.04       0.7951     0.21              +504/-595
-sf_cold d high 0.00025       222.1          10.04       -0.7951    0.21
-fs_cold d low  0.00038       224.9          10.07       0.7947     -1.02             +489/-595
-fs_cold d high 0.00025       224.9          10.07       -0.7947    -1.01
-fs_hot  d low  0.00000       273.2          10.22       0.7944     -0.59             +281/-470
-fs_hot  d high 0.00013       273.2          10.22       -0.7944    -0.59
-======= ====== ============= ============== =========== ========== ================= ===========
+======= ====== ============= ============== =========== ========== ====== ================= ===========
+Corner  Step   error_pct (%) settle_ns (ns) idd_ua (uA) step_v (V) step_k output_cm_mv (mV) Window (mV)
+======= ====== ============= ============== =========== ========== ====== ================= ===========
+tt      d low  0.00013       239.6          10.20       0.7945     0.4966 -0.71             +530/-663
+tt      d high 0.00000       239.6          10.20       -0.7945    0.4966 -0.71
+ss_cold d low  0.00025       250.7          10.03       0.7956     0.4973 -1.41             +485/-585
+ss_cold d high 0.00013       250.7          10.03       -0.7956    0.4973 -1.42
+ss_hot  d low  0.00025       302.9          10.19       0.7952     0.4970 -1.89             +267/-456
+ss_hot  d high 0.00013       302.9          10.19       -0.7952    0.4970 -1.89
+ff_hot  d low  0.00000       238.9          10.40       0.7935     0.4960 -0.25             +545/-722
+ff_hot  d high 0.00013       238.9          10.40       -0.7935    0.4960 -0.25
+sf_cold d low  0.00025       222.1          10.05       0.7951     0.4969 -0.42             +504/-595
+sf_cold d high 0.00013       222.1          10.05       -0.7951    0.4969 -0.42
+fs_cold d low  0.00025       224.8          10.07       0.7947     0.4967 -1.69             +489/-595
+fs_cold d high 0.00013       224.8          10.07       -0.7947    0.4967 -1.68
+fs_hot  d low  0.00000       273.1          10.23       0.7944     0.4965 -1.90             +281/-470
+fs_hot  d high 0.00000       273.1          10.23       -0.7944    0.4965 -1.91
+======= ====== ============= ============== =========== ========== ====== ================= ===========
 
-settling (at most 0.1 %) is met at every corner in both steps, worst 0.00038 % (3 uV) at ss_cold, sf_cold and
-fs_cold, at the resolution of the simulation. The d-high step settles within 0.02 ns of the d-low step at every
-corner, and its error differs from the d-low step's by at most a microvolt. The time to 0.1 % gives the margin
-that the error does not: 239.7 ns at tt and 303.0 ns at ss_hot, the worst corner, 173 ns before the window of
-476.3 ns closes. supply_current (at most 25 uA) is met at every corner in both steps, worst 10.39 uA at ff_hot,
-of which 10.14 uA is the OTA with its bias and replica (the ota bench's supply_ua there at commit d4f63d7) and
-the rest the clock logic and the switches. Both rows stay pending because signoff judges them on the extracted
-cell and cp_integrator has no layout. The common mode at the first measured edge is at most 1.3 mV from vcm,
-far inside the window at every corner.
+settling (at most 0.1 %) is met at every corner in both steps, worst 0.00025 % (2 uV) at fs_cold and three
+other corners, at the resolution of the simulation. The d-high step settles within 0.01 ns of the d-low step at
+every corner, and its error differs from the d-low step's by at most a microvolt. The time to 0.1 % gives the
+margin that the error does not: 239.6 ns at tt and 302.9 ns at ss_hot, the worst corner, 173 ns before the
+window of 476.3 ns closes. supply_current (at most 25 uA) is met at every corner in both steps, worst 10.40 uA
+at ff_hot, of which 10.14 uA is the OTA with its bias and replica (the ota bench's supply_ua there) and the rest
+the clock logic and the switches. step_coefficient (0.475 to 0.525) is met in both steps, least 0.4960 at
+ff_hot. These rows stay pending because signoff judges them on the extracted cell and cp_integrator has no
+layout. The common mode at the first measured edge is at most 1.9 mV from vcm, far inside the window at every
+corner. With the CMFB before commit 30e3c25 the same bench read errors at the same resolution, times and
+supply currents within 0.2 ns and 0.01 uA, and -1.02 to 1.27 mV of common mode.
 
-A settled step of 0.794 to 0.796 V is what a coefficient of 0.496 to 0.497 gives. The coefficient itself is
-measured by the coef bench, which does not exist yet.
+A settled step of 0.794 to 0.796 V is what a coefficient of 0.496 to 0.497 gives. The coefficient row itself
+waits for the coef bench.
 
-We repeated the 10-sample run of design review R18 with
-``signoff sim signoff/cp_integrator.toml settle --corner tt --samples 10`` on the same work tree. No sample
-was stopped. The first measured edge reads the same common modes as the run of R18 at commit d4f63d7, in
-which the 5 mV guard stopped samples 1, 2, 3, 7 and 8. The samples' windows reach +521 to +539 mV above vcm
-and -656 to -681 mV below:
+We repeated the 10-sample run of design review R18 with ``signoff sim signoff/cp_integrator.toml settle
+--corner tt --samples 10`` at commit 30e3c25. No sample was stopped. In the run of commit d4f63d7 the 5 mV
+guard stopped samples 1, 2, 3, 7 and 8, which read 12.5, -11.0, -10.9, -12.7 and 9.5 mV now. The samples'
+windows reach +521 to +539 mV above vcm and -656 to -681 mV below:
 
 ====== ============================== ============ ============================
 Sample output_cm_mv (mV), both steps   Window (mV)  settle_ns (ns), both steps
 ====== ============================== ============ ============================
-1      13.32, 13.32                   +535/-673    241.7, 243.9
-2      -9.93, -9.92                   +530/-681    235.4, 233.6
-3      -9.82, -9.83                   +539/-668    234.3, 236.5
-4      0.14, 0.15                     +534/-661    238.8, 235.2
-5      -2.08, -2.09                   +523/-667    230.0, 233.6
-6      1.37, 1.36                     +537/-661    231.4, 241.1
-7      -11.74, -11.75                 +529/-656    244.9, 237.9
-8      10.39, 10.37                   +521/-662    245.4, 238.1
-9      0.19, 0.19                     +528/-661    231.5, 232.2
-10     3.02, 3.02                     +529/-665    230.7, 234.7
+1      12.48, 12.47                   +535/-673    241.6, 243.7
+2      -11.00, -11.00                 +530/-681    235.3, 233.5
+3      -10.88, -10.89                 +539/-668    234.2, 236.5
+4      -0.67, -0.68                   +534/-661    238.7, 235.1
+5      -3.26, -3.25                   +523/-667    230.0, 233.5
+6      0.37, 0.36                     +537/-661    231.3, 241.0
+7      -12.73, -12.74                 +529/-656    244.9, 237.9
+8      9.54, 9.53                     +521/-662    245.3, 238.1
+9      -0.82, -0.82                   +528/-661    231.4, 232.1
+10     2.05, 2.03                     +529/-665    230.6, 234.6
 ====== ============================== ============ ============================
 
-Over the ten samples error_pct reads at most 0.00038 % and idd_ua 10.03 to 10.69 uA in both steps. The
-samples judge no row, since the settle rows have none. The run took 4.1 minutes on two cores, the nominal
-point included.
+Over the ten samples error_pct reads at most 0.00025 % and idd_ua 10.04 to 10.70 uA in both steps. The
+samples judge no row, since the settle rows have none. The run took 85 s on eight cores, the nominal point
+included. The first run of this bench, on the cells before commit 30e3c25, read the samples within 1.3 mV of
+these figures and stopped none either.
 
 Checks
 ------

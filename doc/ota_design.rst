@@ -318,21 +318,22 @@ the capacitors (at tt the 6.6 deg of phase lead at 30 Hz goes with gmin at 1e-15
 output common mode is at 15 to 43 kHz. The bench fails when either loop gain is negative at its low-frequency
 point, which 180 + phase would read as a margin above 180 deg.
 
-Figures from ``signoff sim`` on the work tree on top of efe46db, as in the table above:
+Figures from ``signoff run`` at commit 30e3c25, with the CMFB's refresh switches reordered and its dummies
+(doc/integrator_design.rst, Cause of the offset). Before that change the margins read within 0.05 deg of these.
 
 ======= =============== ================ =============== =================
 Corner  cm_loop_db (dB) cm_ugf_mhz (MHz) cm_pm_deg (deg) output_cm_mv (mV)
 ======= =============== ================ =============== =================
-tt      49.89           6.61             85.46           -0.38
-ss_cold 46.70           7.87             86.11           -0.40
-ss_hot  47.21           5.38             86.31           -0.44
-ff_hot  51.11           5.39             85.52           -0.42
-sf_cold 48.27           7.80             85.15           -0.25
-fs_cold 45.36           7.76             85.16           -0.52
-fs_hot  46.24           5.38             85.87           -0.54
+tt      49.81           6.53             85.50           -0.38
+ss_cold 46.62           7.79             86.13           -0.40
+ss_hot  47.13           5.32             86.34           -0.44
+ff_hot  51.03           5.32             85.57           -0.42
+sf_cold 48.20           7.72             85.19           -0.25
+fs_cold 45.29           7.67             85.19           -0.52
+fs_hot  46.16           5.31             85.90           -0.54
 ======= =============== ================ =============== =================
 
-cm_phase_margin (at least 45 deg) is met at every corner on the schematic, worst 85.15 deg at sf_cold, and
+cm_phase_margin (at least 45 deg) is met at every corner on the schematic, worst 85.19 deg at sf_cold, and
 stays pending with phase_margin.
 
 On the stand-in the common-mode path has a gain of 300 and poles at 20 kHz and 10 MHz, with 200 fF of held and
@@ -342,7 +343,8 @@ refresh capacitors against 100 fF of gate. The bench reads 69.75 deg and 3.751 M
 without cp_cmfb, with a cp_cmfb that lacks its cmfb pin, or with a common-mode loop below unity or of the
 wrong sense fails.
 
-A transient checks the margin on the cells. In the same phase-2 circuit at tt, on the schematics, 2 fC
+A transient checks the margin on the cells. In the same phase-2 circuit at tt, on the schematics before the
+CMFB's change of commit 30e3c25 (the test passes on the present cells too), 2 fC
 enters each virtual ground in 1 ns (tests/cases/loop_cm_step.spice). The output common mode rises by 9.7 mV
 and returns with a time constant of 19.2 ns, read from 30 % to 11 % of the peak, and undershoots by 0.008 %.
 On the same cells the probe reads 7.73 MHz and 84.9 deg, so one pole alone would give 20.6 ns and a second

@@ -133,9 +133,11 @@ let cm_pm_deg = 180 + cm_phase
 * read as a margin above 180 deg.
 if abs(low_phase) > 90
   echo "error: the differential loop gain is not positive at 30 Hz"
+  quit 1
 end
 if abs(cm_low_phase) > 90
   echo "error: the common-mode loop gain is not positive at 300 Hz"
+  quit 1
 end
 
 echo "loop_db = $&low"

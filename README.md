@@ -23,10 +23,11 @@ The first call of either builds `.venv` with the package versions pinned in `con
 that measured the figures in `doc/`. After a deliberate package change, `make constraints` writes the pins
 again from the venv, to be committed with the change.
 
-`make test` runs the behavioural bench once and prints the bench's figures at the end. Its tests took 304 s
-in the CI run of commit 5d8ef6d on a clean clone with taskset holding it to two cores, most of it the
-bench's long noise run, and the whole of .ci/run took 555 s. For a quick loop while editing Python, the tests
-that run no ngspice took 12 s on two cores at commit bb299f5:
+`make test` runs the behavioural bench once and prints the bench's figures at the end. Its tests took 334 s
+in the CI run of commit 77fc5a7 on a clean clone with taskset holding it to two cores, and the whole of
+.ci/run took 1033 s. In that run signoff's spec check took 274 s and its faults 106 s, and the spec check of
+make case 283 s. For a quick loop while editing Python, the tests that run no ngspice took 12 s on two cores
+at commit 77fc5a7:
 
 ```
 make quick      # pytest -m 'not ngspice'

@@ -131,7 +131,7 @@ def measure(inputs):
 def main(environ=os.environ):
     try:
         result = measure(window.signoff_inputs(environ))
-    except (CmError, window.WindowError, spice.SpiceError) as error:
+    except (CmError, window.WindowError, spice.SpiceError, OSError) as error:
         print(f"figpump cm: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

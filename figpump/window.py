@@ -37,9 +37,6 @@ class Window:
     window_low_mv: float
     balance_mv: float
 
-    def figures(self):
-        return {name: getattr(self, name) for name in WINDOW_FIGURES}
-
 
 def signoff_inputs(environ=os.environ):
     """The header, netlist, run folder and deck parameters that signoff gives a command bench."""

@@ -17,6 +17,12 @@ above the table. ``make test`` runs the same bench once in a session fixture and
 tests, which is where CI shows it. Equation numbers and sections are those of "Analysis of Thermal Noise and
 the Effect of Parasitics in the Charge-Pump Integrator".
 
+An interrupt (Ctrl-C) kills every deck that is running, starts no other, and ends the command with one line
+that counts the stopped runs (exit code 130). Each killed deck is logged as interrupted, the first line of its
+log in the run folder says so, and every file that ngspice wrote during the killed run is removed, so that no
+unfinished table is left to be read later. ngspice runs in a session of its own, and the stop is made by
+figpump rather than by the terminal's signal.
+
 Circuit
 -------
 

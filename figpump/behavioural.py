@@ -194,6 +194,10 @@ def run_deck(deck, case, run, folder, expect=(), text=None):
     """Run one deck of behavioural/ in its own folder; text replaces the deck's own lines."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    # the folder is the deck's own; a table of an earlier run must not be read as this run's
+    for path in folder.iterdir():
+        if path.is_file():
+            path.unlink()
     shutil.copyfile(DECKS / LIBRARY, folder / LIBRARY)
     (folder / "values.inc").write_text(values_text(case, run))
     if text is None:
@@ -414,22 +418,34 @@ def run_tasks(found, jobs=2, progress=None, interval=PROGRESS_INTERVAL, clock=ti
     """Run the tasks jobs at a time and return their results by key.
 
     progress, where given, is called with a line as each deck starts and ends, and with a line naming every
-    deck still running, its cycles and its time so far, each interval.
+    deck still running, its cycles and its time so far, each interval. An interrupt kills the running decks,
+    starts no other and is raised again once every worker has ended.
     """
-    say = progress or (lambda line: None)
-    running, lock, done = {}, threading.Lock(), threading.Event()
+    running, lock, done, printing = {}, threading.Lock(), threading.Event(), threading.Lock()
+
+    # one line at a time, since print writes a line and its end apart
+    def say(line):
+        if progress:
+            with printing:
+                progress(line)
 
     def timed(key):
         task = found[key]
-        with lock:
-            running[key] = clock()
-        say(f"  start {deck_name(key, task)}")
+        # no start line after a stop, which takes the same lock
+        with spice.unless_stopped(deck_name(key, task)):
+            with lock:
+                running[key] = clock()
+            say(f"  start {deck_name(key, task)}")
+        ended = "end  "
         try:
             return task.function(*task.arguments)
+        except spice.Interrupted:
+            ended = "interrupted"
+            raise
         finally:
             with lock:
                 seconds = clock() - running.pop(key)
-            say(f"  end   {deck_name(key, task)}: {seconds:.1f} s")
+            say(f"  {ended} {deck_name(key, task)}: {seconds:.1f} s")
 
     def report():
         while not done.wait(interval):
@@ -443,11 +459,17 @@ def run_tasks(found, jobs=2, progress=None, interval=PROGRESS_INTERVAL, clock=ti
     order = sorted(found, key=lambda key: key[0] not in ("long", "noise"))
     ticker = threading.Thread(target=report, daemon=True)
     ticker.start()
+    pool = ThreadPoolExecutor(max_workers=max(1, jobs))
     try:
-        with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-            futures = {key: pool.submit(timed, key) for key in order}
-            return {key: future.result() for key, future in futures.items()}
+        futures = {key: pool.submit(timed, key) for key in order}
+        return {key: future.result() for key, future in futures.items()}
+    except KeyboardInterrupt:
+        # leaving a with block of the pool would first run every deck still queued
+        spice.stop()
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise
     finally:
+        pool.shutdown(wait=True)
         done.set()
         ticker.join()
 

@@ -10,12 +10,16 @@ def build_parser():
     parser = argparse.ArgumentParser(prog="figpump")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    emit = commands.add_parser("netlist", help="write cells/*.spice and build/sizing.tcl from a sizing record")
+    emit = commands.add_parser("netlist", help="write cells/*.spice and build/sizing.tcl from a sizing record, or "
+                                               "check that they come from it")
     emit.add_argument("record", nargs="?", default="sizing/cp_integrator.toml",
                       help="sizing record (default %(default)s)")
     emit.add_argument("--cells", default="cells", help="folder of the schematics (default %(default)s)")
-    emit.add_argument("--parameters", default="build/sizing.tcl",
-                      help="parameter file of the Magic generators (default %(default)s)")
+    emit.add_argument("--parameters", default=None,
+                      help="parameter file of the Magic generators (default build/sizing.tcl for cells/, and "
+                           "sizing.tcl in the folder of --cells for any other)")
+    emit.add_argument("--check", action="store_true",
+                      help="write nothing; fail unless the cells and the parameters come from the record as it is")
 
     equation_model = commands.add_parser("model", help="the equation model: the paper's tables and a design point")
     model.add_arguments(equation_model)
@@ -40,9 +44,12 @@ def main(argv=None):
     arguments = build_parser().parse_args(argv)
     try:
         if arguments.command == "netlist":
-            netlist.write(arguments.record, arguments.cells, arguments.parameters)
+            if arguments.check:
+                netlist.check(arguments.record, arguments.cells, arguments.parameters)
+            else:
+                netlist.write(arguments.record, arguments.cells, arguments.parameters)
         elif arguments.command == "model":
-            model.run(arguments)
+            return model.run(arguments)
         elif arguments.command == "bench":
             return behavioural.run(arguments)
         elif arguments.command == "ota":
@@ -60,6 +67,11 @@ def main(argv=None):
         where = f"{error.filename}: {error.strerror}" if error.filename else str(error)
         print(f"figpump: {where}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        stopped = len(spice.stop())
+        runs = f"{stopped} ngspice run{'s' if stopped != 1 else ''} stopped" if stopped else "no ngspice run stopped"
+        print(f"figpump: interrupted, {runs} and none started after it", file=sys.stderr)
+        return 130
     return 0
 
 

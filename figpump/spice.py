@@ -1,9 +1,12 @@
 """Running an ngspice deck in batch mode and reading the figures it prints."""
 
+import contextlib
 import math
 import re
 import shutil
+import signal
 import subprocess
+import threading
 from pathlib import Path
 
 from . import kit
@@ -15,6 +18,82 @@ ERROR = re.compile(r"^\s*((error|fatal)\b|warning, can't find model|unknown (sub
 
 class SpiceError(RuntimeError):
     pass
+
+
+class Interrupted(KeyboardInterrupt):
+    """A run killed or refused after an interrupt. It is a KeyboardInterrupt, so that no handler of a failed
+    deck takes it for one."""
+
+
+# RUNNING DECKS
+class Runs:
+    """The ngspice processes running, and the runs that an interrupt has killed."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.processes = {}      # Popen: where
+        self.stopped = []        # where, for each run killed
+        self.interrupted = False
+
+
+RUNS = Runs()
+
+
+def stop():
+    """Kill every running deck and refuse every later one; where each run killed so far ran."""
+    with RUNS.lock:
+        RUNS.interrupted = True
+        for process in RUNS.processes:
+            process.kill()
+        return list(RUNS.stopped)
+
+
+@contextlib.contextmanager
+def unless_stopped(what):
+    """Hold off a stop while the body runs, and raise Interrupted where one came first."""
+    with RUNS.lock:
+        if RUNS.interrupted:
+            raise Interrupted(f"{what}: not started after the interrupt")
+        yield
+
+
+def _start(command, folder, where):
+    """Start ngspice in a session of its own, so that a terminal's Ctrl-C reaches only figpump, and register it.
+
+    An interrupt in the main thread is held back until the process is registered and then returned as True. One
+    that came in between would leave an ngspice that nothing kills.
+    """
+    held = []
+    hold = (threading.current_thread() is threading.main_thread()
+            and signal.getsignal(signal.SIGINT) is signal.default_int_handler)
+    if hold:
+        signal.signal(signal.SIGINT, lambda number, frame: held.append(number))
+    try:
+        with unless_stopped(where):
+            process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                       text=True, start_new_session=True)
+            RUNS.processes[process] = where
+    finally:
+        if hold:
+            signal.signal(signal.SIGINT, signal.default_int_handler)
+    return process, bool(held)
+
+
+def _files(folder):
+    return {path: (status.st_ino, status.st_size, status.st_mtime_ns)
+            for path in folder.iterdir() if path.is_file() and not path.is_symlink()
+            for status in [path.stat()]}
+
+
+def _discard(folder, before, log, output, where):
+    """Remove every file that the killed run wrote, so that none is read later as a finished figure."""
+    for path, status in _files(folder).items():
+        if before.get(path) != status:
+            path.unlink()
+    log.write_text(f"interrupted: ngspice was killed before the end of the run. Its figures are not finished, and "
+                   f"the files it wrote are removed.\n{output}")
+    with RUNS.lock:
+        RUNS.stopped.append(where)
 
 
 def kit_models(corner="tt"):
@@ -57,14 +136,37 @@ def run(deck_text, folder, name="deck", expect=()):
     deck.write_text(deck_text)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
     log = folder / f"{name}.log"
-    result = subprocess.run([ngspice, "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
     where = f"{name} in {folder}"
-    errors = [line.strip() for line in (result.stdout + result.stderr).splitlines() if ERROR.match(line)]
-    if result.returncode != 0 or errors:
-        detail = "; ".join(errors[:3]) or f"exit {result.returncode}"
+    before = _files(folder)
+    process, held = _start([ngspice, "-b", deck.name], folder, where)
+    try:
+        try:
+            if held:
+                raise KeyboardInterrupt
+            stdout, stderr = process.communicate()
+        except KeyboardInterrupt:
+            stop()
+            stdout, stderr = process.communicate()
+            if process.returncode == -signal.SIGKILL:
+                _discard(folder, before, log, stdout + stderr, where)
+            else:
+                log.write_text(stdout + stderr)
+            raise
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        with RUNS.lock:
+            del RUNS.processes[process]
+    if process.returncode == -signal.SIGKILL and RUNS.interrupted:
+        _discard(folder, before, log, stdout + stderr, where)
+        raise Interrupted(f"{where}: ngspice was killed by an interrupt")
+    log.write_text(stdout + stderr)
+    errors = [line.strip() for line in (stdout + stderr).splitlines() if ERROR.match(line)]
+    if process.returncode != 0 or errors:
+        detail = "; ".join(errors[:3]) or f"exit {process.returncode}"
         raise SpiceError(f"{where}: ngspice failed ({detail})")
-    figures = parse_figures(result.stdout, where)
+    figures = parse_figures(stdout, where)
     missing = [figure for figure in expect if figure not in figures]
     if missing:
         raise SpiceError(f"{where}: no value for {', '.join(missing)}")

@@ -119,8 +119,9 @@ error at the same gm. At the review's point
 (R5: a 99 fF pair, 185 fF beside Ci on the output, 5 fF on the virtual ground) the model gives beta 0.565,
 CL/beta 481 fF, a 0.320 V kick, 0.166 V the wrong way and 0.566 V of slew on 272 fF, 9.5 uS, 74 ns of
 slewing and a 50.5 ns time constant, all within the review's rounding of its own figures. The plan's kick
-of about 0.3 V and 77 ns of slew belong to that 99 fF pair. With the 30 fF pair of the design point below,
-the kick is 0.43 V, the slew takes 109 ns, and the time constant must be 47 ns.
+of about 0.3 V and 77 ns of slew belong to that 99 fF pair. At the design point below, with the record's
+39.9 fF pair and 130 fF of CMFB, the kick is 0.47 V, the slew takes 120 ns, and the time constant must be
+46 ns.
 
 Design point
 ------------
@@ -129,15 +130,18 @@ Design point
 the load, vfs, the settling limit, the coefficient and supply-current rows and the tt corner from
 ``signoff/cp_integrator.limits.toml``. Cs1 and Ci come from the sizing record, each a whole number of MiM units
 at the kit's nominal area capacitance and edge bias (2 fF/um2 over (6.5 + 0.15) um squared, 88.45 fF a unit).
-Ron comes from the record's switches. The other inputs have these defaults per side, and an option overrides
-any input within its range. The command prints where each input came from.
+The CMFB load comes from the record's CMFB units in the same way, Ron from the record's switches and the input
+pair's gate from the operating point of the record's OTA. The other inputs have these defaults per side, and
+an option overrides any input within its range. The command prints where each input came from.
 
 ====================== ============ ============== ==================================================
 Input                  Default      Range          Source of the default
 ====================== ============ ============== ==================================================
 Cs1 = Cs2, Ci          record       1 to 60000 fF  2 and 4 units of 6.5 um in the record in force
-input pair gate        30 fF        0 to 60000 fF  about 25 um2 per device (plan, Circuit)
-CMFB on each output    75 fF        0 to 60000 fF  a held capacitor of 50 fF and a sense capacitor of 25 fF
+input pair gate        record       0 to 60000 fF  cgg of one side's input pair at the OTA's operating
+                                                   point at tt, see below
+CMFB on each output    record       0 to 60000 fF  the held and refresh units of the record's CMFB, which
+                                                   both lie on an output in phase 2
 OTA output node        10 fF        0 to 60000 fF  estimate until the OTA is drawn
 virtual-ground wiring  20 fF        0 to 60000 fF  5 fF of wiring as in the review's R5, and 15 fF for S7
                                                    closed and S4 open, the limit of their row
@@ -164,8 +168,21 @@ The default Ron is a third of the phase-2 series path, because the noise model p
 phase 2. The command writes the record's five switch schematics into its run folder (``--runs``, default
 ``build/model_design``) and runs ``benches/switches.sp`` on them at the tt corner, 3.3 V and 27 C. Each of S5,
 S6 and S7 gives its largest Ron over the range of its row. At commit b8e513a the record gives
-2.75 + 11.26 + 5.53 kohm, so Ron is 6.51 kohm. The run takes about 5 s. Given --cs1, --ci and --ron, the
-command reads no record and runs no bench.
+2.75 + 11.26 + 5.53 kohm, so Ron is 6.51 kohm.
+
+The default input pair gate is the cgg of one input device at the operating point of the OTA bench, times
+the count of the pair on one side. The command writes the record's cp_ota schematic into the same run folder
+and runs the bench's operating point at the tt corner of the limits, as ``figpump ota tt`` does. Note that cgg
+leaves out the gate-drain overlap, which the folding node's gain multiplies, so the input capacitance measured
+at 1 MHz is higher, 49 fF per side at tt (OTA design, Loop in phase 2).
+
+The default CMFB load is the held units and the refresh unit of one side, because in phase 2 the refresh unit
+lies across the held ones and each output carries all of them (Integrator design, Common-mode feedback). A
+figure from the record outside the range of its option ends the run with an error that names the record.
+
+In a run of the work tree on top of 2232a76 the record gives 2 x 19.97 fF of gate, so 39.9 fF, and
+3 x 43.25 fF of CMFB, so 129.7 fF. Both benches together take about 8 s. Given --cs1, --ci, --cgate, --ccmfb
+and --ron, the command reads no record and runs no bench.
 
 Ron enters the noise only. The settling figures take the OTA alone, as if the switches were closed with no
 resistance. This holds while the switches settle within the window on their own, which the noise model
@@ -178,10 +195,39 @@ The report closes with the rows of the specification that the model's figures be
 for both integrators:
 
 - coefficient: k of the network model, against 0.475 to 0.525;
-- settling: the design target, which the gm of the report meets by construction, against the row's 0.1 %;
+- noise: the differential in-band noise of the network model, against the row's 150 uV;
 - supply_current: four times the slew current of one side plus the bias, against the row's 25 uA. In the
   folded cascode each folding source carries the whole tail, which is twice the slew current of a side. The
-  clock logic and the switches' gate charge are not counted.
+  clock logic and the switches' gate charge are not counted;
+- settling: the design target, against the row's 0.1 %. The gm is solved so that the error at the end of the
+  window is the target, so the model gives no settling error of its own. The row reads ``target`` instead of
+  ``met``, and FAIL where the target lies above the limit.
+
+The command exits with status 1 when either design misses a row and names the rows missed, and with 0 when
+none is missed. The --json form exits in the same way.
+
+At the record's design point, with every input at its default (run of the work tree on top of 2232a76):
+
+=========================== ========= ============
+Figure                      CP        conventional
+=========================== ========= ============
+Cs1 + Cs2, or Cs            353.8 fF  342.0 fF
+beta                        0.697     0.630
+CL/beta                     512.8 fF  815.2 fF
+virtual-ground kick         0.471 V   0.463 V
+wrong-way output step       0.276 V   0.336 V
+slew distance               0.676 V   0.736 V
+slewing charge              241.7 fC  377.7 fC
+gm needed                   11.17 uS  17.83 uS
+slew current needed         1.45 uA   2.32 uA
+supply current              9.81 uA   13.27 uA
+time constant               45.9 ns   45.7 ns
+slewing time                120.5 ns  117.2 ns
+noise, differential in band 19.4 uV   19.4 uV
+=========================== ========= ============
+
+Every row is met and the command exits with 0. At --cs1 1 the noise is 261.8 uV against the 150 uV row, the
+CP coefficient is 0.0028 and the conventional supply current 43.8 uA, and the command exits with 1.
 
 A design that the model cannot solve, whether it is refused by the switch check, breaks the arithmetic or
 gives a figure that is not finite, ends in one line that names the options at fault. The command sets every
@@ -194,7 +240,9 @@ the work tree differs from it, and the path and sha256 of each file it read. The
 same under ``trace``.
 
 The runs quoted below, all made before the switches were sized by position, had 5 fF on the virtual ground
-and a default Ron of 14 kohm, the extracted 1/0.5 um gate of the first switch at tt.
+and a default Ron of 14 kohm, the extracted 1/0.5 um gate of the first switch at tt. They also took 30 fF
+for the input pair's gate and 75 fF of CMFB on each output, the defaults of that time, and they judged no
+noise row.
 
 At the plan's first point, ``--cs1 100 --ci 200`` with the other defaults (commit 435cc6a; the same figures
 at d6f146d), the CP integrator has beta 0.694 and CL/beta 363 fF, inside the plan's 350 to 500 fF. Note that
@@ -229,8 +277,9 @@ capacitors only     198.4 fF           1.99 uS      5.40 uS      2.72
 =================== ================== ============ ============ ==================
 
 At the record's capacitors (commit d6f146d) the conventional Cs is 344.3 fF, and the three ratios are 1.73,
-1.98 and 2.71. At 100 fF Cs1 the ratio with the load is at the top of the plan's 1.2 to 1.5. The record's
-larger capacitors make the fixed load a smaller part of CL and move the ratio above that range. Even with
+1.98 and 2.71. With the record's gate and CMFB loads and Ron (run of the work tree on top of 2232a76) it is
+342.0 fF, and the ratios are 1.60, 1.77 and 2.72. At 100 fF Cs1 the ratio with the load is at the top of the
+plan's 1.2 to 1.5. The record's larger capacitors make the fixed load a smaller part of CL and move the ratio above that range. Even with
 the capacitors alone it stays below the paper's 4, because the CP integrator slews a larger step on its
 plate (2 vfs against vfs) and the settling budget is partly slewing, which does not scale with CL/beta
 alone. The stretch row asks for

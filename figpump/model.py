@@ -19,13 +19,22 @@ SWITCH_BENCH = ROOT / "benches" / "switches.sp"
 PHASE2_PATH = ("s5", "s6", "s7")
 
 # DESIGN POINT
-# Loads are per side. The CMFB puts a held (50 fF) and a sense (25 fF) capacitor on each output in phase 2.
-# The plate figure is metal3 to substrate from the kit's extraction rules on a 6.5 um unit. Cs1 and Ci come
-# from the sizing record unless given, and Ron from the record's switches. The bias is the OTA's bias
-# branches and replica (3 uA) and its reference current (1 uA).
+# Loads are per side. The plate figure is metal3 to substrate from the kit's extraction rules on a 6.5 um
+# unit. Cs1, Ci and the CMFB capacitors come from the sizing record unless given, Ron from the record's
+# switches and the input pair's gate from the OTA's operating point. The bias is the OTA's bias branches and
+# replica (3 uA) and its reference current (1 uA).
 DEFAULTS = {
-    "cgate": 30.0, "ccmfb": 75.0, "cout": 10.0, "cwire": 20.0, "plate": 3.0, "ca": 0.0, "cb": 0.0,
-    "slew_ratio": 0.13, "target": 0.02, "bias": 4.0,
+    "cout": 10.0, "cwire": 20.0, "plate": 3.0, "ca": 0.0, "cb": 0.0, "slew_ratio": 0.13, "target": 0.02,
+    "bias": 4.0,
+}
+# inputs whose default the sizing record gives, and what it is
+FROM_RECORD = {
+    "cs1": "the record's capacitor units",
+    "ci": "the record's capacitor units",
+    "cgate": "one side's cgg times the count of the record's cp_ota input pair at the ota bench's operating "
+             "point at tt",
+    "ccmfb": "the held and refresh units of the record's CMFB at the kit's nominal MiM",
+    "ron": "a third of S5 + S6 + S7 of the record's switches at tt",
 }
 
 # RANGES OF THE INPUTS
@@ -89,16 +98,15 @@ def add_arguments(parser):
                         help="locked limits that give the rows, band, load, vfs and the tt corner "
                              "(default %(default)s)")
     design.add_argument("--record", default="sizing/cp_integrator.toml",
-                        help="sizing record that gives Cs1 and Ci at the kit's nominal MiM figures, and Ron "
-                             "from its switches")
+                        help="sizing record that gives Cs1, Ci and the CMFB capacitors at the kit's nominal MiM "
+                             "figures, Ron from its switches and the input pair's gate from its OTA")
     design.add_argument("--runs", default="build/model_design",
-                        help="run folder of the switch bench that gives the default Ron (default %(default)s)")
+                        help="run folder of the switch bench and the OTA's operating point, which give the "
+                             "default Ron and input pair gate (default %(default)s)")
     design.add_argument("--json", action="store_true", help="print the inputs and figures as JSON")
     for name, unit, low, high, text in INPUTS:
-        if name in ("cs1", "ci"):
-            origin = "default from the sizing record"
-        elif name == "ron":
-            origin = "default a third of S5 + S6 + S7 of the record's switches at tt"
+        if name in FROM_RECORD:
+            origin = f"default {FROM_RECORD[name]}"
         elif name == "cload":
             origin = "default the specification's"
         else:
@@ -112,13 +120,13 @@ class Inputs:
     """Value, unit and origin of each input: an option, the sizing record, the specification or a default.
 
     The defaults are found only where an option does not give the input, so that a design given in full
-    reads no record and runs no bench.
+    reads no record and runs no bench. A copy shares the figures found, so each bench runs once.
     """
 
     def __init__(self, arguments, specification):
         self.arguments, self.specification = arguments, specification
         self.read = {}        # records read, by role
-        self._record = self._ron = None
+        self.found = {}       # defaults from the record, by input
         self.values = {}
         for name, unit, *_ in INPUTS:
             given = getattr(arguments, name)
@@ -126,23 +134,26 @@ class Inputs:
 
     def default(self, name):
         unit = RANGES[name][0]
-        if name in ("cs1", "ci"):
-            value, origin = self.record()[name]
+        if name in FROM_RECORD:
+            value, origin = self.from_record(name)
             return value, unit, origin
-        if name == "ron":
-            if self._ron is None:
-                self._ron = _record_ron(self.arguments.record, self.specification.path, self.arguments.runs)
-                self.read["sizing record"] = self.arguments.record
-            return *self._ron[:1], unit, self._ron[1]
         if name == "cload":
             return self.specification.cload / FEMTO, unit, "specification"
         return DEFAULTS[name], unit, "default"
 
-    def record(self):
-        if self._record is None:
-            self._record = _record_capacitors(self.arguments.record)
-            self.read["sizing record"] = self.arguments.record
-        return self._record
+    def from_record(self, name):
+        if name not in self.found:
+            record, limits, runs = self.arguments.record, self.specification.path, self.arguments.runs
+            if name in ("cs1", "ci"):
+                self.found |= _record_capacitors(record)
+            elif name == "ccmfb":
+                self.found[name] = _record_cmfb(record)
+            elif name == "cgate":
+                self.found[name] = _record_gate(record, limits, runs)
+            else:
+                self.found[name] = _record_ron(record, limits, runs)
+            self.read["sizing record"] = record
+        return self.found[name]
 
     def given(self):
         return [name for name, (_, _, origin) in self.values.items() if origin == "option"]
@@ -168,14 +179,53 @@ def _record_capacitors(path):
             for name, count in (("cs1", capacitor.cs1_units), ("ci", capacitor.ci_units))}
 
 
+def _in_range(name, value, where):
+    """A default from the record must lie in the range that the option takes."""
+    unit, low, high = RANGES[name]
+    if not low <= value <= high:
+        raise eq.ModelError(f"{where} = {value:g} {unit}, outside the range of {option(name)}, {low:g} to {high:g} "
+                            f"{unit}")
+    return value
+
+
+def _record_cmfb(path):
+    """Each output carries the held units and, laid across them in phase 2, its refresh unit."""
+    cmfb = sizing.load(path).cmfb
+    unit = kit.mim_unit(cmfb.unit_w_um, cmfb.unit_l_um) / FEMTO
+    units = cmfb.held_units + cmfb.refresh_units
+    value = _in_range("ccmfb", units * unit, f"{path}: the CMFB of {units} units of {unit:.2f} fF gives ccmfb")
+    return value, (f"record, {cmfb.held_units} held + {cmfb.refresh_units} refresh units of {cmfb.unit_w_um:g} x "
+                   f"{cmfb.unit_l_um:g} um in phase 2, {unit:.2f} fF at the kit's nominal MiM")
+
+
+def _tt(limits_path, what):
+    try:
+        return ota.corners(limits_path)["tt"]
+    except KeyError:
+        raise spec.SpecError(f"{limits_path}: no corner tt, at which {what}") from None
+
+
+def _record_gate(record_path, limits_path, folder):
+    """One side's input pair gate, cgg times the count, at the ota bench's operating point on the record's
+    cp_ota schematic at the tt corner of the limits."""
+    record = sizing.load(record_path)
+    corner = _tt(limits_path, "the record's OTA is measured")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cp_ota.spice").write_text(netlist.ota_spice(record))
+    devices = ota.operating_point(ROOT, record, folder, corner, folder)
+    value = _in_range("cgate", ota.hand(devices).c_gate / FEMTO,
+                      f"{record_path}: the ota bench's operating point in {folder} gives cgate")
+    pair = next(device for device in devices if device.group == "input" and device.label == "p")
+    return value, (f"record, cp_ota input pair cgg at tt, {pair.count} x {pair.values['cgg'] / FEMTO:.2f} fF at "
+                   f"the ota bench's operating point on the record's schematic, {corner.vdd:g} V, {corner.temp:g} C")
+
+
 def _record_ron(record_path, limits_path, folder):
     """A third of the phase-2 path S5 + S6 + S7: each position's largest Ron over its range in the switch
     bench, on the record's switch schematics at the tt corner of the limits."""
     record = sizing.load(record_path)
-    try:
-        corner = ota.corners(limits_path)["tt"]
-    except KeyError:
-        raise spec.SpecError(f"{limits_path}: no corner tt, at which the record's switches are measured") from None
+    corner = _tt(limits_path, "the record's switches are measured")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cells = []
@@ -357,21 +407,32 @@ def _solve_or_blame(inputs, specification, clocking):
 
 
 def rows(report_designs, specification, target_pct):
-    """The rows of the specification that the model's figures meet or miss, for each design."""
+    """The rows of the specification that the model's figures meet or miss, for each design.
+
+    The settling figure is the design target, for which gm is solved, so its row reads 'target' and not 'met'.
+    A target above the row's limit still reads FAIL.
+    """
     k_limit = f"{specification.k_min:g} to {specification.k_max:g}"
     # the limits back in the rows' own units, without the last bit that the scaling to SI left
-    supply_max, settle_max = round(specification.supply_max * 1e6, 9), round(specification.settle_max * 100, 12)
+    noise_max, supply_max = round(specification.noise_max * 1e6, 9), round(specification.supply_max * 1e6, 9)
+    settle_max = round(specification.settle_max * 100, 12)
     table = []
     for name, key, limit, low, high, unit, form in (
             ("coefficient", "k", k_limit, specification.k_min, specification.k_max, "", ".4f"),
+            ("noise", "noise_uv", f"at most {noise_max:g} uV", -math.inf, noise_max, "uV", ".2f"),
             ("supply_current", "supply_ua", f"at most {supply_max:g} uA", -math.inf, supply_max, "uA", ".2f")):
         values = [design[key] for design in report_designs]
         table.append({"row": name, "limit": limit, "unit": unit, "format": form, "values": values,
                       "verdicts": ["met" if low <= value <= high else "FAIL" for value in values]})
     table.append({"row": "settling", "limit": f"at most {settle_max:g} %", "unit": "%", "format": ".4g",
                   "values": [target_pct, target_pct],
-                  "verdicts": ["met" if target_pct <= settle_max else "FAIL"] * 2})
+                  "verdicts": ["target" if target_pct <= settle_max else "FAIL"] * 2})
     return table
+
+
+def missed(report):
+    """The rows that either design misses."""
+    return [row["row"] for row in report["rows"] if "FAIL" in row["verdicts"]]
 
 
 def design_report(arguments):
@@ -435,8 +496,11 @@ def design_text(report):
         figures = ", ".join(f"{value:{row['format']}}{unit} {verdict}"
                             for value, verdict in zip(row["values"], row["verdicts"]))
         lines.append(f"  {row['row']:<15} {figures}  (limit {row['limit']})")
-    lines += ["  The settling error is the design target, which the gm above meets. The supply current is the OTA's,",
-              "  four times the slew current and the bias, without the clock logic."]
+    lines += ["  The settling figure is the design target, for which the gm above is solved, and not a figure of the",
+              "  design. The supply current is the OTA's, four times the slew current and the bias, without the",
+              "  clock logic."]
+    failed = missed(report)
+    lines.append(f"  Missed: {', '.join(failed)}." if failed else "  No row missed.")
     lines += ["", "OTA current, conventional over CP, at equal noise:"]
     for row in report["saving"]:
         lines.append(f"  {row['case']:<18} conventional Cs {row['conv_cs_ff']:.1f} fF  gm {row['gm_conv_us']:.2f} "
@@ -453,6 +517,7 @@ def run(arguments):
         else:
             print(trace.text(stamp))
             print(table1_text(paper) if arguments.view == "table1" else table2_text(paper))
-        return
+        return 0
     report = design_report(arguments)
     print(json.dumps(report, indent=2, default=float) if arguments.json else design_text(report))
+    return 1 if missed(report) else 0

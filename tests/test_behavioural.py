@@ -173,18 +173,18 @@ def test_noise_step_offsets():
 
 # CASES
 def test_design_case_follows_the_model_design(values):
-    # `figpump model design --cs1 100 --ci 200 --ron 14` with the other inputs at their defaults; 14 kohm was
-    # the first switch's, before the default came from the record's switches
+    # `figpump model design --cs1 100 --ci 200 --ron 14` as it was when the case was made: 14 kohm was the first
+    # switch's, and the gate (30 fF) and CMFB load (75 fF) were typed defaults, before they came from the record
     case = values["design_cp"]
     defaults = model.DEFAULTS
     assert case.cs1 == near(100e-15)
     assert case.ci == near(200e-15)
     assert case.ron == near(14e3)
-    assert case.parasitic["vg"] == near((defaults["cgate"] + defaults["cwire"]) * 1e-15)
+    assert case.parasitic["vg"] == near((30 + defaults["cwire"]) * 1e-15)
     plate = defaults["plate"] / 100
     assert case.parasitic["s1bot"] == near(plate * case.cs1)
     cload = 1e-13
-    assert case.parasitic["out"] == near(cload + (defaults["ccmfb"] + defaults["cout"]) * 1e-15 + plate * case.ci)
+    assert case.parasitic["out"] == near(cload + (75 + defaults["cout"]) * 1e-15 + plate * case.ci)
 
 
 def test_load_cases_refuses_an_unknown_key(tmp_path):
@@ -367,6 +367,25 @@ def test_report_prints_each_tolerance_and_verdict():
         ("kT/C sampled through a switch", "-0.46/+0.41 dB", "FAIL"),
         ("paper_conv k se", "0.2 %", "FAIL"),
     ]
+
+
+@pytest.mark.parametrize("measured, expected, gap, shown", [
+    # 10 log10(1.1) = +0.414 dB; 10 log10(1/1.1) = -0.414 dB; 10 log10(2) = +3.010 dB
+    (1.1e-11, 1.0e-11, "+0.41 dB", ("-109.59 dBV", "-110.00 dBV")),
+    (1.0e-11, 1.1e-11, "-0.41 dB", ("-110.00 dBV", "-109.59 dBV")),
+    (2.0e-11, 1.0e-11, "+3.01 dB", ("-106.99 dBV", "-110.00 dBV")),
+])
+def test_report_gap_of_a_power_figure_is_measured_over_expected_in_db(measured, expected, gap, shown):
+    row, = columns(b.report([b.Figure("paper_cp in-band noise", measured, expected, 0.2, "x", "V2")]))
+    assert row["gap"] == gap
+    assert (row["measured"], row["equation"]) == shown
+
+
+@pytest.mark.parametrize("measured, expected, gap", [(0.5005, 0.5, "+0.10 %"), (0.5, 0.5005, "-0.10 %"),
+                                                     (2.1e-9, 2.0e-9, "+5.00 %")])
+def test_report_gap_of_a_linear_figure_is_in_percent(measured, expected, gap):
+    row, = columns(b.report([b.Figure("k", measured, expected, 0.01, "x", "s" if measured < 1e-6 else "")]))
+    assert row["gap"] == gap
 
 
 def test_clock_and_band_come_from_the_locked_limits():

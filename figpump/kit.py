@@ -1,6 +1,7 @@
 """Files and nominal figures of the process kit under PDK_ROOT."""
 
 import functools
+import math
 import os
 import re
 from pathlib import Path
@@ -11,6 +12,8 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 COMBINED_FETS = "libs.tech/combined/continuous/models_fet.spice"
 BINNED_FETS = "libs.ref/sky130_fd_pr/spice/{device}__tt.pm3.spice"
 NUMBER = r"([0-9]*\.?[0-9]+(?:[eE][+-]?[0-9]+)?)"
+# signoff's name of the transistor-level kit, the kit of every limits file that figpump designs to
+LIMITS_KIT = "sky130"
 
 
 class KitError(RuntimeError):
@@ -21,14 +24,31 @@ def name():
     return os.environ.get("PDK") or "sky130A"
 
 
+def _named():
+    return f"PDK={name()}" if os.environ.get("PDK") else f"the kit {name()} (PDK is unset)"
+
+
 def folder():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise KitError(f"PDK_ROOT is not set; it must be the folder that holds {name()}")
     path = Path(root, name())
     if not path.is_dir():
-        raise KitError(f"PDK_ROOT={root} holds no {name()}; it must be the folder that holds {name()}")
+        if not Path(root).is_dir():
+            raise KitError(f"PDK_ROOT={root} is not a folder; it must be the folder that holds {name()}")
+        held = sorted(item.name for item in Path(root).iterdir() if item.is_dir())
+        raise KitError(f"{_named()}: no kit {name()} in PDK_ROOT={root}, which holds "
+                       f"{', '.join(held) or 'no kit'}")
     return path
+
+
+def check_limits(value, path):
+    """The kit of a limits file must be the one that figpump designs on."""
+    if value is None:
+        raise KitError(f"{path}: no kit; figpump designs on {LIMITS_KIT} (PDK {name()})")
+    if value != LIMITS_KIT:
+        raise KitError(f"{path}: kit = {value!r}, but figpump designs on {LIMITS_KIT} (PDK {name()}); "
+                       f"these limits are for another kit")
 
 
 def parameter(text, key, where):
@@ -130,3 +150,44 @@ def _mim_range(kit_folder):
 def mim_range():
     """(smallest W, largest W, smallest L, largest L) in um of one cap_mim_m3_1 that Magic's generator draws."""
     return _mim_range(folder())
+
+
+def read_grid(text, where):
+    """The grid in um of the GDS output style of a Magic technology file: its gridlimit in the units of its
+    scalefactor."""
+    section = re.search(r"^cifoutput\b(.*?)^end\b", text, re.M | re.S)
+    if not section:
+        raise KitError(f"{where}: no cifoutput section")
+    style = re.search(r"^\s*style\s+gdsii\b(.*?)(?=^\s*style\s|\Z)", section[1], re.M | re.S)
+    if not style:
+        raise KitError(f"{where}: no cifoutput style gdsii")
+    scale = re.search(rf"^\s*scalefactor\s+{NUMBER}(?:\s+(nanometers))?\s*$", style[1], re.M)
+    limit = re.search(rf"^\s*gridlimit\s+{NUMBER}\s*$", style[1], re.M)
+    if not scale or not limit:
+        raise KitError(f"{where}: the gdsii style has no {'scalefactor' if not scale else 'gridlimit'}")
+    # without the nanometers keyword Magic counts the CIF units in centimicrons
+    unit_um = 1e-3 if scale[2] else 1e-2
+    grid = float(limit[1]) * unit_um
+    if not 1e-4 <= grid <= 0.1:
+        raise KitError(f"{where}: a grid of {grid:g} um is outside 0.0001 to 0.1 um")
+    return grid
+
+
+@functools.cache
+def _grid(kit_folder):
+    path = kit_folder / f"libs.tech/magic/{name()}.tech"
+    return read_grid(_read(path), path)
+
+
+def grid():
+    """The kit's manufacturing grid in um, from Magic's GDS output style."""
+    return _grid(folder())
+
+
+def off_grid(value_um, step_um):
+    """The two nearest sizes on the grid when value_um lies off it, else None."""
+    steps = value_um / step_um
+    if abs(steps - round(steps)) <= 1e-6:
+        return None
+    low = math.floor(steps) * step_um
+    return round(low, 6), round(low + step_um, 6)

@@ -10,7 +10,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import netlist, sizing, spice, trace
+from . import kit, netlist, sizing, spice, trace
 
 BENCH = "benches/ota.sp"
 LIMITS = "signoff/cp_integrator.limits.toml"
@@ -62,6 +62,7 @@ def corners(path=LIMITS):
         raise OtaError(f"{path}: no such limits file") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise OtaError(f"{path}: not TOML ({error})") from None
+    kit.check_limits(data.get("kit"), path)
     found = {}
     for entry in data.get("corner", []):
         where = f"{path}: corner {entry.get('name', '?')}"
@@ -230,6 +231,21 @@ def add_arguments(parser):
     parser.add_argument("--runs", default="build/ota_op", help="run folder (default %(default)s)")
 
 
+def _suggestion(arguments):
+    """Commands that write the record's schematics and run this one on them: the project's record in cells/,
+    any other in a folder of its own under build/, since netlist keeps cells/ for the project's record."""
+    record = Path(arguments.record)
+    if record.resolve() == netlist.PROJECT_RECORD:
+        cells = "cells"
+    else:
+        cells = (Path("build") / record.stem / "cells").as_posix()
+    words = [".venv/bin/figpump ota", *arguments.corners, "--record", str(arguments.record), "--cells", cells]
+    if arguments.limits != LIMITS:
+        words += ["--limits", str(arguments.limits)]
+    return (f"write it with .venv/bin/figpump netlist {arguments.record} --cells {cells}, then run "
+            f"{' '.join(words)}")
+
+
 def run(arguments, root="."):
     record = sizing.load(arguments.record)
     known = corners(arguments.limits)
@@ -243,8 +259,7 @@ def run(arguments, root="."):
     except OSError as error:
         raise OtaError(f"{schematic}: {error.strerror or error}") from None
     if drawn != netlist.ota_spice(record):
-        raise OtaError(f"{schematic} is not the schematic of {arguments.record}; write it with "
-                       f"figpump netlist {arguments.record} --cells {arguments.cells}")
+        raise OtaError(f"{schematic} is not the schematic of {arguments.record}; {_suggestion(arguments)}")
     print(trace.text(trace.stamp({"sizing record": arguments.record, "limits": arguments.limits,
                                   "schematic": schematic})))
     print()

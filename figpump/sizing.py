@@ -173,16 +173,28 @@ def _count(table, path, section, key, low, high, reason):
     return value
 
 
+def _on_grid(value, path, section, key):
+    """A drawn size lies on the kit's manufacturing grid, or Magic rounds it and LVS compares it only to 1 %."""
+    step = kit.grid()
+    nearest = kit.off_grid(value, step)
+    if nearest:
+        raise SizingError(f"{path}: {section}.{key} = {value:g} um is off the kit's grid of {step:g} um "
+                          f"(nearest {nearest[0]:g} or {nearest[1]:g} um)")
+    return value
+
+
 def _mim(table, path, section, key):
     low, high = kit.mim_range()[:2] if key.startswith("unit_w") else kit.mim_range()[2:]
-    return _number(table, path, section, key, low, high, f"sides that the kit's generator of {kit.MIM} draws")
+    value = _number(table, path, section, key, low, high, f"sides that the kit's generator of {kit.MIM} draws")
+    return _on_grid(value, path, section, key)
 
 
 def _size(table, path, section, key, kind):
     device = DEVICES[kind]
     low_w, high_w, low_l, high_l = kit.device_range(device)
     low, high = (low_w, high_w) if key.endswith("w_um") else (low_l, high_l)
-    return _number(table, path, section, key, low, high, f"the model bins of {device}")
+    value = _number(table, path, section, key, low, high, f"the model bins of {device}")
+    return _on_grid(value, path, section, key)
 
 
 def _area_count(table, path, section, key, area, sides, what):

@@ -6,6 +6,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import kit
+
 CELSIUS = 273.15
 VOLTS = {"uV": 1e-6, "mV": 1e-3, "V": 1.0}
 HERTZ = {"Hz": 1.0, "kHz": 1e3, "MHz": 1e6}
@@ -85,6 +87,7 @@ def load(path):
         raise SpecError(f"{path}: no such specification") from None
     except tomllib.TOMLDecodeError as error:
         raise SpecError(f"{path}: not TOML ({error})") from None
+    kit.check_limits(data.get("kit"), path)
     rows = data.get("spec")
     if not isinstance(rows, list):
         raise SpecError(f"{path}: no [[spec]] rows")

@@ -3,6 +3,7 @@
 import argparse
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -67,10 +68,48 @@ def test_design_without_pdk_root_says_what_it_must_hold(root, monkeypatch):
     assert "PDK_ROOT is not set; it must be the folder that holds sky130A" in result.stderr
 
 
-def test_wrong_kit_name(monkeypatch, pdk_root):
+def test_wrong_kit_name_names_the_kit(monkeypatch, pdk_root):
     monkeypatch.setenv("PDK", "nokit")
-    with pytest.raises(kit.KitError, match=f"PDK_ROOT={pdk_root} holds no nokit"):
+    with pytest.raises(kit.KitError) as error:
         kit.folder()
+    message = str(error.value)
+    assert message.startswith(f"PDK=nokit: no kit nokit in PDK_ROOT={pdk_root}, which holds ")
+    assert "sky130A" in message.split("which holds ", 1)[1]
+
+
+def test_default_kit_missing_names_the_kit(monkeypatch, tmp_path):
+    (tmp_path / "other").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.delenv("PDK", raising=False)
+    with pytest.raises(kit.KitError, match=rf"^the kit sky130A \(PDK is unset\): no kit sky130A in "
+                                           rf"PDK_ROOT={tmp_path}, which holds other$"):
+        kit.folder()
+
+
+def test_pdk_root_that_is_no_folder(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "absent"))
+    with pytest.raises(kit.KitError, match="absent is not a folder; it must be the folder that holds sky130A"):
+        kit.folder()
+
+
+def limits_of_kit(root, tmp_path, line):
+    text = (root / "signoff/cp_integrator.limits.toml").read_text()
+    assert '\nkit = "sky130"\n' in text
+    path = tmp_path / "limits.toml"
+    path.write_text(text.replace('\nkit = "sky130"\n', f"\n{line}\n"))
+    return path
+
+
+@pytest.mark.parametrize("line, message", [('kit = "nokit"', "kit = 'nokit', but figpump designs on sky130 "
+                                                             "(PDK sky130A); these limits are for another kit"),
+                                           ("", "no kit; figpump designs on sky130 (PDK sky130A)")])
+@pytest.mark.parametrize("words", [("model", "design", "--spec"), ("ota", "tt", "--limits")])
+def test_limits_of_another_kit_are_refused(root, tmp_path, line, message, words):
+    path = limits_of_kit(root, tmp_path, line)
+    result = figpump(*words, str(path), "--runs", str(tmp_path / "runs"), cwd=root)
+    assert result.returncode == 2
+    assert result.stderr == f"figpump: {path}: {message}\n"
+    assert not (tmp_path / "runs").exists()
 
 
 def test_kit_without_mim_parameters(tmp_path, monkeypatch):
@@ -104,12 +143,20 @@ def test_kit_parameter_refuses_what_it_cannot_read(text):
 
 @pytest.mark.parametrize("pdk_root, message", [
     ("", "PDK_ROOT is not set; it must be the folder that holds sky130A"),
-    ("nowhere", "no Magic start-up file nowhere/sky130A/libs.tech/magic/sky130A.magicrc: "
-                "PDK_ROOT must be the folder that holds sky130A"),
+    ("nowhere", "PDK_ROOT=nowhere is not a folder; it must be the folder that holds sky130A"),
+    ("empty", "PDK=sky130A: no kit sky130A in PDK_ROOT=empty, which holds other"),
+    ("bare", "PDK=sky130A: the kit has no Magic start-up file bare/sky130A/libs.tech/magic/sky130A.magicrc"),
 ])
 def test_make_stops_on_a_bad_pdk_root_before_the_netlist(root, tmp_path, pdk_root, message):
     require_tool("make")
     build = tmp_path / "build"
+    # a kit folder with another kit in it, and one with an empty sky130A
+    (tmp_path / "empty/other").mkdir(parents=True)
+    (tmp_path / "bare/sky130A").mkdir(parents=True)
+    if pdk_root in ("empty", "bare"):
+        pdk_root = str(tmp_path / pdk_root)
+        message = message.replace(f"={Path(pdk_root).name}", f"={pdk_root}").replace(
+            f" {Path(pdk_root).name}/", f" {pdk_root}/")
     result = subprocess.run(["make", "netlist", "layout", f"PDK_ROOT={pdk_root}", "PDK=sky130A", f"BUILD={build}",
                              f"CELLS_DIR={build}/cells"], cwd=root, capture_output=True, text=True)
     assert result.returncode != 0

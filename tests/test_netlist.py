@@ -376,3 +376,111 @@ def test_huge_count_writes_nothing(root, tmp_path):
     with pytest.raises(sizing.SizingError, match=r"huge.toml: ota.input.count = 1000000 must be between 1 and 1500"):
         netlist.write(tmp_path / "huge.toml", tmp_path / "cells", tmp_path / "sizing.tcl")
     assert not (tmp_path / "cells").exists() and not (tmp_path / "sizing.tcl").exists()
+
+
+# ONE RECORD A BUILD
+def test_parameters_go_beside_another_records_cells(project, cases, tmp_path):
+    netlist.write(cases / "sizing_7um.toml", tmp_path / "case7")
+    case = sizing.load(cases / "sizing_7um.toml")
+    assert (tmp_path / "case7/sizing.tcl").read_text() == netlist.layout_parameters(case)
+    assert not (project / "build").exists()
+
+
+@pytest.mark.parametrize("cells", ["cells", "./cells", "absolute"])
+def test_parameters_of_the_project_cells_stay_in_build(project, cells):
+    netlist.write("sizing/cp_integrator.toml", project / "cells" if cells == "absolute" else cells)
+    assert (project / "build/sizing.tcl").is_file()
+    assert not (project / "cells/sizing.tcl").exists()
+
+
+def test_parameters_given_go_where_given(project, cases, tmp_path):
+    netlist.write(cases / "sizing_7um.toml", tmp_path / "case7", tmp_path / "elsewhere.tcl")
+    assert (tmp_path / "elsewhere.tcl").is_file() and not (tmp_path / "case7/sizing.tcl").exists()
+
+
+def test_every_written_file_carries_the_records_digest(project, cases, tmp_path):
+    record = netlist.write(cases / "sizing_7um.toml", tmp_path / "case7")
+    for path in [tmp_path / "case7" / name for name in netlist.CELL_FILES] + [tmp_path / "case7/sizing.tcl"]:
+        match = netlist.STAMP.match(path.read_text().split("\n", 1)[0])
+        assert match and match[1] == "cases/sizing_7um.toml" and match[2] == netlist.digest(record), path
+    assert sorted(netlist.CELL_FILES) == sorted(path.name for path in (tmp_path / "case7").glob("*.spice"))
+
+
+def test_digest_follows_the_values_and_not_the_comments_or_path(root, tmp_path):
+    text = (root / "sizing/cp_integrator.toml").read_text()
+    main = netlist.digest(sizing.load(root / "sizing/cp_integrator.toml"))
+    (tmp_path / "commented.toml").write_text("# a comment\n" + text)
+    assert netlist.digest(sizing.load(tmp_path / "commented.toml")) == main
+    old = "[ota.input]\nw_um = 5.0\n"
+    assert old in text
+    (tmp_path / "wider.toml").write_text(text.replace(old, "[ota.input]\nw_um = 5.005\n"))
+    assert netlist.digest(sizing.load(tmp_path / "wider.toml")) != main
+
+
+def test_check_passes_on_the_cells_and_parameters_of_one_record(project, cases, tmp_path):
+    netlist.write(cases / "sizing_7um.toml", tmp_path / "case7")
+    netlist.check(cases / "sizing_7um.toml", tmp_path / "case7")
+    netlist.check(cases / "sizing_7um.toml", tmp_path / "case7", tmp_path / "case7/sizing.tcl")
+
+
+@pytest.mark.parametrize("cells_from, parameters_from", [("sizing_7um", "project"), ("project", "sizing_7um")])
+@pytest.mark.parametrize("against, wrong", [("cells", "sizing.tcl"), ("parameters", "cp_switch_sample.spice")])
+def test_check_refuses_cells_and_parameters_of_two_records(project, cases, tmp_path, cells_from, parameters_from,
+                                                           against, wrong):
+    records = {"sizing_7um": cases / "sizing_7um.toml", "project": project / "sizing/cp_integrator.toml"}
+    netlist.write(records[cells_from], tmp_path / "mixed", tmp_path / "unused.tcl")
+    netlist.write(records[parameters_from], tmp_path / "other", tmp_path / "mixed/sizing.tcl")
+    record = records[cells_from if against == "cells" else parameters_from]
+    with pytest.raises(sizing.SizingError, match=rf"mixed/{wrong} holds the parameters \w+ of \S+, not \w+ of "):
+        netlist.check(record, tmp_path / "mixed")
+
+
+def test_check_refuses_one_cell_of_another_record(project, cases, tmp_path):
+    netlist.write(cases / "sizing_7um.toml", tmp_path / "case7")
+    netlist.write("sizing/cp_integrator.toml", "cells")
+    shutil.copy(project / "cells/cp_ota.spice", tmp_path / "case7/cp_ota.spice")
+    with pytest.raises(sizing.SizingError, match=r"case7/cp_ota.spice holds the parameters .* of "
+                                                 r"sizing/cp_integrator.toml, not .* of .*sizing_7um.toml"):
+        netlist.check(cases / "sizing_7um.toml", tmp_path / "case7")
+
+
+def test_check_refuses_a_record_edited_after_its_cells(project, root, tmp_path):
+    text = (root / "sizing/cp_integrator.toml").read_text()
+    (tmp_path / "record.toml").write_text(text)
+    netlist.write(tmp_path / "record.toml", tmp_path / "cells")
+    (tmp_path / "record.toml").write_text(text.replace("[ota.input]\nw_um = 5.0\n", "[ota.input]\nw_um = 5.005\n"))
+    with pytest.raises(sizing.SizingError, match="write the cells and parameters of one record with "
+                                                 r"\.venv/bin/figpump netlist .*record.toml --cells .*cells "
+                                                 r"--parameters .*cells/sizing.tcl$"):
+        netlist.check(tmp_path / "record.toml", tmp_path / "cells")
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("missing", "cp_nand.spice: missing; write it with"),
+    ("unstamped", "cp_nand.spice: not written by figpump netlist"),
+    ("garbled", "cp_nand.spice: not written by figpump netlist"),
+    ("binary", "cp_nand.spice: cannot be read"),
+])
+def test_check_refuses_a_missing_or_garbled_file(project, cases, tmp_path, damage, message):
+    netlist.write(cases / "sizing_7um.toml", tmp_path / "case7")
+    path = tmp_path / "case7/cp_nand.spice"
+    text = path.read_text()
+    if damage == "missing":
+        path.unlink()
+    elif damage == "unstamped":
+        path.write_text(text.split("\n", 1)[1])
+    elif damage == "garbled":
+        path.write_text(text.replace(", parameters ", ", parameter "))
+    else:
+        path.write_bytes(b"\xff\xfe" + text.encode())
+    with pytest.raises(sizing.SizingError, match=message):
+        netlist.check(cases / "sizing_7um.toml", tmp_path / "case7")
+
+
+def test_cli_check_ends_in_one_line(project, cases, tmp_path, capsys):
+    from figpump import cli
+    netlist.write(cases / "sizing_7um.toml", tmp_path / "case7")
+    assert cli.main(["netlist", str(cases / "sizing_7um.toml"), "--cells", str(tmp_path / "case7"), "--check"]) == 0
+    assert cli.main(["netlist", "sizing/cp_integrator.toml", "--cells", str(tmp_path / "case7"), "--check"]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("figpump: ") and error.count("\n") == 1

@@ -1,5 +1,8 @@
 import math
 import re
+import shlex
+import subprocess
+import sys
 import tomllib
 from argparse import Namespace
 from dataclasses import replace
@@ -61,10 +64,10 @@ def test_device_without_current_fails(record):
 
 def test_missing_corner_key_and_garbled_limits_fail(tmp_path):
     path = tmp_path / "limits.toml"
-    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\n')
+    path.write_text('kit = "sky130"\n[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\n')
     with pytest.raises(ota.OtaError, match="corner tt has no temp"):
         ota.corners(path)
-    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = "3.3"\ntemp = 27\n')
+    path.write_text('kit = "sky130"\n[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = "3.3"\ntemp = 27\n')
     with pytest.raises(ota.OtaError, match="must be numbers"):
         ota.corners(path)
     path.write_text("[[corner]\n")
@@ -368,3 +371,17 @@ def test_gain_limit_is_the_ota_gain_row(root, gain_limit_db):
     assert [row["min"] for row in swing_rows.values()] == [gain_limit_db, gain_limit_db]
     assert swing_rows["ota_gain_high"]["figure"] == "ota.gain_high_db"
     assert swing_rows["ota_gain_low"]["figure"] == "ota.gain_low_db"
+
+
+@pytest.mark.ngspice
+def test_schematic_of_another_record_suggests_commands_that_work(root):
+    """The two commands that ota suggests for a record whose cells are not in cells/ are run as printed."""
+    refused = subprocess.run([sys.executable, "-m", "figpump", "ota", "tt", "--record", "tests/cases/sizing_7um.toml"],
+                             cwd=root, capture_output=True, text=True)
+    assert refused.returncode == 2
+    match = re.search(r"write it with (.+), then run (.+)$", refused.stderr.strip())
+    assert match, refused.stderr
+    for command in match.groups():
+        result = subprocess.run(shlex.split(command), cwd=root, capture_output=True, text=True)
+        assert result.returncode == 0, f"{command}: {result.stderr}"
+    assert "cp_ota at tt" in result.stdout

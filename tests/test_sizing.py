@@ -530,7 +530,26 @@ def make_kit(folder, binned, combined, mim="lmin 2.00 wmin 2.00 \\\n\t\tlmax 30.
     (magic / "sky130A.tcl").write_text(
         "proc sky130::sky130_fd_pr__cap_mim_m3_2_defaults {} {\n    return {lmax 99 wmax 99 lmin 1 wmin 1}\n}\n"
         f"proc sky130::sky130_fd_pr__cap_mim_m3_1_defaults {{}} {{\n    return {{w 2.00 {mim}}}\n}}\n")
+    (magic / "sky130A.tech").write_text(TECH_GRID.format(scale="10 nanometers", limit=5))
     return folder
+
+
+# the GDS output style of a Magic technology file, as the kit's gives its grid
+TECH_GRID = """tech
+ sky130A
+end
+
+cifoutput
+style gdsii
+ scalefactor {scale}
+ options calma-permissive-labels
+ gridlimit {limit}
+ layer CUT
+style drc
+ scalefactor 10 nanometers
+ gridlimit 1
+end
+"""
 
 
 @pytest.fixture
@@ -607,3 +626,60 @@ def test_record_on_a_kit_without_bins_fails_on_one_line(fake_kit, tmp_path):
     with pytest.raises(kit.KitError) as error:
         sizing.load(write(tmp_path, GOOD))
     assert str(error.value).endswith("__tt.pm3.spice: no model bins") and "\n" not in str(error.value)
+
+
+# THE KIT'S GRID
+def test_installed_kit_grid(pdk_root):
+    assert kit.grid() == pytest.approx(0.005, rel=1e-12)
+
+
+@pytest.mark.parametrize("scale, limit, grid", [("10 nanometers", 5, 0.005), ("1", 1, 0.01), ("10 nanometers", 10, 0.01)])
+def test_grid_is_the_gds_styles_gridlimit_in_its_units(scale, limit, grid):
+    assert kit.read_grid(TECH_GRID.format(scale=scale, limit=limit), "tech") == pytest.approx(grid, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, message", [
+    (TECH_GRID.replace("cifoutput", "cifinput"), "no cifoutput section"),
+    (TECH_GRID.replace("style gdsii", "style other"), "no cifoutput style gdsii"),
+    (TECH_GRID.replace(" gridlimit {limit}\n", ""), "the gdsii style has no gridlimit"),
+    (TECH_GRID.replace(" scalefactor {scale}\n", ""), "the gdsii style has no scalefactor"),
+    (TECH_GRID.replace("{scale}", "10 angstroms"), "the gdsii style has no scalefactor"),
+    (TECH_GRID.replace("{limit}", "0.001"), "a grid of 1e-06 um is outside 0.0001 to 0.1 um"),
+    (TECH_GRID.replace("{limit}", "101"), "a grid of 0.101 um is outside 0.0001 to 0.1 um"),
+])
+def test_grid_of_a_garbled_tech_file_fails(text, message):
+    with pytest.raises(kit.KitError, match=f"^tech: {message}"):
+        kit.read_grid(text.format(scale="10 nanometers", limit=5), "tech")
+
+
+@pytest.mark.parametrize("value, nearest", [(0.42, None), (0.425, None), (6.5, None), (100.0, None),
+                                            (0.4234, (0.42, 0.425)), (0.4201, (0.42, 0.425)),
+                                            (0.4249, (0.42, 0.425)), (6.501, (6.5, 6.505))])
+def test_off_grid_gives_the_nearest_sizes(value, nearest):
+    assert kit.off_grid(value, 0.005) == nearest
+
+
+@pytest.mark.parametrize("section, key, value, message", [
+    ("switch.sample", "nmos_w_um", "0.4234", "switch.sample.nmos_w_um = 0.4234 um is off the kit's grid of 0.005 um "
+                                             "(nearest 0.42 or 0.425 um)"),
+    ("switch.sample", "pmos_l_um", "0.501", "switch.sample.pmos_l_um = 0.501 um is off the kit's grid of 0.005 um "
+                                            "(nearest 0.5 or 0.505 um)"),
+    ("capacitor", "unit_w_um", "4.001", "capacitor.unit_w_um = 4.001 um is off the kit's grid"),
+    ("ota.input", "l_um", "2.0001", "ota.input.l_um = 2.0001 um is off the kit's grid"),
+])
+def test_size_just_off_the_grid_fails(root, tmp_path, section, key, value, message):
+    text = (root / "sizing/cp_integrator.toml").read_text()
+    table = text.index(f"[{section}]\n")
+    line = text.index(f"\n{key} = ", table) + 1
+    end = text.index("\n", line)
+    record = write(tmp_path, text[:line] + f"{key} = {value}" + text[end:])
+    with pytest.raises(sizing.SizingError, match=re.escape(message)):
+        sizing.load(record)
+
+
+def test_sizes_on_the_grid_pass(root, tmp_path):
+    text = (root / "sizing/cp_integrator.toml").read_text()
+    old = "[switch.sample]\nnmos_w_um = 0.42\n"
+    assert old in text
+    record = sizing.load(write(tmp_path, text.replace(old, "[switch.sample]\nnmos_w_um = 0.425\n")))
+    assert record.switches["sample"].nmos_w_um == 0.425

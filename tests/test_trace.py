@@ -103,7 +103,8 @@ def test_ota_refuses_a_schematic_of_another_record(root, tmp_path):
     arguments = Namespace(record=str(root / "sizing/cp_integrator.toml"), cells=str(tmp_path),
                           limits=str(root / ota.LIMITS), runs="unused", corners=["tt"])
     with pytest.raises(ota.OtaError, match="cp_ota.spice is not the schematic of .*sizing/cp_integrator.toml; "
-                                           "write it with figpump netlist"):
+                                           r"write it with \.venv/bin/figpump netlist .*sizing/cp_integrator.toml "
+                                           r"--cells cells, then run \.venv/bin/figpump ota tt --record "):
         ota.run(arguments, root)
 
 

@@ -41,7 +41,9 @@ p2       half + 5 ns    period - 5 ns
 p2d      half + 7 ns    period - 3 ns
 ======== ============== ================
 
-Here half is 488.28 ns. S3 and S4 open on p1, 2 ns before S1 and S2 open on p1d, so the charge that they
+Here half is 488.28 ns. The two phases never overlap: 10 ns pass from the fall of p1 to the rise of p2 and
+from the fall of p2 to the rise of p1, and 8 ns from the fall of p1d or p2d to the rise of the other phase.
+S3 and S4 open on p1, 2 ns before S1 and S2 open on p1d, so the charge that they
 inject does not depend on the input. S6 and S7 close on p2 and join the stack to the virtual ground before
 S5 brings the reference on p2d. The settling window runs from the rising edge of p2d to the falling edge of
 p2, half - 12 ns = 476.3 ns, which is the window of the settling budget in doc/cell_limits.rst.
@@ -107,9 +109,11 @@ xs_cmfb    top of the refresh unit to cmfb   p2d
 xd_cmfb    cmfb to cmfb, the dummy           p2db
 ========== ================================= =========
 
-The bias is cmref, the gate of the replica of doc/ota_design.rst, and not ibias. Referred to ibias, cmfb has
+The bias is cmref, the gate of the replica of doc/ota_design.rst, and not ibias. Referred to ibias, cmfb had
 to sit 1.6 to 5.0 mV above its bias before the output branches balance, and the output common mode with it.
-Referred to cmref the offset is 0.25 to 0.54 mV.
+That figure is from a scratch copy of the ota bench on the cells of commit 88ac54d, which is not kept.
+Referred to cmref, cmfb balances 0.25 to 0.54 mV below it, the balance_mv of the committed ota bench over the
+seven corners (doc/ota_design.rst, Output swing).
 
 cmfb is reset by an nfet alone, 0.84/0.5 um, because at cmfb's level of about 0.9 V no pfet conducts. A dummy
 nfet of half its width, with drain and source on cmfb and its gate on the complement of rst, takes back the
@@ -117,13 +121,14 @@ channel and overlap charge that the reset nfet leaves on cmfb when rst falls. Th
 units hold that charge, and the loop can move cmfb back to its balance only by moving the outputs, so a
 femtocoulomb on cmfb is about 6 mV of output common mode. With a middle-class transmission gate in place of the
 nfet and its dummy, the settle bench read 2.4 mV at tt and 4.1 mV at ff_hot at its first measured edge. With
-the nfet and dummy it read 0.5 and 1.6 mV in the same bench, and reads 0.3 and 1.3 mV in its final form.
+the nfet and dummy it read 0.5 and 1.6 mV in the same bench. Those four figures are from scratch runs of the
+settle bench on scratch copies of the cells, which are not kept. The committed cells read 0.3 and 1.3 mV in
+the settle bench's final form.
 
 The release of rst must also come well after the last clock edge. When rst fell 5 ns after the falling edge
 of p2, the refresh switches' charge was still on cmfb and the output common mode stood 14 mV off at tt
-through the next phase 1 (a scratch run on the schematic, with the replica and a transmission gate as the
-CMFB's reset). The settle bench
-therefore releases rst 200 ns into phase 1.
+through the next phase 1. That was a scratch run on the schematic, with the replica and a transmission gate
+as the CMFB's reset, and its deck is not kept. The settle bench therefore releases rst 200 ns into phase 1.
 
 Common mode in steady operation
 -------------------------------
@@ -150,22 +155,20 @@ common mode follows the step, the extremes, and the margins of the rows that doc
 (Common-mode window). A corner takes about 30 s on one core, of which the transient at a 1 ns step is
 about 14 s and the forty copies about 15 s.
 
-Figures from ``signoff run`` at commit 30e3c25, on the schematic (mV, except the ratio). The last column is
-the offset at the end of phase 1 with the CMFB of commit c2d91cd, before its switches were reordered (Cause of
-the offset, below).
+Figures from ``signoff run`` at commit 30e3c25, on the schematic (mV, except the ratio):
 
-======= ========= ========= ======= ====== ====== ===== ===== ====== ====== ============
-Corner  offset at offset at cmfb -  high   low    ratio sigma window window before, end
-        end of p1 end of p2 cmref                             above  below  of p1
-======= ========= ========= ======= ====== ====== ===== ===== ====== ====== ============
-tt      4.56      4.24      -0.33   313.4  -316.9 0.666 6.74  530    663    16.69
-ss_cold 0.00      -0.35     -0.35   316.9  -326.1 0.662 6.38  485    585    9.48
-ss_hot  2.44      2.21      -0.37   314.2  -315.5 0.666 7.12  267    456    10.58
-ff_hot  3.59      3.92      -0.37   308.0  -314.3 0.667 7.22  545    722    33.46
-sf_cold 5.51      3.39      -0.21   313.1  -319.8 0.661 6.41  504    595    12.26
-fs_cold 0.35      0.85      -0.45   313.1  -318.2 0.666 6.46  489    595    11.90
-fs_hot  2.55      2.81      -0.47   310.7  -313.6 0.667 7.21  281    470    12.33
-======= ========= ========= ======= ====== ====== ===== ===== ====== ====== ============
+======= ========= ========= ======= ====== ====== ===== ===== ====== ======
+Corner  offset at offset at cmfb -  high   low    ratio sigma window window
+        end of p1 end of p2 cmref                             above  below
+======= ========= ========= ======= ====== ====== ===== ===== ====== ======
+tt      4.56      4.24      -0.33   313.4  -316.9 0.666 6.74  530    663
+ss_cold 0.00      -0.35     -0.35   316.9  -326.1 0.662 6.38  485    585
+ss_hot  2.44      2.21      -0.37   314.2  -315.5 0.666 7.12  267    456
+ff_hot  3.59      3.92      -0.37   308.0  -314.3 0.667 7.22  545    722
+sf_cold 5.51      3.39      -0.21   313.1  -319.8 0.661 6.41  504    595
+fs_cold 0.35      0.85      -0.45   313.1  -318.2 0.666 6.46  489    595
+fs_hot  2.55      2.81      -0.47   310.7  -313.6 0.667 7.21  281    470
+======= ========= ========= ======= ====== ====== ===== ===== ====== ======
 
 Every row of the bench is met at every corner. The least margins are at ss_hot: 242.9 mV in the window above
 vcm, where the offset of 2.4 mV and three sigma of 21.4 mV leave most of the 267 mV, and 419.2 mV of headroom
@@ -173,63 +176,9 @@ above the highest output. The largest offset is 5.5 mV at the end of phase 1 at 
 at ff_hot before the change. The ratio reads 0.661 to 0.667 against 0.667 by the capacitors. cmfb stays within
 0.5 mV of cmref, as design review R27 found, because the loop restores cmfb by moving the outputs.
 
-Cause of the offset, below).
-
-========== ================================= =========
-Switch     Connects                          Clock
-========== ================================= =========
-xs_vcm     bottom of the refresh unit to vcm p1
-xs_bias    top of the refresh unit to cmref  p1d
-xs_out     bottom of the refresh unit to out p2
-xs_cmfb    top of the refresh unit to cmfb   p2d
-xd_cmfb    cmfb to cmfb, the dummy           p2db
-========== ================================= =========
-
-The bias is cmref, the gate of the replica of doc/ota_design.rst, and not ibias. Referred to ibias, cmfb has
-to sit 1.6 to 5.0 mV above its bias before the output branches balance, and the output common mode with it.
-Referred to cmref the offset is 0.25 to 0.54 mV.
-
-cmfb is reset by an nfet alone, 0.84/0.5 um, because at cmfb's level of about 0.9 V no pfet conducts. A dummy
-nfet of half its width, with drain and source on cmfb and its gate on the complement of rst, takes back the
-channel and overlap charge that the reset nfet leaves on cmfb when rst falls. The sinks' gates and the held
-units hold that charge, and the loop can move cmfb back to its balance only by moving the outputs, so a
-femtocoulomb on cmfb is about 6 mV of output common mode. With a middle-class transmission gate in place of the
-nfet and its dummy, the settle bench read 2.4 mV at tt and 4.1 mV at ff_hot at its first measured edge. With
-the nfet and dummy it read 0.5 and 1.6 mV in the same bench, and reads 0.3 and 1.3 mV in its final form.
-
-The release of rst must also come well after the last clock edge. When rst fell 5 ns after the falling edge
-of p2, the refresh switches' charge was still on cmfb and the output common mode stood 14 mV off at tt
-through the next phase 1 (a scratch run on the schematic, with the replica and a transmission gate as the
-CMFB's reset). The settle bench
-therefore releases rst 200 ns into phase 1.
-
-Common mode in steady operation
--------------------------------
-
-The output common mode just after reset is not the one the integrator runs at. Each period the refresh
-switches leave charge on cmfb, the loop can return cmfb to its balance only by moving the outputs, and the
-output common mode converges to an offset of its own by held/(held + refresh) = 2/3 per period (design review
-R27). The cm bench measures that state.
-
-benches/cm.sp runs cp_integrator as a first-order loop. A comparator of the bench samples the sign of
-outp - outn 2 ns before p2 falls and hands it to d 20 ns into the next period, after p2d has fallen, so d
-holds through every phase 2 and both DAC senses are used while the state stays bounded. The input is
-0.13 vfs differential about vcm, which keeps the state from returning exactly to zero. rst is held for two
-periods and released 200 ns into the third, as in the settle bench, and the first decision is taken at the end
-of the first period after the release. After 16 periods the bench steps vcm, and with it the inputs and
-references, by 20 mV and runs 6 more. For every period it prints the output common mode less vcm 1 ns before
-p1 and before p2 fall, and cmfb - cmref at the end of phase 2, and for the whole run the highest and lowest
-level of each output less vcm.
-
-``python -m figpump cm`` is the bench that signoff runs. At each corner it runs the ota bench on the same
-header and netlist for the window, benches/cm_spread.sp for the spread of the replica's offset, and then
-benches/cm.sp, and prints the converged offsets of the last period before the step, the ratio at which the
-common mode follows the step, the extremes, and the margins of the rows that doc/cell_limits.rst derives
-(Common-mode window). A corner takes about 30 s on one core, of which the transient at a 1 ns step is
-about 14 s and the forty copies about 15 s.
-
-Figures from ``signoff sim signoff/cp_integrator.toml cm`` on the work tree on top of commit c2d91cd, on the
-schematic (mV, except the ratio):
+Before its switches were reordered, the CMFB of commit c2d91cd gave these figures (``signoff sim
+signoff/cp_integrator.toml cm`` on the work tree on top of commit c2d91cd, on the schematic, mV except the
+ratio):
 
 ======= ========= ========= ======= ====== ====== ===== ====== ====== ======
 Corner  offset at offset at cmfb -  high   low    ratio sigma  window window
@@ -244,11 +193,9 @@ fs_cold 11.90     3.46      -0.46   319.0  -315.7 0.666 6.46   489    595
 fs_hot  12.33     2.71      -0.47   315.8  -311.3 0.664 7.21   281    470
 ======= ========= ========= ======= ====== ====== ===== ====== ====== ======
 
-Every row of the bench is met at every corner. The least margins are at ss_hot: 234.8 mV in the window above
-vcm, where the offset of 10.6 mV and three sigma of 21.4 mV leave most of the 267 mV, and 414.8 mV of headroom
-above the highest output. The largest offset is 33.5 mV at the end of phase 1 at ff_hot. The ratio reads
-0.649 to 0.666 against 0.667 by the capacitors. cmfb stays within 0.5 mV of cmref, as design review R27 found,
-because the loop restores cmfb by moving the outputs.
+Every row was met then too. The least margins were at ss_hot, 234.8 mV in the window above vcm and 414.8 mV
+of headroom above the highest output, and the largest offset was 33.5 mV at the end of phase 1 at ff_hot. The
+ratio read 0.649 to 0.666.
 
 Cause of the offset
 ~~~~~~~~~~~~~~~~~~~
@@ -333,6 +280,11 @@ ngspice library loads bin W and L up to 100 um, and the combined models that our
 A scratch operating point at tt showed it: 20/100 um fails on the combined models and 101/1 um on the pm3
 ones, while 100/20.2 um runs on both. On the installed kit both sets bin the range without gaps, for both
 devices.
+
+Every size, of a transistor or a MiM unit, must also lie on the kit's manufacturing grid. The grid is read
+from the GDS output style of the kit's Magic technology file, its gridlimit in the units of its scalefactor,
+5 nm on the installed kit. A width of 0.4234 um used to be accepted, and its cell passed DRC and LVS only
+because LVS compares sizes to within 1 %. Such a size is now refused, with the two nearest sizes on the grid.
 
 Every count has a floor of 1 and a ceiling set by the core_area row of the locked limits, 30000 um2. The
 plates of one capacitor, or the gates of one OTA group, counted on both sides where the cell has a set on

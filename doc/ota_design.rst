@@ -374,5 +374,6 @@ Not done
 - Noise was not simulated. The swing is read with both outputs at the same level under the ota bench's
   ideal common-mode loop, not with the outputs apart and not through the switched-capacitor CMFB. Slew in a
   transient is seen only through the settle bench's step.
-- The equation model's design point still takes 30 fF for the input pair's gate, where the cell has 49 fF per
-  side at 1 MHz. The loop bench and the settle bench count the real figure.
+- The equation model's design point takes the input pair's gate from the operating point at tt, one side's cgg
+  times the count (39.9 fF), without the gate-drain overlap. The cell's input capacitance is 49 fF per side at
+  1 MHz. The loop bench and the settle bench count the real figure.

@@ -20,8 +20,8 @@ make test       # the project's own tests
 ```
 
 The first call of either builds `.venv` with the package versions pinned in `constraints.txt`, the versions
-that measured the figures in `doc/`. After a deliberate package change, `make constraints` writes the pins
-again from the venv, to be committed with the change.
+that measured the figures in `doc/`, and marks it built in `.venv/figpump.installed`. After a deliberate
+package change, `make constraints` writes the pins again from the venv, to be committed with the change.
 
 `make test` runs the behavioural bench once and prints the bench's figures at the end. Its tests took 334 s
 in the CI run of commit 77fc5a7 on a clean clone with taskset holding it to two cores, and the whole of
@@ -36,11 +36,15 @@ make quick      # pytest -m 'not ngspice'
 `make netlist` rewrites `cells/*.spice` from the sizing record. Commit the cells together with every change to
 the record or to `figpump/netlist.py`, because CI fails when the committed cells differ from what the record
 gives. Everything else that make writes goes to `build/` and is never committed. Another record is refused in
-`cells/` and needs a folder of its own, `figpump netlist RECORD --cells FOLDER`.
+`cells/` and needs a folder of its own, `.venv/bin/figpump netlist RECORD --cells FOLDER`, which writes the
+record's generator parameters beside its cells, in `FOLDER/sizing.tcl`, unless `--parameters` names another
+file. Every schematic and parameter file names the record and a digest of its values in its first line, and
+`make layout` refuses to draw from parameters of another record than the schematics, or of the record as it
+was before an edit.
 
 `.ci/run` runs both commands, checks the committed cells, prints the equation model's tables (`make model`),
 builds the 7 um record of `tests/cases` into `build/case7` and checks it in DRC, LVS and the cell rows
-(`make case`), and prints `signoff/pending`.
+(`make case`, whose report goes to `build/signoff/cp_integrator-case7/`), and prints `signoff/pending`.
 
 ## Reading the results
 
@@ -57,8 +61,13 @@ signoff sim signoff/cp_integrator.toml switches --corner ss_cold
 ```
 
 which prints the bench's figures and the rows they meet or miss, and leaves its table in
-`build/signoff/cp_integrator.sim.switches/spec/`. Cells without a layout (cp_ota, cp_integrator) run on their
-schematics. It exits 1 and ends with "Not a sign-off." when a row misses.
+`build/signoff/cp_integrator.sim.switches/spec/`. Cells without a layout (cp_ota, cp_cmfb, cp_inverter,
+cp_nand and cp_integrator) run on their schematics. Every run ends with "Not a sign-off.", and it exits 1 when
+a row misses.
+
+A build in another folder signs off into a report folder of its own: `make signoff BUILD=build/NAME
+CELLS_DIR=build/NAME/cells` passes `-D variant=-NAME`, so its report is `build/signoff/cp_integrator-NAME/`.
+A hand-run `signoff run` with `-D build=...` needs the same `-D variant=-NAME`, or it replaces the main report.
 
 The settle and cm benches are commands of figpump (`figpump settle`, `figpump cm`) that signoff runs with
 its header and netlist. Each first runs the ota bench on them for the corner's common-mode window, then its own
@@ -86,11 +95,14 @@ The equation model (`doc/equation_model.rst`) has a command of its own:
 .venv/bin/python -m figpump model design    # loading, settling, noise and current ratio at a design point
 ```
 
-`model design` takes Cs1 and Ci from the sizing record at the kit's nominal MiM figures, Ron as a third of S5 +
-S6 + S7 from the switch bench on the record's switch schematics at tt (about 5 s of ngspice), and the loads
-and the OTA's slew ratio from defaults. Options override each input within its range (`--help` lists both),
-and the output names where each input came from. It judges the coefficient, settling and supply-current rows
-from the model's figures, and names the options at fault when a design cannot be solved.
+`model design` takes Cs1, Ci and the CMFB load (held and refresh units) from the sizing record at the kit's
+nominal MiM figures. Ron is a third of S5 + S6 + S7 from the switch bench on the record's switch schematics at
+tt, and the input pair's gate is the pair's cgg at the OTA's operating point at tt on the record's cp_ota
+schematic (the two benches take about 8 s of ngspice). The other loads and the OTA's slew ratio come from
+defaults. Options override each input within its range (`--help` lists both), and the output names where each
+input came from. It judges the coefficient, noise and supply-current rows from the model's figures. The
+settling figure is the design target, for which gm is solved, and it is printed as such. The command exits 1
+when either design misses a row, and names the options at fault when a design cannot be solved.
 
 The behavioural ngspice benches in `behavioural/` check the equation model (`doc/behavioural_bench.rst`).
 Their element values come from `behavioural/values.toml`. One command runs them all, a deck a core by
@@ -100,6 +112,9 @@ decks still running every 10 s, and then prints each figure against the equation
 ```
 .venv/bin/python -m figpump bench behavioural    # exit 1 when a figure is outside its tolerance
 ```
+
+Ctrl-C during the bench or `model design` kills every running deck, starts no other, marks each killed deck's
+log as interrupted and removes what it wrote, and ends with one line and exit 130.
 
 ## OTA operating point
 
@@ -112,13 +127,16 @@ vds - vdsat, and the gain by hand from gm and gds, at the corners named (all sev
 
 The reports of `model`, `bench behavioural` and `ota` start with the commit, marked dirty when the work tree
 differs from it, and the path and sha256 of each record they read, so that a figure can be traced to its run.
-`ota` refuses a `cells/cp_ota.spice` that is not the schematic of the record given.
+`ota` refuses a `cells/cp_ota.spice` that is not the schematic of the record given, and prints the two commands
+that write the record's cells into a folder of their own and run it there.
 
 ## Tools
 
 The project needs `signoff` (the sign-off tool of this machine), Magic, netgen, KLayout and ngspice, with the
-sky130A kit under `PDK_ROOT`. A `PDK_ROOT` that is unset or holds no sky130A stops make before the netlist
-step, naming what is missing. Python 3.11 or newer and its packages are installed into `.venv` by the
+sky130A kit under `PDK_ROOT`. A `PDK_ROOT` that is unset or holds no kit of the name in `PDK` (sky130A when
+unset) stops make before the netlist step, naming the kit and what `PDK_ROOT` holds. `model design --spec` and
+`ota --limits` refuse limits whose kit is not sky130. Every size of the sizing record must lie on the kit's
+manufacturing grid (5 nm), read from its Magic technology file. Python 3.11 or newer and its packages are installed into `.venv` by the
 Makefile.
 
 ## Status

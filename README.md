@@ -23,11 +23,12 @@ The first call of either builds `.venv` with the package versions pinned in `con
 that measured the figures in `doc/`, and marks it built in `.venv/figpump.installed`. After a deliberate
 package change, `make constraints` writes the pins again from the venv, to be committed with the change.
 
-`make test` runs the behavioural bench once and prints the bench's figures at the end. Its tests took 334 s
-in the CI run of commit 77fc5a7 on a clean clone with taskset holding it to two cores, and the whole of
-.ci/run took 1033 s. In that run signoff's spec check took 274 s and its faults 106 s, and the spec check of
-make case 283 s. For a quick loop while editing Python, the tests that run no ngspice took 12 s on two cores
-at commit 77fc5a7:
+`make test` runs the behavioural bench once and prints the bench's figures at the end, with the five slowest
+tests. In the CI run of commit df95a87 on a clean clone with taskset holding it to two cores, the tests took
+394 s, of which the behavioural bench took 125 s (the set-up of its first test), and the whole of .ci/run took
+1084 s. In that run signoff's spec check took 272 s and its faults 103 s, and the spec check of make case
+275 s. For a quick loop while editing Python, the tests that run no ngspice took 24 s on two cores at commit
+df95a87:
 
 ```
 make quick      # pytest -m 'not ngspice'
@@ -72,8 +73,10 @@ A hand-run `signoff run` with `-D build=...` needs the same `-D variant=-NAME`, 
 The settle and cm benches are commands of figpump (`figpump settle`, `figpump cm`) that signoff runs with
 its header and netlist. Each first runs the ota bench on them for the corner's common-mode window, then its own
 decks (`benches/settle.sp`, and `benches/cm_spread.sp` and `benches/cm.sp`). In `signoff sim` at commit
-964ebea the settle bench took 40 to 42 s a corner on one core, and the cm bench about 30 s. `signoff extract signoff/cp_integrator.toml CELL` writes one cell's extracted netlist to
-`build/extracted/`. The corners are those of `signoff/cp_integrator.limits.toml`:
+964ebea the settle bench took 40 to 42 s a corner on one core, and the cm bench about 30 s.
+
+`signoff extract signoff/cp_integrator.toml CELL` writes one cell's extracted netlist to `build/extracted/`.
+The corners are those of `signoff/cp_integrator.limits.toml`:
 
 | Corner | Process | Supply (V) | Temperature (C) | MiM and wiring |
 |---|---|---|---|---|

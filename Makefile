@@ -91,14 +91,15 @@ model: $(INSTALLED)
 bench: $(INSTALLED)
 	$(PYTHON) -m figpump bench behavioural
 
+# checks of signoff run, all by default
+ONLY ?=
+
 signoff: netlist layout
-	signoff run signoff/cp_integrator.toml -D build=$(BUILD) -D cells=$(CELLS_DIR) -D variant=$(VARIANT)
+	signoff run signoff/cp_integrator.toml -D build=$(BUILD) -D cells=$(CELLS_DIR) -D variant=$(VARIANT)$(if $(ONLY), --only $(ONLY))
 
 # the 7 um record of tests/cases, built apart and checked in DRC, LVS and its cell rows
 case: $(INSTALLED)
-	$(MAKE) netlist layout RECORD=$(CASE_RECORD) BUILD=$(CASE_BUILD) CELLS_DIR=$(CASE_BUILD)/cells
-	signoff run signoff/cp_integrator.toml -D build=$(CASE_BUILD) -D cells=$(CASE_BUILD)/cells \
-		-D variant=-$(notdir $(CASE_BUILD)) --only drc,lvs,spec
+	$(MAKE) signoff RECORD=$(CASE_RECORD) BUILD=$(CASE_BUILD) CELLS_DIR=$(CASE_BUILD)/cells ONLY=drc,lvs,spec
 
 clean:
 	rm -rf build

@@ -104,5 +104,6 @@ def test_each_build_signs_off_into_its_own_report(root):
     assert lines["main"] == ["signoff run signoff/cp_integrator.toml -D build=build -D cells=cells -D variant="]
     assert lines["case"] == ["signoff run signoff/cp_integrator.toml -D build=build/case7 -D cells=build/case7/cells "
                              "-D variant=-case7"]
-    assert "-D variant=-case7 --only drc,lvs,spec" in whole.stdout
+    assert ("signoff run signoff/cp_integrator.toml -D build=build/case7 -D cells=build/case7/cells -D variant=-case7 "
+            "--only drc,lvs,spec") in whole.stdout
     assert 'name = "cp_integrator$variant"' in (root / "signoff/cp_integrator.toml").read_text()

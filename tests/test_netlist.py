@@ -400,10 +400,11 @@ def test_parameters_given_go_where_given(project, cases, tmp_path):
 
 def test_every_written_file_carries_the_records_digest(project, cases, tmp_path):
     record = netlist.write(cases / "sizing_7um.toml", tmp_path / "case7")
-    for path in [tmp_path / "case7" / name for name in netlist.CELL_FILES] + [tmp_path / "case7/sizing.tcl"]:
+    names = list(netlist.cell_texts(record))
+    for path in [tmp_path / "case7" / name for name in names] + [tmp_path / "case7/sizing.tcl"]:
         match = netlist.STAMP.match(path.read_text().split("\n", 1)[0])
         assert match and match[1] == "cases/sizing_7um.toml" and match[2] == netlist.digest(record), path
-    assert sorted(netlist.CELL_FILES) == sorted(path.name for path in (tmp_path / "case7").glob("*.spice"))
+    assert len(names) == 11 and sorted(names) == sorted(path.name for path in (tmp_path / "case7").glob("*.spice"))
 
 
 def test_digest_follows_the_values_and_not_the_comments_or_path(root, tmp_path):

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import behavioural, cm, equations, kit, model, netlist, noise, ota, settle, sizing, spec, spice, trace
+from . import behavioural, cm, coef, equations, kit, model, netlist, noise, ota, settle, sizing, spec, spice, trace
 
 
 def build_parser():
@@ -37,6 +37,9 @@ def build_parser():
     commands.add_parser("settle", help="signoff bench: the settling of both full-scale steps, guarded by the "
                                        "corner's common-mode window (reads SIGNOFF_HEADER, SIGNOFF_NETLIST and "
                                        "SIGNOFF_DIR)")
+    commands.add_parser("coef", help="signoff bench: the coefficient of the full-scale step and of the input and "
+                                     "DAC paths apart, guarded by the corner's common-mode window (reads "
+                                     "SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR)")
     return parser
 
 
@@ -58,6 +61,8 @@ def main(argv=None):
             return cm.main()
         elif arguments.command == "settle":
             return settle.main()
+        elif arguments.command == "coef":
+            return coef.main()
     except (sizing.SizingError, spec.SpecError, equations.ModelError, behavioural.BenchError, noise.NoiseError,
             spice.SpiceError, kit.KitError, ota.OtaError, trace.TraceError) as error:
         print(f"figpump: {error}", file=sys.stderr)

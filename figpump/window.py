@@ -1,6 +1,7 @@
 """The common-mode window of a corner, and the decks of command benches built on signoff's header and netlist."""
 
 import os
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -100,3 +101,32 @@ def corner_window(inputs, folder):
             raise WindowError(f"ota in {folder}: {name} = {values[name]:g} must be between 0 and "
                               f"{HALF_SUPPLY_MV:g} mV, half the highest supply")
     return Window(**values)
+
+
+def run_on_window(bench, inputs, name, figures, count):
+    """A command bench's deck run on the corner's window from the ota bench: each figure printed count times,
+    as a list, and the window that the deck was given."""
+    corner = corner_window(inputs, inputs.folder / "ota")
+    used = {"window_high_mv": corner.window_high_mv, "window_low_mv": corner.window_low_mv}
+    folder = inputs.folder / name
+    found = spice.run(compose(bench, inputs, extra=used), folder, name, expect=figures)
+    for figure in figures:
+        if len(found[figure]) != count:
+            raise spice.SpiceError(f"{name} in {folder}: {figure} printed {len(found[figure])} times, not {count}")
+    return {figure: found[figure] for figure in figures}, used
+
+
+def print_command(command, measure, environ):
+    """The main of a command bench: its figures and the window it used, one "name = value" line each, or one
+    line on standard error and exit status 1."""
+    try:
+        found, used = measure(signoff_inputs(environ))
+    except (WindowError, spice.SpiceError, OSError) as error:
+        print(f"figpump {command}: {error}", file=sys.stderr)
+        return 1
+    for name, values in found.items():
+        for value in values:
+            print(f"{name} = {value:.10g}")
+    for name, value in used.items():
+        print(f"{name} = {value:.10g}")
+    return 0

@@ -114,10 +114,24 @@ foreach run 1 2 3
   let step = p_end - n_end - (p_start - n_start)
   if $run = 1
     let value = step/(2*$full)
-  else
+    set fs_step = "$&step"
+  end
+  if $run = 2
     let value = step/$full
+    set input_step = "$&step"
+  end
+  if $run = 3
+    let value = step/$full
+    set dac_step = "$&step"
   end
   echo "$name = $&value"
 end
+
+* OFFSET
+* Each run's step holds the same step that the integrator takes with neither input nor reference, from charge
+* injection and the OTA's offset, so the paths' steps less the full-scale step leave it. k carries half of it
+* over 2 vfs, and k_in and k_dac all of it over vfs.
+let offset_mv = 1e3*($input_step + $dac_step - $fs_step)
+echo "offset_mv = $&offset_mv"
 .endc
 .end

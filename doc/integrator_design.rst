@@ -402,8 +402,8 @@ layout. The common mode at the first measured edge is at most 1.9 mV from vcm, f
 corner. With the CMFB before commit 30e3c25 the same bench read errors at the same resolution, times and
 supply currents within 0.2 ns and 0.01 uA, and -1.02 to 1.27 mV of common mode.
 
-A settled step of 0.794 to 0.796 V is what a coefficient of 0.496 to 0.497 gives. The coefficient row itself
-waits for the coef bench.
+A settled step of 0.794 to 0.796 V is what a coefficient of 0.496 to 0.497 gives. The coef bench below reads
+the same coefficients at the end of the window.
 
 We repeated the 10-sample run of design review R18 with ``signoff sim signoff/cp_integrator.toml settle
 --corner tt --samples 10`` at commit 30e3c25. No sample was stopped. In the run of commit d4f63d7 the 5 mV
@@ -462,6 +462,117 @@ Checks
   clock logic over all 64 combinations of its inputs, the OTA's crossed inputs, and the CMFB's plates and
   switches.
 
+Coef bench
+----------
+
+benches/coef.sp measures the coefficient row's figure, k = differential output step / (2 vfs), on the
+full-scale step of the specification: the input at +vfs against the opposite reference, d low. It takes the
+settle bench's clocks, reset and common-mode guard, and reads the differential output 1 ns before p2 rises and
+at the falling edge of p2, the end of the window. It runs twice more, each time for one path alone:
+
+- k_in, with both references at vcm: the step over the differential input, vfs,
+- k_dac, with the input at vcm: the step over vfs, the DAC level that the stack passes at half weight.
+
+Each reads 0.5 at Cs/(2 Ci) = 0.5, and the full-scale step is the sum of the two paths. A step that the
+integrator takes with neither path, from charge injection and the OTA's offset, is in all three runs. So the
+bench prints it as offset_mv, the two paths' steps less the full-scale step. That step moves k by half of it
+over 2 vfs and each path by all of it over vfs.
+
+signoff runs the bench as the command ``figpump coef``, which takes the corner's window from the ota bench as
+``figpump settle`` does, at the seven corners and in signoff's 40 fixed-seed mismatch samples at tt. The
+samples vary the kit's MiM units (the area term of the cap_mim_m3_1 model) and every transistor. Each run is
+three transients of 2.9 us at a 0.5 ns step, with the settle bench's gmin and reltol. A run took about 17 s
+of one core, the ota bench included: the 41 runs of the Monte Carlo below took 11.7 min. Because the settle bench shows the window's error at a
+few microvolts, k read at the window's end is the settled k within 1e-5.
+
+Figures
+~~~~~~~
+
+From ``signoff sim signoff/cp_integrator.toml coef --samples 0`` at commit 680199b, on the schematic of
+cp_integrator, with cload = 100 fF and vfs = 0.8 V:
+
+======= ======= ======= ======= ===============
+Corner  k       k_in    k_dac   offset_mv (mV)
+======= ======= ======= ======= ===============
+tt      0.49655 0.49804 0.49505 0.001
+ss_cold 0.49728 0.49833 0.49621 -0.003
+ss_hot  0.49700 0.49827 0.49573 0.012
+ff_hot  0.49595 0.49794 0.49396 0.007
+sf_cold 0.49691 0.49810 0.49571 0.003
+fs_cold 0.49667 0.49807 0.49529 0.004
+fs_hot  0.49653 0.49813 0.49493 0.007
+======= ======= ======= ======= ===============
+
+coefficient (0.475 to 0.525) is met at every corner, least 0.4959 at ff_hot, 0.021 above the lower limit. k
+agrees with the settle bench's step_k in the four digits of its table at every corner, and at tt within 1e-6
+(0.496546 against 0.496545 in ``signoff sim`` of the settle bench at commit 33cadd4). The DAC path loses more than the input path
+at every corner (0.99 % at tt against 0.39 %). On the schematic the middle node has no wiring, so the loss is
+that of the switches there.
+
+From ``signoff sim signoff/cp_integrator.toml coef --corner tt`` at commit 680199b, 40 samples, with the
+per-sample figures read from the runs' logs:
+
+============ ======== ========= ============
+Figure       Mean     Sigma     Range
+============ ======== ========= ============
+k            0.49647  0.00084   0.49481 to 0.49791
+k_in         0.49787  0.00160   0.49469 to 0.50058
+k_dac        0.49487  0.00159   0.49168 to 0.49759
+offset_mv    -0.16    1.23      -2.65 to 2.01
+============ ======== ========= ============
+
+coefficient_mc (every sample 0.475 to 0.525) is met, least 0.4948 at sample 27. coefficient_3sigma is met: the
+mean less 3 sigma is 0.4940 and the mean plus 3 sigma 0.4990. No sample was stopped by the common-mode guard.
+Most of the spread is the offset step. k less its share of the offset, offset_mv/(2 vfs), has a sigma of
+0.00020, or 0.04 % of k. That is the capacitors' part, against 0.5 % of 3 sigma in the coefficient budget
+(doc/cell_limits.rst, Coefficient budget). The offset step of 1.23 mV sigma each period, referred to the input
+by k, is 2.5 mV. No row of the specification holds it, since a modulator takes it as an input offset. The run
+took 109 s on eight cores, 11.7 min of one core for 41 runs.
+
+Checks
+~~~~~~
+
+- tests/test_coef.py runs the bench on the settle bench's stand-in, whose output charges with a time constant
+  of 65 ns while p2d is high towards 0.5 of the input plus the DAC level. k, k_in and k_dac read 0.5 less the
+  stand-in's 0.066 % at the window's end, within 2e-5.
+- Path weights of 0.6 and 0.4 in both orders read k_in and k_dac apart, with k their mean, so swapped paths or
+  a k of one path fail. Weights of 0.5 and 0.75, the stand-in of a Cs2 shorted on one side, read 0.625 on the
+  full-scale step with k_in at 0.5.
+- A constant step of +2 and -3 mV reads as offset_mv and moves k by half of it over 2 vfs and each path by
+  all of it over vfs.
+- A time constant of 160 ns leaves k 5.2 % short, as by hand. The sense of d reversed reads k = 0 and a
+  negative k_dac, and charging on p1d in place of p2d reads k = 0: the row fails both.
+- The common-mode window is tested unequal in both orders, as in the settle bench, and a missing, zero,
+  negative, rail-high or garbled side stops the run, as does a missing cell. The command prints the four
+  figures and the window, exits 1 with one line when the guard stops it, and fails when a figure is printed
+  more often than the bench's count or SIGNOFF_NETLIST is unset.
+
+Against the loss formula
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/test_coef_loss.py compares the schematic's k at tt once with k = Cs/(2 Ci) corrected by the loss formula
+of Limits of the cell rows (Passive-gain loss). The array bench on the schematic gives Cs1 = 176.89 fF and
+Ci = 353.78 fF, and the kit's MiM model is a bare capacitor, so the array puts nothing on the middle node.
+Besides the array only S2, S3 and S6 touch it, which the test reads from the emitted netlist. The switch bench
+at vdd/2 gives Ca = 2.858 fF (S3 open, and S6 closed less its b side) and Cb = 0.783 fF (S2 open and the b
+side of S6). On the schematic the devices carry no drain or source areas, so these are nearly all gate
+overlap. The formula predicts k = 0.49690, a loss of 0.619 %. The coef bench, on the tt window of the ota
+bench (+530/-663 mV), reads 0.49655, a loss of 0.691 %: 12 % of the predicted loss apart, within the third
+that the test allows. Figures from the test's run at commit adc66db.
+
+The two paths split as the formula says in sum but not each alone. k_in and k_dac average to k within 1e-6,
+and k_in - k_dac = (C/Ci) Ca/(2C + Ca + Cb) is held within a third: the bench splits by 0.00299 against
+0.00400 predicted. The input path is 0.17 % of k below the formula's alpha1, and the DAC path 0.03 % above
+alpha2. In a scratch run with S2 at twice its width, the input path's shortfall grew to 0.27 %, and with S6
+doubled it stayed, so most of it is S2's charge injection at the end of phase 1, which depends on the input.
+The DAC path's excess follows S6, whose closed capacitance falls from 3.12 fF at vdd/2 to 2.19 fF at
+vdd/2 - vfs/2 (a scratch AC run), so a chord of it counts rather than the value at vdd/2. Finite OTA gain
+takes about 0.006 % of k (86.7 dB at tt, with beta of about 0.72 by hand).
+
+Against its tolerance, the loss doubled is caught by a factor of 1.33, Cb left out by 2.2 and S6's closed part
+left out of Ca by 5.1. Cb counted once, as Ca is, is caught only by a factor of 1.07, because the bench loses
+0.072 % more than predicted, and Ca and Cb swapped pass the k test (0.72). The split test catches the swap.
+
 Not done
 --------
 
@@ -469,10 +580,12 @@ Not done
   schematic, without the wiring between the cells.
 - The virtual grounds' reset switches and the CMFB's refresh switches take the middle class, the smallest
   gate of the record, and have no rows of their own.
-- Mismatch was simulated only in the 10-sample run of the settle bench at tt and, for the replica's offset, in
-  the cm bench's forty copies. The cm bench's transient runs at the corners without mismatch.
+- Mismatch was simulated in the coef bench's 40 samples at tt, the 10-sample run of the settle bench at tt
+  and, for the replica's offset, in the cm bench's forty copies. The cm bench's transient runs at the corners
+  without mismatch.
 - The window is taken from cp_ota under the ota bench's ideal common-mode loop with both outputs at one level.
   It does not see the switched-capacitor CMFB's own limits or the outputs apart.
 - When cp_integrator is laid out and extracted flat, the ota bench that the cm and settle commands run needs
   cp_ota as a subcircuit of signoff's netlist, which the schematic gives today.
-- The coefficient, the noise and the Monte Carlo rows wait for their benches.
+- The noise row waits for its bench. The coefficient rows are met on the schematic, without the wiring of the
+  integrator's top level, and the Monte Carlo ran at tt only, as the specification asks.

@@ -70,10 +70,16 @@ A build in another folder signs off into a report folder of its own: `make signo
 CELLS_DIR=build/NAME/cells` passes `-D variant=-NAME`, so its report is `build/signoff/cp_integrator-NAME/`.
 A hand-run `signoff run` with `-D build=...` needs the same `-D variant=-NAME`, or it replaces the main report.
 
-The settle and cm benches are commands of figpump (`figpump settle`, `figpump cm`) that signoff runs with
-its header and netlist. Each first runs the ota bench on them for the corner's common-mode window, then its own
-decks (`benches/settle.sp`, and `benches/cm_spread.sp` and `benches/cm.sp`). In `signoff sim` at commit
-964ebea the settle bench took 40 to 42 s a corner on one core, and the cm bench about 30 s.
+The settle, coef and cm benches are commands of figpump (`figpump settle`, `figpump coef`, `figpump cm`) that
+signoff runs with its header and netlist. Each first runs the ota bench on them for the corner's common-mode
+window, then its own decks (`benches/settle.sp`, `benches/coef.sp`, and `benches/cm_spread.sp` and
+`benches/cm.sp`). In `signoff sim` at commit 964ebea the settle bench took 40 to 42 s a corner on one core, and
+the cm bench about 30 s. The coef bench took about 17 s a run at commit 680199b, and signoff runs it at the seven
+corners and in 40 mismatch samples at tt; `--samples 0` leaves the samples out while designing:
+
+```
+signoff sim signoff/cp_integrator.toml coef --samples 0
+```
 
 `signoff extract signoff/cp_integrator.toml CELL` writes one cell's extracted netlist to `build/extracted/`.
 The corners are those of `signoff/cp_integrator.limits.toml`:

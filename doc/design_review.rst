@@ -48,10 +48,16 @@ taken into the plan, and what covers it in this repository today. Where nothing 
      - major
      - coef.k is measured on the full-scale step against the opposite reference, which reads 0.625 with the
        fault. The lock gives the coefficient rows vfs.
-     - In part. The behavioural coef_shorted deck reads k = 0.614 and k_in = 0.500 with Cs2 shorted on one
-       side (0.614, not 0.625, because the virtual grounds' common mode moves), against 0.500 intact
-       (doc/behavioural_bench.rst). The transistor-level coef bench and the fault do not exist (pending:
-       figpump:faults:split_cap_shorted).
+     - The coef bench (benches/coef.sp, run as ``figpump coef``) measures coef.k on the full-scale step of
+       cp_integrator against the opposite reference, and prints the input and DAC paths apart as k_in and
+       k_dac. The fault split_cap_shorted (tests/faults/split_cap_shorted.patch) joins both plates of the p
+       side's Cs2 in the emitted integrator and in the array generator. signoff's faults check runs the
+       coefficient row under it: at tt k = 0.611, k_in = 0.496 and k_dac = 0.726, against 0.4965, 0.4980 and
+       0.4951 intact (doc/integrator_design.rst, Coef bench). The row misses at all seven corners, 0.6105 to
+       0.6110. The input path stays where it was, as R3 says, and only the full-scale step shows the fault.
+       k reads 0.611 rather than 0.625, as the behavioural coef_shorted deck reads 0.614
+       (doc/behavioural_bench.rst), because the virtual grounds' common mode moves. cp_integrator has no
+       layout, so signoff judges the row on the schematic and keeps it pending (cp_integrator:spec:coefficient).
    * - R4
      - Swapped feedback factors move the time constant by 20 % at k = 0.5, which a factor-of-2 tolerance
        misses.
@@ -130,9 +136,14 @@ taken into the plan, and what covers it in this repository today. Where nothing 
      - minor
      - Patches change the netlist emitter and the Magic generators, and every fault rebuilds with
        ``make netlist layout``.
-     - In part. The generators read every size from the sizing record through build/sizing.tcl, so a patch
-       to them survives a new record. No fault exists yet (pending: figpump:faults:ci_doubled,
-       figpump:faults:split_cap_shorted, figpump:faults:input_l_cut).
+     - The generators read every size from the sizing record through build/sizing.tcl, so a patch to them
+       survives a new record. Every fault of the layout and netlist (input_l_cut, ci_doubled,
+       split_cap_shorted and the two of the common mode) patches figpump/netlist.py, and for the short
+       layout/cp_caparray.tcl too. The two that change the array (ci_doubled and split_cap_shorted) rebuild
+       with ``make netlist layout``, the others with ``make netlist``, since cp_ota, cp_cmfb and the
+       integrator have no layout yet. ci_doubled is caught in
+       coefficient on the schematic and in caparray_ratio on the extracted array, so both of its halves are
+       checked. input_l_cut is not caught (pending: figpump:miss:input_l_cut).
    * - R12
      - The extracted 1/0.5 um gate has Ron x Coff of about 58 ps at the worst corners, where equal switches
        meeting both the Ron share and the capacitance shares need at most 27 ps at any capacitor size.
@@ -227,7 +238,9 @@ R18 was confirmed with 10 mismatch samples of the settle bench at tt.
        at commit 30e3c25 reads 12.48, -11.00, -10.88, -0.67, -3.26, 0.37, -12.73, 9.54, -0.82 and 2.05 mV,
        the d-high step within 0.02 mV of each, against windows of +521 to +539 and -656 to -681 mV, and
        stops no sample. The cm bench holds the converged offset plus three sigma of the replica's
-       offset inside the window at every corner (doc/cell_limits.rst, Common-mode window).
+       offset inside the window at every corner (doc/cell_limits.rst, Common-mode window). The coef bench's
+       40 samples at tt run under the same guard in signoff, and none was stopped in ``signoff sim`` at commit
+       680199b.
    * - R19
      - The CMFB puts 130 fF (151 fF at high MiM) on each output in phase 2, up to 43 % of the plan's CL/beta,
        and no worst-corner settling figure was given.

@@ -547,6 +547,31 @@ Checks
   figures and the window, exits 1 with one line when the guard stops it, and fails when a figure is printed
   more often than the bench's count or SIGNOFF_NETLIST is unset.
 
+Planted faults
+~~~~~~~~~~~~~~
+
+Two faults of the specification patch figpump/netlist.py, which writes both the schematics and the pattern
+that the array generator draws, and signoff's faults check rebuilds each copy with ``make netlist layout``.
+ci_doubled gives Ci twice the record's units and rows. split_cap_shorted puts the p side's s2bot net on
+s2top_p in the integrator, so both plates of that Cs2 are one net, and draws a via stack from metal 2 to metal
+4 that joins the two exits of the p side in the array. The array's schematic keeps its ports apart, so LVS of
+cp_caparray in that copy finds them shorted. On the schematic at tt (``signoff sim`` of the coef bench in each
+copy, at commit adc66db with the patch):
+
+================= ======= ======= ======= ==================
+Fault             k       k_in    k_dac   Expected
+================= ======= ======= ======= ==================
+ci_doubled        0.24828 0.24903 0.24753 0.25, 0.25, 0.25
+split_cap_shorted 0.61071 0.49641 0.72600 0.625, 0.5, 0.75
+================= ======= ======= ======= ==================
+
+Both miss the coefficient row at all seven corners (0.2480 to 0.2486, and 0.6105 to 0.6110). The short
+leaves the input path at 0.496 and shows only in the DAC path, as design review R3 says. Its k is 0.611
+rather than 0.625, near the behavioural bench's 0.614, which it owes to the virtual grounds' common mode
+moving with one side's stack. ci_doubled also misses caparray_ratio on the extracted array (2.005 to
+2.007), which checks the layout's half of the patch. tests/test_faults.py checks that each patch writes what
+its header says and that Magic draws and extracts the short.
+
 Against the loss formula
 ~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from figpump import behavioural, spice
+from figpump import behavioural, spice, window
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -72,3 +72,21 @@ def bench_deck(root, bench, cell_netlists, corner="tt", vdd=3.3):
     body = (root / "benches" / bench).read_text().split("\n", 1)[1]
     includes = "".join(f".include {path}\n" for path in cell_netlists)
     return f"* {bench} at {corner}\n{spice.kit_models(corner)}\n.param vdd={vdd}\n{includes}{body}"
+
+
+# COMMAND BENCHES
+def signoff_environment(folder, netlist):
+    """What signoff gives a command bench at tt, with a header of its own in folder."""
+    header = folder / "header.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=3.3\n")
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
+            "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27", "SIGNOFF_SEED": "",
+            "SIGNOFF_CLOAD": "1e-13", "SIGNOFF_VFS": "0.8"}
+
+
+def fake_window(high, low):
+    """The ota bench needs the real cells, so a command's test on a stand-in gives it a window of its own."""
+    def corner_window(inputs, folder):
+        return window.Window(gain_high_db=70, gain_low_db=70, headroom_high_mv=500, headroom_low_mv=500,
+                             window_high_mv=high, window_low_mv=low, balance_mv=0)
+    return corner_window

@@ -8,7 +8,7 @@ import sys
 import pytest
 
 from figpump import settle as settle_command, spice, window
-from conftest import CASES, ROOT, bench_with, require_tool
+from conftest import CASES, ROOT, bench_with, fake_window, require_tool, signoff_environment
 
 pytestmark = pytest.mark.ngspice
 
@@ -206,22 +206,6 @@ def test_missing_cell_fails(tmp_path):
 
 
 # SETTLE COMMAND
-def signoff_environment(folder, netlist):
-    header = folder / "header.spice"
-    header.write_text("* tt\n.temp 27\n.param vdd=3.3\n")
-    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
-            "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27", "SIGNOFF_SEED": "",
-            "SIGNOFF_CLOAD": "1e-13", "SIGNOFF_VFS": "0.8"}
-
-
-def fake_window(high, low):
-    """The ota bench needs the real cells, so the command's test gives it a window of its own."""
-    def corner_window(inputs, folder):
-        return window.Window(gain_high_db=70, gain_low_db=70, headroom_high_mv=500, headroom_low_mv=500,
-                             window_high_mv=high, window_low_mv=low, balance_mv=0)
-    return corner_window
-
-
 def test_command_on_stand_in(tmp_path, monkeypatch, capsys):
     require_tool("ngspice")
     monkeypatch.setattr(window, "corner_window", fake_window(6.5, 4.25))

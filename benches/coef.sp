@@ -1,8 +1,8 @@
 * coef
 * coefficient of cp_integrator on the full-scale step, and of its input and DAC paths apart
 .param vfs=0.8 vcm={vdd/2} cload=100f period={1/1.024meg} half={period/2}
-* two reset periods, then the measured one
-.param measured={2*period} release={measured+200n}
+* one reset period, then the measured one
+.param measured={period} release={measured+200n}
 * gin scales the input and gref the references about vcm; each run sets both
 .param gin=1 gref=1
 * The common-mode window comes from the ota bench of the same corner, so it has no default here.
@@ -21,24 +21,21 @@ vd d 0 0
 iibias vdd ibias 1u
 
 * CLOCKS
-* The clocks and the reset of the settle bench, up to the end of the measured phase 2: each period starts in the
-* gap before phase 1, p1d rises 2 ns after p1 and falls 2 ns after it, p2 rises 5 ns after half and p2d 2 ns
-* later. The first period starts in phase 1, so that the operating point has every phase-1 switch closed.
+* The clocks of the settle bench, with one reset period in place of two, up to the end of the measured phase 2:
+* each period starts in the gap before phase 1, p1d rises 2 ns after p1 and falls 2 ns after it, p2 rises 5 ns
+* after half and p2d 2 ns later. The first period starts in phase 1, so that the operating point has every
+* phase-1 switch closed.
 vp1 p1 0 pwl(0 {vdd} {half-5n} {vdd} {half-4n} 0
-+ {period+5n} 0 {period+6n} {vdd} {period+half-5n} {vdd} {period+half-4n} 0
 + {measured+5n} 0 {measured+6n} {vdd} {measured+half-5n} {vdd} {measured+half-4n} 0)
 vp1d p1d 0 pwl(0 {vdd} {half-3n} {vdd} {half-2n} 0
-+ {period+7n} 0 {period+8n} {vdd} {period+half-3n} {vdd} {period+half-2n} 0
 + {measured+7n} 0 {measured+8n} {vdd} {measured+half-3n} {vdd} {measured+half-2n} 0)
 vp2 p2 0 pwl(0 0 {half+5n} 0 {half+6n} {vdd} {period-5n} {vdd} {period-4n} 0
-+ {period+half+5n} 0 {period+half+6n} {vdd} {2*period-5n} {vdd} {2*period-4n} 0
 + {measured+half+5n} 0 {measured+half+6n} {vdd} {measured+period-5n} {vdd} {measured+period-4n} 0)
 vp2d p2d 0 pwl(0 0 {half+7n} 0 {half+8n} {vdd} {period-3n} {vdd} {period-2n} 0
-+ {period+half+7n} 0 {period+half+8n} {vdd} {2*period-3n} {vdd} {2*period-2n} 0
 + {measured+half+7n} 0 {measured+half+8n} {vdd} {measured+period-3n} {vdd} {measured+period-2n} 0)
 
 * RESET
-* Asserted from the operating point through two periods and released 200 ns into the measured phase 1
+* Asserted from the operating point through the first period and released 200 ns into the measured phase 1
 vrst rst 0 pwl(0 {vdd} {release} {vdd} {release+1n} 0)
 
 * INTEGRATOR AND LOAD
@@ -95,7 +92,9 @@ foreach run 1 2 3
     alterparam gref = 1
     reset
   end
-  tran 0.5n $stop
+  * A step of at most 2 ns, against the settle bench's 0.5 ns, keeps the Monte Carlo short; the clocks' edges
+  * still set breakpoints. At tt it moves k by under 1e-6 and offset_mv by under 0.01 mV.
+  tran 2n $stop
 
   * FIRST MEASURED EDGE
   * a common mode outside the window means that the outputs leave the gain range

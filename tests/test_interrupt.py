@@ -31,6 +31,15 @@ INTERRUPTED = "interrupted: ngspice was killed before the end of the run."
 
 
 @pytest.fixture(autouse=True)
+def default_interrupt():
+    """Python's own SIGINT handler for each test. A shell without job control starts a background job with SIGINT
+    ignored, and Python then keeps it ignored, so these tests would wait for their runs to end."""
+    before = signal.signal(signal.SIGINT, signal.default_int_handler)
+    yield
+    signal.signal(signal.SIGINT, before)
+
+
+@pytest.fixture(autouse=True)
 def runs(monkeypatch):
     """A fresh registry for each test, so that a stop ends with the test; a process left over is killed."""
     fresh = spice.Runs()

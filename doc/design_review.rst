@@ -239,8 +239,8 @@ R18 was confirmed with 10 mismatch samples of the settle bench at tt.
        the d-high step within 0.02 mV of each, against windows of +521 to +539 and -656 to -681 mV, and
        stops no sample. The cm bench holds the converged offset plus three sigma of the replica's
        offset inside the window at every corner (doc/cell_limits.rst, Common-mode window). The coef bench's
-       40 samples at tt run under the same guard in signoff, and none was stopped in ``signoff sim`` at commit
-       680199b.
+       40 samples at tt run under the same guard in signoff, and none was stopped in ``signoff sim`` at commits
+       680199b and 44a9292.
    * - R19
      - The CMFB puts 130 fF (151 fF at high MiM) on each output in phase 2, up to 43 % of the plan's CL/beta,
        and no worst-corner settling figure was given.

@@ -467,7 +467,8 @@ Coef bench
 
 benches/coef.sp measures the coefficient row's figure, k = differential output step / (2 vfs), on the
 full-scale step of the specification: the input at +vfs against the opposite reference, d low. It takes the
-settle bench's clocks, reset and common-mode guard, and reads the differential output 1 ns before p2 rises and
+settle bench's clocks, reset and common-mode guard, with one reset period before the measured one in place of
+two, and reads the differential output 1 ns before p2 rises and
 at the falling edge of p2, the end of the window. It runs twice more, each time for one path alone:
 
 - k_in, with both references at vcm: the step over the differential input, vfs,
@@ -481,26 +482,27 @@ over 2 vfs and each path by all of it over vfs.
 signoff runs the bench as the command ``figpump coef``, which takes the corner's window from the ota bench as
 ``figpump settle`` does, at the seven corners and in signoff's 40 fixed-seed mismatch samples at tt. The
 samples vary the kit's MiM units (the area term of the cap_mim_m3_1 model) and every transistor. Each run is
-three transients of 2.9 us at a 0.5 ns step, with the settle bench's gmin and reltol. A run took about 17 s
-of one core, the ota bench included: the 41 runs of the Monte Carlo below took 11.7 min. Because the settle bench shows the window's error at a
-few microvolts, k read at the window's end is the settled k within 1e-5.
+three transients of 1.95 us at a step of at most 2 ns, with the settle bench's gmin and reltol. A run took
+about 7.6 s of one core, the ota bench included: the 41 runs of the Monte Carlo below took 5.2 min. The first
+form of the bench, with two reset periods and a 0.5 ns step, took 17 s a run and read the same k, k_in and
+k_dac within 1e-5 at every corner, and offset_mv within 0.01 mV. Because the settle bench shows the window's
+error at a few microvolts, k read at the window's end is the settled k within 1e-5.
 
 Figures
 ~~~~~~~
 
-From ``signoff sim signoff/cp_integrator.toml coef --samples 0`` at commit 680199b, on the schematic of
-cp_integrator, with cload = 100 fF and vfs = 0.8 V:
+From ``signoff sim signoff/cp_integrator.toml coef --samples 0`` at commit 44a9292, on the schematic of cp_integrator, with cload = 100 fF and vfs = 0.8 V:
 
 ======= ======= ======= ======= ===============
 Corner  k       k_in    k_dac   offset_mv (mV)
 ======= ======= ======= ======= ===============
-tt      0.49655 0.49804 0.49505 0.001
-ss_cold 0.49728 0.49833 0.49621 -0.003
-ss_hot  0.49700 0.49827 0.49573 0.012
-ff_hot  0.49595 0.49794 0.49396 0.007
-sf_cold 0.49691 0.49810 0.49571 0.003
-fs_cold 0.49667 0.49807 0.49529 0.004
-fs_hot  0.49653 0.49813 0.49493 0.007
+tt      0.49655 0.49805 0.49505 0.010
+ss_cold 0.49727 0.49834 0.49621 0.006
+ss_hot  0.49700 0.49827 0.49573 0.004
+ff_hot  0.49595 0.49794 0.49396 0.005
+sf_cold 0.49691 0.49811 0.49571 0.002
+fs_cold 0.49668 0.49807 0.49529 0.005
+fs_hot  0.49653 0.49813 0.49493 0.008
 ======= ======= ======= ======= ===============
 
 coefficient (0.475 to 0.525) is met at every corner, least 0.4959 at ff_hot, 0.021 above the lower limit. k
@@ -509,17 +511,17 @@ agrees with the settle bench's step_k in the four digits of its table at every c
 at every corner (0.99 % at tt against 0.39 %). On the schematic the middle node has no wiring, so the loss is
 that of the switches there.
 
-From ``signoff sim signoff/cp_integrator.toml coef --corner tt`` at commit 680199b, 40 samples, with the
+From ``signoff sim signoff/cp_integrator.toml coef --corner tt`` at commit 44a9292, 40 samples, with the
 per-sample figures read from the runs' logs:
 
-============ ======== ========= ============
+============ ======== ========= ==================
 Figure       Mean     Sigma     Range
-============ ======== ========= ============
-k            0.49647  0.00084   0.49481 to 0.49791
+============ ======== ========= ==================
+k            0.49647  0.00084   0.49481 to 0.49792
 k_in         0.49787  0.00160   0.49469 to 0.50058
 k_dac        0.49487  0.00159   0.49168 to 0.49759
 offset_mv    -0.16    1.23      -2.65 to 2.01
-============ ======== ========= ============
+============ ======== ========= ==================
 
 coefficient_mc (every sample 0.475 to 0.525) is met, least 0.4948 at sample 27. coefficient_3sigma is met: the
 mean less 3 sigma is 0.4940 and the mean plus 3 sigma 0.4990. No sample was stopped by the common-mode guard.
@@ -527,7 +529,8 @@ Most of the spread is the offset step. k less its share of the offset, offset_mv
 0.00020, or 0.04 % of k. That is the capacitors' part, against 0.5 % of 3 sigma in the coefficient budget
 (doc/cell_limits.rst, Coefficient budget). The offset step of 1.23 mV sigma each period, referred to the input
 by k, is 2.5 mV. No row of the specification holds it, since a modulator takes it as an input offset. The run
-took 109 s on eight cores, 11.7 min of one core for 41 runs.
+took 58 s on six cores, 5.2 min of one core for 41 runs. The first form of the bench read the same means,
+sigmas and ranges within 1e-5 for the coefficients and 0.01 mV for offset_mv.
 
 Checks
 ~~~~~~

@@ -74,7 +74,7 @@ The settle, coef and cm benches are commands of figpump (`figpump settle`, `figp
 signoff runs with its header and netlist. Each first runs the ota bench on them for the corner's common-mode
 window, then its own decks (`benches/settle.sp`, `benches/coef.sp`, and `benches/cm_spread.sp` and
 `benches/cm.sp`). In `signoff sim` at commit 964ebea the settle bench took 40 to 42 s a corner on one core, and
-the cm bench about 30 s. The coef bench took about 17 s a run at commit 680199b, and signoff runs it at the seven
+the cm bench about 30 s. The coef bench took about 7.6 s a run at commit 44a9292, and signoff runs it at the seven
 corners and in 40 mismatch samples at tt; `--samples 0` leaves the samples out while designing:
 
 ```

@@ -24,11 +24,12 @@ that measured the figures in `doc/`, and marks it built in `.venv/figpump.instal
 package change, `make constraints` writes the pins again from the venv, to be committed with the change.
 
 `make test` runs the behavioural bench once and prints the bench's figures at the end, with the five slowest
-tests. In the CI run of commit df95a87 on a clean clone with taskset holding it to two cores, the tests took
-394 s, of which the behavioural bench took 125 s (the set-up of its first test), and the whole of .ci/run took
-1084 s. In that run signoff's spec check took 272 s and its faults 103 s, and the spec check of make case
-275 s. For a quick loop while editing Python, the tests that run no ngspice took 24 s on two cores at commit
-df95a87:
+tests. In the CI run of commit 6a278ed on a clean clone with taskset holding it to two cores, the tests took
+433 s, of which the behavioural bench took 119 s (the set-up of its first test), and the whole of .ci/run took
+1658 s. In that run signoff's spec check took 500 s and its faults 186 s, and the spec check of make case
+496 s. Against the run of commit df95a87 (272 and 275 s) the two spec checks took 228 and 221 s more, about
+the time of the coef bench, which came in between, at seven corners and in 40 mismatch samples. For a quick
+loop while editing Python, the tests that run no ngspice took 24 s on two cores at commit df95a87:
 
 ```
 make quick      # pytest -m 'not ngspice'

@@ -110,8 +110,9 @@ taken into the plan, and what covers it in this repository today. Where nothing 
        fails with a one-line error when the output common mode at the first measured edge of either step
        leaves the corner's common-mode window (R27). The 5 mV of the first form stopped mismatch samples
        (R18). On the schematic the common mode reads -1.91 to -0.25 mV over the seven corners against windows
-       of 267 to 545 mV above vcm and 456 to 722 mV below. tests/test_settle.py plants levels just inside and
-       just past each side of unequal windows, in both orders, and a missing window, which fails.
+       of 267 to 545 mV above vcm and 456 to 722 mV below. tests/test_window_guard.py plants levels just inside
+       and just past each side of unequal windows, in both orders, and a missing window, which fails, on the
+       settle and coef decks alike.
    * - R9
      - The static phase-2 .noise check cannot see switch noise, so a factor-2 error there moves it by only
        0.2 dB.

@@ -447,7 +447,8 @@ Checks
 - 4 fC into the stand-in's 1 pF, 460 ns after the edge, lift the error above 0.1 % again after it has first
   fallen under. settle_ns then reads 553.2 and 575.2 ns against 553.1 and 575.3 ns by hand, the last fall and
   not the first (449 ns).
-- The common-mode window is tested unequal in both orders. A window of +6/-4 mV passes 5.9 and -3.9 mV and
+- The common-mode window is tested unequal in both orders, in tests/test_window_guard.py, which holds the
+  guard that the settle and coef decks share to the same cases for each deck. A window of +6/-4 mV passes 5.9 and -3.9 mV and
   stops 6.1 and -4.1 mV, and one of +4/-6 mV passes 3.9 and -5.9 mV and stops 4.1 and -6.1 mV, each with a
   non-zero exit and the common mode and window in the message. A run without either side of the window stops,
   as does a side of 0, -1 or 1650 mV (the rail at 3.3 V) or a word in place of a number, while 1649 mV runs.
@@ -545,10 +546,10 @@ Checks
   all of it over vfs.
 - A time constant of 160 ns leaves k 5.2 % short, as by hand. The sense of d reversed reads k = 0 and a
   negative k_dac, and charging on p1d in place of p2d reads k = 0: the row fails both.
-- The common-mode window is tested unequal in both orders, as in the settle bench, and a missing, zero,
-  negative, rail-high or garbled side stops the run, as does a missing cell. The command prints the four
-  figures and the window, exits 1 with one line when the guard stops it, and fails when a figure is printed
-  more often than the bench's count or SIGNOFF_NETLIST is unset.
+- tests/test_window_guard.py runs the settle bench's cases of the common-mode window on this deck too: the
+  window unequal in both orders, a missing, zero, negative, rail-high or garbled side, and a missing cell, and
+  the command stopped by its guard or without SIGNOFF_NETLIST. The command prints the four
+  figures and the window, and fails when a figure is printed more often than the bench's count.
 
 Planted faults
 ~~~~~~~~~~~~~~

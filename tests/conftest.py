@@ -75,6 +75,31 @@ def bench_deck(root, bench, cell_netlists, corner="tt", vdd=3.3):
 
 
 # COMMAND BENCHES
+# the deck's own window for a stand-in, which has no ota bench to take one from
+STAND_IN_WINDOW_MV = {"window_high_mv": 5, "window_low_mv": 5}
+
+
+def stand_in(folder, old, new):
+    """tests/cases/settle_single_pole.spice with one text replaced, written into folder."""
+    text = (CASES / "settle_single_pole.spice").read_text()
+    assert old in text
+    path = folder / "stand_in.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def windowed_deck(bench, case, parameters=STAND_IN_WINDOW_MV):
+    """A command bench's deck on a case, with its window given as parameters."""
+    text = bench_with(ROOT, f"{bench}.sp", case)
+    lines = "".join(f".param {name}={value}\n" for name, value in parameters.items())
+    return text.replace("\n", f"\n{lines}", 1)
+
+
+def run_windowed(bench, case, folder, figures, parameters=STAND_IN_WINDOW_MV):
+    require_tool("ngspice")
+    return spice.run(windowed_deck(bench, case, parameters), folder, bench, expect=figures)
+
+
 def signoff_environment(folder, netlist):
     """What signoff gives a command bench at tt, with a header of its own in folder."""
     header = folder / "header.spice"

@@ -1,20 +1,18 @@
 """The coef bench on the settle bench's single-pole stand-in, against its coefficients by hand."""
 
 import math
-import re
-import subprocess
-import sys
 
 import pytest
 
 from figpump import coef as coef_command, spice, window
-from conftest import CASES, ROOT, bench_with, fake_window, require_tool, signoff_environment
+from conftest import (CASES, ROOT, STAND_IN_WINDOW_MV, fake_window, require_tool, run_windowed, signoff_environment,
+                      stand_in)
 
 pytestmark = pytest.mark.ngspice
 
 COEFFICIENTS = ["k", "k_in", "k_dac"]
 FIGURES = COEFFICIENTS + ["offset_mv"]
-WINDOW_MV = {"window_high_mv": 5, "window_low_mv": 5}
+WINDOW_MV = STAND_IN_WINDOW_MV
 
 # STAND-IN
 # tests/cases/settle_single_pole.spice charges towards 0.5 (v(inp,inn) + the DAC level) while p2d is high, with
@@ -32,19 +30,8 @@ def settled_share(tau=TAU):
     return 1 - math.exp(-((PERIOD - 5e-9) - (HALF + 7.5e-9)) / tau)
 
 
-def stand_in(folder, old, new):
-    text = (CASES / "settle_single_pole.spice").read_text()
-    assert old in text
-    path = folder / "coef_stand_in.spice"
-    path.write_text(text.replace(old, new))
-    return path
-
-
 def coef(case, folder, parameters=WINDOW_MV):
-    require_tool("ngspice")
-    text = bench_with(ROOT, "coef.sp", case)
-    lines = "".join(f".param {name}={value}\n" for name, value in parameters.items())
-    return spice.run(text.replace("\n", f"\n{lines}", 1), folder, "coef", expect=FIGURES)
+    return run_windowed("coef", case, folder, FIGURES, parameters)
 
 
 @pytest.fixture(scope="module")
@@ -109,54 +96,7 @@ def test_swapped_clock_edge(tmp_path):
     assert bench["k"] == [pytest.approx(0, abs=1e-6)]
 
 
-# COMMON-MODE WINDOW
-# an unequal window in both orders, so that a swap of its sides fails
-@pytest.mark.parametrize("high, low, cm_mv", [(6, 4, 5.9), (6, 4, -3.9), (4, 6, 3.9), (4, 6, -5.9)])
-def test_common_mode_inside_window(tmp_path, high, low, cm_mv):
-    bench = coef(stand_in(tmp_path, "cm=0", f"cm={cm_mv}m"), tmp_path / "run",
-                 {"window_high_mv": high, "window_low_mv": low})
-    assert bench["k"] == [pytest.approx(0.5 * settled_share(), rel=2e-5)]
-
-
-@pytest.mark.parametrize("high, low, cm_mv", [(6, 4, 6.1), (6, 4, -4.1), (4, 6, 4.1), (4, 6, -6.1)])
-def test_common_mode_outside_window(tmp_path, high, low, cm_mv):
-    folder = tmp_path / "run"
-    with pytest.raises(spice.SpiceError, match="error: coef: the output common mode is") as failure:
-        coef(stand_in(tmp_path, "cm=0", f"cm={cm_mv}m"), folder, {"window_high_mv": high, "window_low_mv": low})
-    printed = re.search(r"common mode is (\S+) mV .* the k run, outside the window of \+(\S+)/-(\S+) mV",
-                        str(failure.value))
-    assert [float(value) for value in printed.groups()] == [pytest.approx(cm_mv, abs=1e-3), high, low]
-    rerun = subprocess.run(["ngspice", "-b", "coef.sp"], cwd=folder, capture_output=True, text=True)
-    assert rerun.returncode != 0
-
-
-@pytest.mark.parametrize("left_out", ["window_high_mv", "window_low_mv"])
-def test_missing_window_fails(tmp_path, left_out):
-    parameters = {name: value for name, value in WINDOW_MV.items() if name != left_out}
-    with pytest.raises(spice.SpiceError, match="ngspice failed"):
-        coef(CASES / "settle_single_pole.spice", tmp_path, parameters)
-    assert f"Undefined parameter [{left_out}]" in (tmp_path / "coef.log").read_text()
-
-
-@pytest.mark.parametrize("name", ["window_high_mv", "window_low_mv"])
-@pytest.mark.parametrize("value", [0, -1, 1650, "garbled"])
-def test_window_out_of_range_fails(tmp_path, name, value):
-    # the ceiling is the rail, vcm = 1.65 V from either at vdd = 3.3 V
-    with pytest.raises(spice.SpiceError, match="ngspice failed"):
-        coef(CASES / "settle_single_pole.spice", tmp_path, {**WINDOW_MV, name: value})
-    log = (tmp_path / "coef.log").read_text()
-    assert f"error: coef: {name} = " in log or "Undefined parameter [garbled]" in log
-
-
-def test_window_just_inside_rail(tmp_path):
-    bench = coef(CASES / "settle_single_pole.spice", tmp_path, {"window_high_mv": 1649, "window_low_mv": 1649})
-    assert bench["k"] == [pytest.approx(0.5 * settled_share(), rel=2e-5)]
-
-
-def test_missing_cell_fails(tmp_path):
-    case = stand_in(tmp_path, ".subckt cp_integrator ", ".subckt cp_integrator_renamed ")
-    with pytest.raises(spice.SpiceError, match="unknown subckt"):
-        coef(case, tmp_path / "run")
+# The common-mode window's guard and a missing cell are tested in tests/test_window_guard.py.
 
 
 # COEF COMMAND
@@ -173,17 +113,6 @@ def test_command_on_stand_in(tmp_path, monkeypatch, capsys):
     assert ".param window_high_mv=6.5\n.param window_low_mv=4.25\n" in composed
 
 
-def test_command_stopped_by_window(tmp_path, monkeypatch, capsys):
-    require_tool("ngspice")
-    monkeypatch.setattr(window, "corner_window", fake_window(2, 5))
-    case = stand_in(tmp_path, "cm=0", "cm=2.5m")
-    assert coef_command.main(signoff_environment(tmp_path, case)) == 1
-    output = capsys.readouterr()
-    assert output.out == ""
-    assert len(output.err.splitlines()) == 1
-    assert "figpump coef: " in output.err and "the output common mode is 2.5 mV from vcm" in output.err
-
-
 def test_figure_printed_twice_fails(tmp_path, monkeypatch):
     # a deck that prints k once more than the command reads must fail rather than hand signoff two values
     require_tool("ngspice")
@@ -195,14 +124,3 @@ def test_figure_printed_twice_fails(tmp_path, monkeypatch):
     inputs = window.signoff_inputs(signoff_environment(tmp_path, CASES / "settle_single_pole.spice"))
     with pytest.raises(spice.SpiceError, match="k printed 4 times, not 1"):
         coef_command.measure(inputs, bench)
-
-
-def test_command_without_netlist_fails(tmp_path):
-    environment = signoff_environment(tmp_path, CASES / "settle_single_pole.spice")
-    del environment["SIGNOFF_NETLIST"]
-    result = subprocess.run([sys.executable, "-m", "figpump", "coef"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert len(result.stderr.splitlines()) == 1
-    assert "SIGNOFF_NETLIST" in result.stderr

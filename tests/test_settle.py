@@ -1,14 +1,12 @@
 """The settle bench on a single-pole stand-in, against the settling error and time by hand."""
 
 import math
-import re
-import subprocess
-import sys
 
 import pytest
 
 from figpump import settle as settle_command, spice, window
-from conftest import CASES, ROOT, bench_with, fake_window, require_tool, signoff_environment
+from conftest import (CASES, STAND_IN_WINDOW_MV, fake_window, require_tool, run_windowed, signoff_environment,
+                      stand_in)
 
 pytestmark = pytest.mark.ngspice
 
@@ -20,26 +18,11 @@ LOW, HIGH = 0, 1    # the d-low step is printed first
 TAU, TARGET, SUPPLY_UA = 65e-9, 0.8, 7
 PERIOD = 1 / 1.024e6
 HALF = PERIOD / 2
-WINDOW_MV = {"window_high_mv": 5, "window_low_mv": 5}
-
-
-def stand_in(folder, old, new):
-    text = (CASES / "settle_single_pole.spice").read_text()
-    assert old in text
-    path = folder / "settle_stand_in.spice"
-    path.write_text(text.replace(old, new))
-    return path
-
-
-def deck(case, parameters=WINDOW_MV):
-    text = bench_with(ROOT, "settle.sp", case)
-    lines = "".join(f".param {name}={value}\n" for name, value in parameters.items())
-    return text.replace("\n", f"\n{lines}", 1)
+WINDOW_MV = STAND_IN_WINDOW_MV
 
 
 def settle(case, folder, parameters=WINDOW_MV):
-    require_tool("ngspice")
-    return spice.run(deck(case, parameters), folder, "settle", expect=FIGURES)
+    return run_windowed("settle", case, folder, FIGURES, parameters)
 
 
 def error_by_hand(tau=TAU):
@@ -152,57 +135,7 @@ def test_swapped_dac_sense(tmp_path):
         settle(case, tmp_path / "run")
 
 
-# COMMON-MODE WINDOW
-# an unequal window in both orders, so that a swap of its sides fails
-@pytest.mark.parametrize("high, low, cm_mv", [(6, 4, 5.9), (6, 4, -3.9), (4, 6, 3.9), (4, 6, -5.9)])
-def test_common_mode_inside_window(tmp_path, high, low, cm_mv):
-    bench = settle(stand_in(tmp_path, "cm=0", f"cm={cm_mv}m"), tmp_path / "run",
-                   {"window_high_mv": high, "window_low_mv": low})
-    assert bench["output_cm_mv"] == [pytest.approx(cm_mv, abs=1e-3)] * 2
-    assert bench["error_pct"][LOW] == pytest.approx(error_by_hand(), rel=0.1)
-
-
-@pytest.mark.parametrize("high, low, cm_mv", [(6, 4, 6.1), (6, 4, -4.1), (4, 6, 4.1), (4, 6, -6.1)])
-def test_common_mode_outside_window(tmp_path, high, low, cm_mv):
-    folder = tmp_path / "run"
-    with pytest.raises(spice.SpiceError, match="error: settle: the output common mode is") as failure:
-        settle(stand_in(tmp_path, "cm=0", f"cm={cm_mv}m"), folder, {"window_high_mv": high, "window_low_mv": low})
-    printed = re.search(r"common mode is (\S+) mV .* window of \+(\S+)/-(\S+) mV", str(failure.value))
-    assert [float(value) for value in printed.groups()] == [pytest.approx(cm_mv, abs=1e-3), high, low]
-
-    # spice.run raises on the printed line alone, so the exit status is checked on the deck it left
-    rerun = subprocess.run(["ngspice", "-b", "settle.sp"], cwd=folder, capture_output=True, text=True)
-    assert rerun.returncode != 0
-
-
-@pytest.mark.parametrize("left_out", ["window_high_mv", "window_low_mv"])
-def test_missing_window_fails(tmp_path, left_out):
-    parameters = {name: value for name, value in WINDOW_MV.items() if name != left_out}
-    with pytest.raises(spice.SpiceError, match="ngspice failed"):
-        settle(CASES / "settle_single_pole.spice", tmp_path, parameters)
-    assert f"Undefined parameter [{left_out}]" in (tmp_path / "settle.log").read_text()
-
-
-@pytest.mark.parametrize("name", ["window_high_mv", "window_low_mv"])
-@pytest.mark.parametrize("value", [0, -1, 1650, "garbled"])
-def test_window_out_of_range_fails(tmp_path, name, value):
-    # the ceiling is the rail, vcm = 1.65 V from either at vdd = 3.3 V
-    with pytest.raises(spice.SpiceError, match="ngspice failed"):
-        settle(CASES / "settle_single_pole.spice", tmp_path, {**WINDOW_MV, name: value})
-    log = (tmp_path / "settle.log").read_text()
-    assert f"error: settle: {name} = " in log or "Undefined parameter [garbled]" in log
-
-
-def test_window_just_inside_rail(tmp_path):
-    bench = settle(CASES / "settle_single_pole.spice", tmp_path, {"window_high_mv": 1649, "window_low_mv": 1649})
-    assert bench["error_pct"][LOW] == pytest.approx(error_by_hand(), rel=0.1)
-
-
-# NO CELL
-def test_missing_cell_fails(tmp_path):
-    case = stand_in(tmp_path, ".subckt cp_integrator ", ".subckt cp_integrator_renamed ")
-    with pytest.raises(spice.SpiceError, match="unknown subckt"):
-        settle(case, tmp_path / "run")
+# The common-mode window's guard and a missing cell are tested in tests/test_window_guard.py.
 
 
 # SETTLE COMMAND
@@ -220,26 +153,3 @@ def test_command_on_stand_in(tmp_path, monkeypatch, capsys):
     assert printed["window_high_mv"] == [6.5] and printed["window_low_mv"] == [4.25]
     composed = (tmp_path / "settle" / "settle.sp").read_text()
     assert ".param window_high_mv=6.5\n.param window_low_mv=4.25\n" in composed
-
-
-def test_command_stopped_by_window(tmp_path, monkeypatch, capsys):
-    require_tool("ngspice")
-    monkeypatch.setattr(window, "corner_window", fake_window(2, 5))
-    case = stand_in(tmp_path, "cm=0", "cm=2.5m")
-
-    assert settle_command.main(signoff_environment(tmp_path, case)) == 1
-    output = capsys.readouterr()
-    assert output.out == ""
-    assert len(output.err.splitlines()) == 1
-    assert "the output common mode is 2.5 mV from vcm" in output.err
-
-
-def test_command_without_netlist_fails(tmp_path):
-    environment = signoff_environment(tmp_path, CASES / "settle_single_pole.spice")
-    del environment["SIGNOFF_NETLIST"]
-    result = subprocess.run([sys.executable, "-m", "figpump", "settle"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert len(result.stderr.splitlines()) == 1
-    assert "SIGNOFF_NETLIST" in result.stderr
